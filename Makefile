@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+YOSYS ?= yosys
+NGSPICE ?= ngspice
+
+BUILD := build
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src)
+
+LOGIC_RTL := rtl/sar_logic.sv
+COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
+
+# multi-power-domain and probe cells are left out, as in the kit's flow
+DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
+
+.PHONY: all clean
+all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice
+
+# d_cosim model
+# The shim is patched because it tests output bits with (1 << i), which is an int
+# and fails for ports wider than 32 bits. vlnggen uses the copy in its working folder.
+$(BUILD)/sar_logic_cosim.so: $(COSIM_RTL)
+	rm -rf $(BUILD)/vlnggen
+	mkdir -p $(BUILD)/vlnggen
+	cp -r $(NGSPICE_SRC)/ngspice $(NGSPICE_SRC)/verilator_main.cpp $(BUILD)/vlnggen/
+	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SRC)/verilator_shim.cpp > $(BUILD)/vlnggen/verilator_shim.cpp
+	cd $(BUILD)/vlnggen && $(NGSPICE) vlnggen -- --top-module sar_logic_cosim $(abspath $(COSIM_RTL)) > vlnggen.log 2>&1
+	mv $(BUILD)/vlnggen/.so $@
+
+# synthesis
+# Both sampling-phase flops are clocked from one inverter (no dfrtn), so the pair switches together.
+$(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic_synth.json &: $(LOGIC_RTL)
+	mkdir -p $(BUILD)
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/sar_logic_synth.log -p " \
+		read_liberty -lib $(LIBERTY); \
+		read_slang $(LOGIC_RTL) --top sar_logic; \
+		synth -top sar_logic -flatten; \
+		dfflibmap $(DONT_USE) -liberty $(LIBERTY); \
+		abc $(DONT_USE) -liberty $(LIBERTY); \
+		opt_merge -share_all; \
+		opt_clean -purge; \
+		hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		opt_clean -purge; \
+		check -assert; \
+		tee -o $(BUILD)/sar_logic_synth.stat stat -liberty $(LIBERTY); \
+		write_verilog -noattr -noexpr $(BUILD)/sar_logic_synth.v; \
+		write_json $(BUILD)/sar_logic_synth.json"
+
+# kit-cell netlist
+$(BUILD)/sar_logic.spice: $(BUILD)/sar_logic_synth.json scripts/cells_to_spice.py
+	$(PYTHON) scripts/cells_to_spice.py $< $(CELLS_SPICE) $@ --top sar_logic
+
+clean:
+	rm -rf $(BUILD)/vlnggen $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.* $(BUILD)/sar_logic.spice

@@ -1,0 +1,113 @@
+comparator decision time at 0.9 mV overdrive
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.subckt comp_bias_standin vbn vdd vss
+xres vdd vbn vss sky130_fd_pr__res_high_po w=0.69 l=230
+xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends comp_bias_standin
+
+.param pol=1
+.param full=0.475 fine=0.45m
+
+* supply and bias
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+xbias vbn vdd 0 comp_bias_standin
+
+* dac-like source, full scale the wrong way then 0.9 mV the right way
+vinp inp_src 0 pwl(0 {0.9-pol*full} 71.4n {0.9-pol*full} 72.4n {0.9+pol*fine})
+vinn inn_src 0 pwl(0 {0.9+pol*full} 71.4n {0.9+pol*full} 72.4n {0.9-pol*fine})
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+* dac top plate
+cinp inp 0 2.4p
+cinn inn 0 2.4p
+
+* latch clock, high while the system clock is low
+vclk clk_src 0 pulse(0 {vdd} 35.2n 1n 1n 34.7n 71.4n)
+rclk clk_src clk_in 50
+xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+
+xpre inp inn prep pren vbn vdd 0 preamp
+xlatch prep pren clk outp outn vdd 0 strongarm
+xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
+
+.control
+save v(clk) v(outp) v(vdd_src) v(xlatch.latchp) v(xlatch.latchn)
+let correct = 1
+let worst = 0
+let worst_reset = 0
+foreach sign 1 -1
+  alterparam pol = $sign
+  reset
+  tran 20p 150n
+  let vmid = 0.5*v(vdd_src)[0]
+  let vhigh = 0.9*v(vdd_src)[0]
+
+  * polarity of both decisions
+  let first = -1
+  let second = -1
+  meas tran first find v(outp) at=70n
+  meas tran second find v(outp) at=140n
+  if $sign > 0
+    if first > vmid
+      let correct = 0
+    end
+    if second < vmid
+      let correct = 0
+    end
+  else
+    if first < vmid
+      let correct = 0
+    end
+    if second > vmid
+      let correct = 0
+    end
+  end
+
+  * clock edge at the latch to output at half supply
+  let clk_edge = -1
+  let out_edge = -1
+  meas tran clk_edge when v(clk)=$&vmid rise=2
+  meas tran out_edge when v(outp)=$&vmid cross=1 td=100n
+  if clk_edge < 0
+    let correct = 0
+  end
+  if out_edge < 0
+    let correct = 0
+  end
+  let delay = out_edge - clk_edge
+  if delay > worst
+    let worst = delay
+  end
+
+  * back in reset after the clock falls, from the node that fell
+  let clk_fall = -1
+  let recovered = -1
+  meas tran clk_fall when v(clk)=$&vmid fall=2
+  meas tran low_p find v(xlatch.latchp) at=140n
+  if low_p < vmid
+    meas tran recovered when v(xlatch.latchp)=$&vhigh rise=1 td=142n
+  else
+    meas tran recovered when v(xlatch.latchn)=$&vhigh rise=1 td=142n
+  end
+  if clk_fall < 0
+    let correct = 0
+  end
+  if recovered < 0
+    let correct = 0
+  end
+  if recovered - clk_fall > worst_reset
+    let worst_reset = recovered - clk_fall
+  end
+end
+
+echo "decision_correct = $&correct"
+if correct > 0
+  let decision_ns = worst*1e9
+  let reset_ns = worst_reset*1e9
+  echo "decision_ns = $&decision_ns"
+  echo "reset_ns = $&reset_ns"
+end
+.endc
+.end

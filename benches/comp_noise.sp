@@ -1,0 +1,43 @@
+comparator input-referred noise
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.subckt comp_bias_standin vbn vdd vss
+xres vdd vbn vss sky130_fd_pr__res_high_po w=0.69 l=230
+xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends comp_bias_standin
+
+* supply and bias
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+xbias vbn vdd 0 comp_bias_standin
+
+* dac-like source, noiseless because the dac noise is counted as kt/c
+vcm cm 0 0.9
+vdiff inp_src cm dc 0 ac 1
+rinp inp_src inp 1k noisy=0
+rinn cm inn 1k noisy=0
+* dac top plate
+cinp inp 0 2.4p
+cinn inn 0 2.4p
+
+* latch clock held low (reset)
+vclk clk_src 0 0
+rclk clk_src clk_in 50
+xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+
+xpre inp inn prep pren vbn vdd 0 preamp
+xlatch prep pren clk outp outn vdd 0 strongarm
+xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
+
+.nodeset v(outp)=0 v(outn)={vdd}
+
+.control
+noise v(prep,pren) vdiff dec 20 1k 10g
+setplot noise1
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+setplot noise2
+let noise_uv = 1e6*onoise_total/noise1.gain
+echo "input_noise_uv = $&noise_uv"
+echo "preamp_gain = $&noise1.gain"
+.endc
+.end

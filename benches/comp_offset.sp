@@ -1,0 +1,75 @@
+comparator offset from slow ramps up and down
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.subckt comp_bias_standin vbn vdd vss
+xres vdd vbn vss sky130_fd_pr__res_high_po w=0.69 l=230
+xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends comp_bias_standin
+
+* 0.1 mV a clock period, from -15.5 mV to +15.5 mV and back
+.param span=31m period=71.4n
+.param start=200n ramp={span/0.1m*period}
+
+* supply and bias
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+xbias vbn vdd 0 comp_bias_standin
+
+* dac-like source
+vinp inp_src 0 pwl(0 {0.9-span/2} {start} {0.9-span/2} {start+ramp} {0.9+span/2} {start+2*ramp} {0.9-span/2})
+vinn inn_src 0 pwl(0 {0.9+span/2} {start} {0.9+span/2} {start+ramp} {0.9-span/2} {start+2*ramp} {0.9+span/2})
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+* dac top plate
+cinp inp 0 2.4p
+cinn inn 0 2.4p
+
+* latch clock at 14 MHz
+vclk clk_src 0 pulse(0 {vdd} 35.2n 1n 1n 34.7n {period})
+rclk clk_src clk_in 50
+xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+
+xpre inp inn prep pren vbn vdd 0 preamp
+xlatch prep pren clk outp outn vdd 0 strongarm
+xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
+
+* the latch resolves in far less than the default step, so a loose tolerance lets it decide by truncation error
+.option reltol=1e-4
+
+.control
+save v(inp) v(inn) v(inp_src) v(outp) v(vdd_src)
+tran 1n 44.6u
+let vmid = 0.5*v(vdd_src)[0]
+let vin = v(inp)-v(inn)
+
+* first flip on each ramp
+let top = -1
+let flip_up = -1
+let flip_down = -1
+meas tran top max_at v(inp_src)
+meas tran flip_up when v(outp)=$&vmid rise=1 td=300n
+meas tran flip_down when v(outp)=$&vmid fall=1 td=$&top
+let found = 1
+if top < 0
+  let found = 0
+end
+if flip_up < 0
+  let found = 0
+end
+if flip_up > top
+  let found = 0
+end
+if flip_down < top
+  let found = 0
+end
+
+if found > 0
+  meas tran trip_up find vin at=$&flip_up
+  meas tran trip_down find vin at=$&flip_down
+  let offset_mv = 500*(trip_up+trip_down)
+  let hysteresis_mv = 1000*(trip_up-trip_down)
+  echo "offset_mv = $&offset_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+end
+.endc
+.end

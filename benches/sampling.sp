@@ -1,0 +1,61 @@
+sar10 sampling time constant against input level
+.include spice/sar10.spice
+
+.param level=0.9 step=5m
+
+* supplies and references
+vsupply vdd_s 0 {vdd}
+rsupply vdd_s vdd 1
+vrefp_s vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 10
+vrefn_s vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 10
+
+* differential step at a common level, 200 ohm a side
+vinp_s vinp_s 0 pwl(0 {level} 50n {level} 51n {level+step})
+rinp vinp_s vinp 200
+vinn_s vinn_s 0 pwl(0 {level} 50n {level} 51n {level-step})
+rinn vinn_s vinn 200
+
+* logic held in tracking through tie resistances
+rhi hi vdd 1k
+rlo lo 0 1k
+
+xdut vinp vinn vrefp vrefn vdd 0 comp
++ hi hi hi hi hi hi lo lo lo lo lo lo hi hi hi hi hi
++ hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo
++ hi lo hi lo lo sar10
+
+.control
+set levels = ( 0.45 0.675 0.9 1.125 1.35 )
+set names = ( 045 068 090 113 135 )
+let taus = vector(5)
+let index = 0
+foreach lv $levels
+  alterparam level = $lv
+  reset
+  tran 0.02n 160n
+  let held = v(xdut.bp9) - v(xdut.xp) - v(xdut.bn9) + v(xdut.xn)
+  meas tran held0 find held at=49n
+  meas tran held1 find held at=159n
+  let lo_level = held0 + 0.4*(held1 - held0)
+  let hi_level = held0 + 0.8*(held1 - held0)
+  meas tran t40 when held=lo_level cross=1
+  meas tran t80 when held=hi_level cross=1
+  let taus[index] = (t80 - t40)/log(3)*1e9
+  let index = index + 1
+end
+let tau045 = taus[0]
+let tau068 = taus[1]
+let tau090 = taus[2]
+let tau113 = taus[3]
+let tau135 = taus[4]
+let spread = 2*taus[2] - taus[0] - taus[4]
+echo "tau_045_ns = $&tau045"
+echo "tau_068_ns = $&tau068"
+echo "tau_090_ns = $&tau090"
+echo "tau_113_ns = $&tau113"
+echo "tau_135_ns = $&tau135"
+echo "spread_ns = $&spread"
+.endc
+.end

@@ -1,0 +1,41 @@
+"""Codes of the DC inputs against the endpoint line through the lowest and highest."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from sar_codes import WaveformError, endpoint_errors, read_codes, read_table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--table", default="dc_codes.txt")
+    parser.add_argument("--ideal", required=True, help="comma-separated codes whose centres are applied, in order")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        ideal = [int(code) for code in args.ideal.split(",")]
+        if not np.isfinite(args.vdd):
+            raise WaveformError("supply voltage unknown")
+        table = read_table(os.path.join(folder, args.table))
+        _, codes = read_codes(table, args.vdd)
+        if len(codes) < len(ideal):
+            raise WaveformError(f"{len(codes)} conversions, {len(ideal)} expected")
+        codes = codes[: len(ideal)]
+        errors = endpoint_errors(ideal, codes)
+    except (WaveformError, ValueError) as error:
+        print(f"dc_codes_post: {error}", file=sys.stderr)
+        return 1
+
+    for target, code in zip(ideal, codes):
+        print(f"code_{target} = {code}")
+    print(f"max_error_lsb = {np.max(np.abs(errors)):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

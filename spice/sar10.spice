@@ -1,0 +1,115 @@
+* sar10 top level: both dac sides, sampling switches, comparator, bias and the logic interface buffers
+.subckt sar10 vinp vinn vrefp vrefn vdd vss comp p_pg5 p_pg6 p_pg7 p_pg8 p_pg9 p_pgt p_ng5 p_ng6
++ p_ng7 p_ng8 p_ng9 p_ngt p_d0 p_d1 p_d2 p_d3 p_d4 n_pg5 n_pg6 n_pg7 n_pg8 n_pg9 n_pgt n_ng5 n_ng6
++ n_ng7 n_ng8 n_ng9 n_ngt n_d0 n_d1 n_d2 n_d3 n_d4 sample_top sample_top_b sample_bottom
++ sample_bottom_b latch_clk
+
+* logic to analog buffers
+xbuf_p_pg5 p_pg5 vss vss vdd vdd p_pg5_a sky130_fd_sc_hd__buf_1
+xbuf_p_ng5 p_ng5 vss vss vdd vdd p_ng5_a sky130_fd_sc_hd__buf_1
+xbuf_p_pg6 p_pg6 vss vss vdd vdd p_pg6_a sky130_fd_sc_hd__buf_1
+xbuf_p_ng6 p_ng6 vss vss vdd vdd p_ng6_a sky130_fd_sc_hd__buf_1
+xbuf_p_pg7 p_pg7 vss vss vdd vdd p_pg7_a sky130_fd_sc_hd__buf_1
+xbuf_p_ng7 p_ng7 vss vss vdd vdd p_ng7_a sky130_fd_sc_hd__buf_1
+xbuf_p_pg8 p_pg8 vss vss vdd vdd p_pg8_a sky130_fd_sc_hd__buf_1
+xbuf_p_ng8 p_ng8 vss vss vdd vdd p_ng8_a sky130_fd_sc_hd__buf_1
+xbuf_p_pg9 p_pg9 vss vss vdd vdd p_pg9_a sky130_fd_sc_hd__buf_2
+xbuf_p_ng9 p_ng9 vss vss vdd vdd p_ng9_a sky130_fd_sc_hd__buf_2
+xbuf_p_pgt p_pgt vss vss vdd vdd p_pgt_a sky130_fd_sc_hd__buf_1
+xbuf_p_ngt p_ngt vss vss vdd vdd p_ngt_a sky130_fd_sc_hd__buf_1
+xbuf_p_d0 p_d0 vss vss vdd vdd p_d0_a sky130_fd_sc_hd__buf_1
+xbuf_p_d1 p_d1 vss vss vdd vdd p_d1_a sky130_fd_sc_hd__buf_1
+xbuf_p_d2 p_d2 vss vss vdd vdd p_d2_a sky130_fd_sc_hd__buf_1
+xbuf_p_d3 p_d3 vss vss vdd vdd p_d3_a sky130_fd_sc_hd__buf_1
+xbuf_p_d4 p_d4 vss vss vdd vdd p_d4_a sky130_fd_sc_hd__buf_2
+xbuf_n_pg5 n_pg5 vss vss vdd vdd n_pg5_a sky130_fd_sc_hd__buf_1
+xbuf_n_ng5 n_ng5 vss vss vdd vdd n_ng5_a sky130_fd_sc_hd__buf_1
+xbuf_n_pg6 n_pg6 vss vss vdd vdd n_pg6_a sky130_fd_sc_hd__buf_1
+xbuf_n_ng6 n_ng6 vss vss vdd vdd n_ng6_a sky130_fd_sc_hd__buf_1
+xbuf_n_pg7 n_pg7 vss vss vdd vdd n_pg7_a sky130_fd_sc_hd__buf_1
+xbuf_n_ng7 n_ng7 vss vss vdd vdd n_ng7_a sky130_fd_sc_hd__buf_1
+xbuf_n_pg8 n_pg8 vss vss vdd vdd n_pg8_a sky130_fd_sc_hd__buf_1
+xbuf_n_ng8 n_ng8 vss vss vdd vdd n_ng8_a sky130_fd_sc_hd__buf_1
+xbuf_n_pg9 n_pg9 vss vss vdd vdd n_pg9_a sky130_fd_sc_hd__buf_2
+xbuf_n_ng9 n_ng9 vss vss vdd vdd n_ng9_a sky130_fd_sc_hd__buf_2
+xbuf_n_pgt n_pgt vss vss vdd vdd n_pgt_a sky130_fd_sc_hd__buf_1
+xbuf_n_ngt n_ngt vss vss vdd vdd n_ngt_a sky130_fd_sc_hd__buf_1
+xbuf_n_d0 n_d0 vss vss vdd vdd n_d0_a sky130_fd_sc_hd__buf_1
+xbuf_n_d1 n_d1 vss vss vdd vdd n_d1_a sky130_fd_sc_hd__buf_1
+xbuf_n_d2 n_d2 vss vss vdd vdd n_d2_a sky130_fd_sc_hd__buf_1
+xbuf_n_d3 n_d3 vss vss vdd vdd n_d3_a sky130_fd_sc_hd__buf_1
+xbuf_n_d4 n_d4 vss vss vdd vdd n_d4_a sky130_fd_sc_hd__buf_2
+* sample_bottom_b drives the 20 input pmos gates, about 0.7 pF
+xbuf_sample_bottom_b sample_bottom_b vss vss vdd vdd sbb sky130_fd_sc_hd__buf_8
+xbuf_sample_bottom sample_bottom vss vss vdd vdd sb sky130_fd_sc_hd__buf_4
+xbuf_sample_top_b sample_top_b vss vss vdd vdd stb sky130_fd_sc_hd__buf_4
+xbuf_sample_top sample_top vss vss vdd vdd st sky130_fd_sc_hd__buf_2
+xbuf_latch_clk latch_clk vss vss vdd vdd lclk sky130_fd_sc_hd__buf_4
+
+* dac sides
+xdac_p xp yp bp5 bp6 bp7 bp8 bp9 bpt
++ p_pg5_a p_pg6_a p_pg7_a p_pg8_a p_pg9_a p_pgt_a
++ p_ng5_a p_ng6_a p_ng7_a p_ng8_a p_ng9_a p_ngt_a
++ p_d0_a p_d1_a p_d2_a p_d3_a p_d4_a vrefp vrefn vdd vss cdac
+xdac_n xn yn bn5 bn6 bn7 bn8 bn9 bnt
++ n_pg5_a n_pg6_a n_pg7_a n_pg8_a n_pg9_a n_pgt_a
++ n_ng5_a n_ng6_a n_ng7_a n_ng8_a n_ng9_a n_ngt_a
++ n_d0_a n_d1_a n_d2_a n_d3_a n_d4_a vrefp vrefn vdd vss cdac
+
+* input switches, one tgate unit per 4 dac units (at least one a branch)
+xsw_p9_0 vinp bp9 sb sbb vrefp vss tgate
+xsw_p9_1 vinp bp9 sb sbb vrefp vss tgate
+xsw_p9_2 vinp bp9 sb sbb vrefp vss tgate
+xsw_p9_3 vinp bp9 sb sbb vrefp vss tgate
+xsw_p8_0 vinp bp8 sb sbb vrefp vss tgate
+xsw_p8_1 vinp bp8 sb sbb vrefp vss tgate
+xsw_p7_0 vinp bp7 sb sbb vrefp vss tgate
+xsw_p6_0 vinp bp6 sb sbb vrefp vss tgate
+xsw_p5_0 vinp bp5 sb sbb vrefp vss tgate
+xsw_pt_0 vinp bpt sb sbb vrefp vss tgate
+xsw_n9_0 vinn bn9 sb sbb vrefp vss tgate
+xsw_n9_1 vinn bn9 sb sbb vrefp vss tgate
+xsw_n9_2 vinn bn9 sb sbb vrefp vss tgate
+xsw_n9_3 vinn bn9 sb sbb vrefp vss tgate
+xsw_n8_0 vinn bn8 sb sbb vrefp vss tgate
+xsw_n8_1 vinn bn8 sb sbb vrefp vss tgate
+xsw_n7_0 vinn bn7 sb sbb vrefp vss tgate
+xsw_n6_0 vinn bn6 sb sbb vrefp vss tgate
+xsw_n5_0 vinn bn5 sb sbb vrefp vss tgate
+xsw_nt_0 vinn bnt sb sbb vrefp vss tgate
+
+* top plates to vcm, two units a side; they carry common mode only
+xsw_xp_vcm0 xp vcm st stb vrefp vss tgate
+xsw_xp_vcm1 xp vcm st stb vrefp vss tgate
+xsw_xn_vcm0 xn vcm st stb vrefp vss tgate
+xsw_xn_vcm1 xn vcm st stb vrefp vss tgate
+* top plate short, four units: half of it adds to the input time constant
+xsw_short0 xp xn st stb vrefp vss tgate
+xsw_short1 xp xn st stb vrefp vss tgate
+xsw_short2 xp xn st stb vrefp vss tgate
+xsw_short3 xp xn st stb vrefp vss tgate
+
+* lsb top plate reset to its zero state, 500 ohm against 2.4 pF
+xy_p yp st vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xy_n yn stb vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias and comparator
+xbias vdd vss vrefp vrefn vbn vcm bias
+xpreamp xp xn pre_p pre_n vbn vdd vss preamp
+xlatch pre_p pre_n lclk latch_p latch_n vdd vss strongarm
+xbuf_comp latch_p vss vss vdd vdd comp sky130_fd_sc_hd__buf_1
+
+* wire load estimates
+cwvinp vinp vss 50f
+cwvinn vinn vss 50f
+cwrefp vrefp vss 100f
+cwrefn vrefn vss 100f
+cwvcm vcm vss 30f
+cwxp xp vss 20f
+cwxn xn vss 20f
+cwsb sb vss 40f
+cwsbb sbb vss 40f
+cwst st vss 20f
+cwstb stb vss 20f
+cwlclk lclk vss 10f
+.ends sar10
