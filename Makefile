@@ -12,7 +12,8 @@ NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/s
 LOGIC_RTL := rtl/sar_logic.sv
 COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 
-# multi-power-domain and probe cells are left out, as in the kit's flow
+# lpflow and probe cells are left out as in the kit's flow. dfrtn is left out too, so both
+# sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
 .PHONY: all clean
@@ -30,7 +31,6 @@ $(BUILD)/sar_logic_cosim.so: $(COSIM_RTL)
 	mv $(BUILD)/vlnggen/.so $@
 
 # synthesis
-# Both sampling-phase flops are clocked from one inverter (no dfrtn), so the pair switches together.
 $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic_synth.json &: $(LOGIC_RTL)
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/sar_logic_synth.log -p " \

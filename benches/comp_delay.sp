@@ -1,18 +1,17 @@
 comparator decision time at 0.9 mV overdrive
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt comp_bias_standin vbn vdd vss
-xres vdd vbn vss sky130_fd_pr__res_high_po w=0.69 l=230
-xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends comp_bias_standin
-
 .param pol=1
 .param full=0.475 fine=0.45m
 
 * supply and bias
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-xbias vbn vdd 0 comp_bias_standin
+vrefp_src refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn_src refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+xbias vdd 0 vrefp vrefn vbn vcm_bias bias
 
 * dac-like source, full scale the wrong way then 0.9 mV the right way
 vinp inp_src 0 pwl(0 {0.9-pol*full} 71.4n {0.9-pol*full} 72.4n {0.9+pol*fine})
@@ -31,6 +30,9 @@ xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 xpre inp inn prep pren vbn vdd 0 preamp
 xlatch prep pren clk outp outn vdd 0 strongarm
 xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
+
+* the latch resolves in far less than the default step, so a loose tolerance lets it decide by truncation error
+.option reltol=1e-4
 
 .control
 save v(clk) v(outp) v(vdd_src) v(xlatch.latchp) v(xlatch.latchn)

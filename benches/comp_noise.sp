@@ -1,16 +1,16 @@
 comparator input-referred noise
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt comp_bias_standin vbn vdd vss
-xres vdd vbn vss sky130_fd_pr__res_high_po w=0.69 l=230
-xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends comp_bias_standin
-
 * supply and bias
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-xbias vbn vdd 0 comp_bias_standin
+vrefp_src refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn_src refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+xbias vdd 0 vrefp vrefn vbn vcm_bias bias
 
+* estimate from .noise (ngspice has no periodic noise analysis): the preamp with the latch in reset as its load
 * dac-like source, noiseless because the dac noise is counted as kt/c
 vcm cm 0 0.9
 vdiff inp_src cm dc 0 ac 1

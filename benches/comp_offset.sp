@@ -1,11 +1,6 @@
 comparator offset from slow ramps up and down
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt comp_bias_standin vbn vdd vss
-xres vdd vbn vss sky130_fd_pr__res_high_po w=0.69 l=230
-xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends comp_bias_standin
-
 * 0.1 mV a clock period, from -15.5 mV to +15.5 mV and back
 .param span=31m period=71.4n
 .param start=200n ramp={span/0.1m*period}
@@ -13,7 +8,11 @@ xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * supply and bias
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-xbias vbn vdd 0 comp_bias_standin
+vrefp_src refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn_src refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+xbias vdd 0 vrefp vrefn vbn vcm_bias bias
 
 * dac-like source
 vinp inp_src 0 pwl(0 {0.9-span/2} {start} {0.9-span/2} {start+ramp} {0.9+span/2} {start+2*ramp} {0.9-span/2})

@@ -28,11 +28,9 @@ xlogic clk rst_n comp
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid vdd 0 sar_logic
 
 .control
-shell python3 -c "import time; open('start_time.txt', 'w').write(repr(time.time()))"
 save vdd vdd#branch clk sample_top sample_bottom sample_bottom_b latch_clk p_pg9 p_pg8 p_ng9 p_ngt n_pgt n_pg8 p_d0 n_d0
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid
-tran 0.05n 3.1u
-shell python3 -c "import time; open('run_time.txt', 'w').write('%.2f' % (time.time() - float(open('start_time.txt').read())))"
+tran 0.5n 3.1u
 
 let tper = 1/14e6
 let half = mean(v(vdd))/2
@@ -73,7 +71,6 @@ meas tran t_valid_fall when v(valid)=$&half fall=1
 meas tran t_p_d0_fall when v(p_d0)=$&half fall=1
 meas tran t_n_pg8_fall when v(n_pg8)=$&half fall=1
 let top_fall_cycle = (t_top_fall - te0)/tper
-
 let bottom_fall_cycle = (t_bottom_fall - te0)/tper
 let bottom_b_rise_cycle = (t_bottom_b_rise - te0)/tper
 let latch_first_cycle = (t_latch_first - te0)/tper
@@ -91,7 +88,6 @@ let valid_width_cycles = (t_valid_fall - t_valid_rise)/tper
 let clk_to_pg9_ns = (t_pg9_fall - te0 - 4*tper)*1e9
 let clk_to_latch_ns = (t_latch_first - te0 - 4.5*tper)*1e9
 echo "top_fall_cycle = $&top_fall_cycle"
-
 echo "bottom_fall_cycle = $&bottom_fall_cycle"
 echo "bottom_b_rise_cycle = $&bottom_b_rise_cycle"
 echo "latch_first_cycle = $&latch_first_cycle"
@@ -114,6 +110,8 @@ meas tran supply_current avg vdd#branch from=$&tstart to=$&tstop
 let logic_power_uw = -supply_current*mean(v(vdd))*1e6
 echo "logic_power_uw = $&logic_power_uw"
 
+* run time, netlist loading included
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split(); p = os.getppid(); p = p if open('/proc/%d/comm' % p).read().strip() == 'ngspice' else int(stat(p)[1]); age = float(open('/proc/uptime').read().split()[0]) - int(stat(p)[19]) / os.sysconf('SC_CLK_TCK'); print('%.1f' % age, file=open('run_time.txt', 'w'))"
 fopen timefile run_time.txt
 fread run_time $timefile length
 fclose $timefile

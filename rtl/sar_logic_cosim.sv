@@ -5,7 +5,9 @@ module sar_logic_cosim (
 );
 
     // reset starts high, so that a low rst_n at time zero is a falling edge and resets the core
+    /* verilator lint_off PROCASSINIT */
     logic reset_n = 1'b1;
+    /* verilator lint_on PROCASSINIT */
     always @* reset_n = in[1];
 
     sar_logic logic_core (
