@@ -16,8 +16,34 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean
+.PHONY: all clean test convert pytest signoff
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice
+
+VENV := $(BUILD)/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(CONFIGS))
+
+# python packages for the post scripts and tests
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# main job: the convert testbench at the typical corner
+convert: all $(VENV)/ready
+	signoff sim signoff/sar10.toml convert --corner tt
+
+pytest: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
+
+# every configuration, then the open items
+signoff: all $(VENV)/ready
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: pytest signoff
 
 # d_cosim model
 # The shim is patched because it tests output bits with (1 << i), which is an int

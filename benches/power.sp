@@ -7,12 +7,15 @@ sar10 power: four conversions at 1 MS/s with the logic as kit-cell transistors
 .include benches/supplies.spice
 .include benches/dc_inputs.spice
 
+* the kit-cell flops misclock when one time step spans a clock edge, so the truncation error is held tight
+.option trtol=1 klu
+
 xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
 + valid vdd 0 converter
 
 .control
 save i(vsupply) i(vrefp_s) i(vrefn_s) v(xconv.xadc.vbn) v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 0.5n 5.1u 0 0.2n
+tran 0.5n 5.1u
 
 * conversions 1 to 4, each from the clock edge that starts its cycle 0
 let start = 14.5/14e6

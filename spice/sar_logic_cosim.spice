@@ -1,4 +1,4 @@
-.subckt sar_logic_cosim clk rst_n comp p_pg5 p_pg6 p_pg7 p_pg8 p_pg9 p_pgt p_ng5 p_ng6
+.subckt sar_logic clk rst_n comp p_pg5 p_pg6 p_pg7 p_pg8 p_pg9 p_pgt p_ng5 p_ng6
 + p_ng7 p_ng8 p_ng9 p_ngt p_d0 p_d1 p_d2 p_d3 p_d4 n_pg5 n_pg6 n_pg7 n_pg8 n_pg9 n_pgt
 + n_ng5 n_ng6 n_ng7 n_ng8 n_ng9 n_ngt n_d0 n_d1 n_d2 n_d3 n_d4 sample_top sample_top_b
 + sample_bottom sample_bottom_b latch_clk data0 data1 data2 data3 data4 data5 data6
@@ -30,4 +30,4 @@ aout [d_valid d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_
 + p_d2 p_d1 p_d0 p_ngt p_ng9 p_ng8 p_ng7 p_ng6 p_ng5 p_pgt p_pg9 p_pg8 p_pg7 p_pg6 p_pg5]
 + sar_logic_out
 .model sar_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
-.ends sar_logic_cosim
+.ends sar_logic

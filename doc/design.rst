@@ -1,0 +1,98 @@
+Design of sar10
+===============
+
+sar10 samples a differential input on the MSB half of a split capacitive DAC and resolves ten
+bits in ten clock cycles with a two-stage preamplifier and a StrongARM latch. The logic runs from
+the 14 MHz clock and needs 14 cycles a conversion, so one conversion takes 1 us.
+
+Conversion
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Clock edge
+     - Action
+   * - rise, cycle 0
+     - data[9:0] and valid are updated. MSB drivers turn off, LSB drivers return to their zero
+       state, top-plate and Y switches close.
+   * - fall, cycle 0
+     - Input switches close. The MSB bottom plates and the termination unit track the input.
+   * - rise, cycle 3
+     - Top-plate and Y switches open. This is the sampling instant.
+   * - fall, cycle 3
+     - Input switches open. The input may change from here on.
+   * - rise, cycle 4
+     - MSB drivers are enabled with the trial code 1000000000, and the termination unit is driven
+       to its zero state.
+   * - fall, cycles 4 to 13
+     - The latch fires (latch_clk is high for the low half of the cycle).
+   * - rise, cycles 5 to 13 and the next cycle 0
+     - The logic keeps the trial bit if comp is low, clears it if comp is high, and sets the next
+       trial bit.
+
+The P-side bottom plate of bit k sits at VREFN + D(k)(VREFP - VREFN) and the N side at the
+complement. comp is high when X_p is above X_n, which means that the DAC code is too high.
+
+Split DAC
+---------
+
+Each side has an MSB sub-array (16, 8, 4, 2 and 1 units for bits 9 to 5, plus the termination
+unit) and an LSB sub-array (16, 8, 4, 2 and 1 units for bits 4 to 0), joined by the bridge Cb
+between X and Y. The unit is a 6 x 6 um cap_mim_m3_1 (75.6 fF at the nominal corner, mismatch
+sigma 0.076 %). Only the MSB sub-array and the termination unit sample the input, 32 units a side.
+The LSB plates are always driven and Y is reset to the LSB zero state, so Y stays between the
+references. The LSB weights are exact for Cb = C(1 + Cpy/31C). The schematic estimates Cpy at
+17 fF (15 fF of wiring and the reset switch junction), which gives a 6.02 x 6.02 um bridge. The
+drawn core will replace the estimate with the extracted value.
+
+MSB and termination plates are driven by split-gate inverters between VREFP and VREFN
+(nfet_01v8 0.5 um and pfet_01v8 1 um wide per unit, L = 0.15 um) so that both devices can be off
+while the input switch holds the plate. The LSB plates use plain inverters of half that strength,
+because a settling error on Y reaches X divided by 32. The n-wells of the drivers are at VDD.
+
+Switches
+--------
+
+Every switch that passes mid-scale is a tgate unit of nfet_01v8_lvt 2/0.15 um and
+pfet_01v8_lvt 10/0.35 um with its n-well at VREFP. A width ratio of 5 keeps the on-resistance
+flat from 0.45 to 1.35 V. The input of each side has ten units (four on bit 9, two on bit 8, one
+each on bits 7, 6, 5 and the termination unit). Each top plate reaches VCM through two units and
+the two top plates are shorted by four. The Y switches work at a reference and use standard
+devices (nfet_01v8 2/0.15 um to VREFN, pfet_01v8 4/0.15 um to VREFP).
+
+Comparator and bias
+-------------------
+
+The preamplifier has two resistively loaded stages. The first has a 32/0.5 um nfet_01v8 input
+pair and 1.41 x 68 um res_high_po loads, the second an 8/0.5 um pair with the same loads. Each
+tail is four nfet_01v8 4/1 um units mirrored from vbn, about 77 uA in all at tt. The StrongARM
+latch drives one equal inverter from each of its nodes, and those set a NOR SR latch that holds
+the decision while latch_clk is low.
+
+The bias is a beta multiplier (K = 4) on a res_high_po_1p41 resistor with low-Vt PMOS mirrors. A
+weak pull-up and a sense device form the start-up branch, which carries only leakage once the
+core runs. Two mirror units feed a diode-connected nfet_01v8 4/1 um at 10 uA, whose gate is vbn.
+VCM comes from 500 kohm of res_high_po_0p35 between the references, decoupled by 8 pF of MIM.
+
+Logic
+-----
+
+rtl/sar_logic.sv holds a 4-bit cycle counter, the 10-bit code register and output registers.
+Every output that reaches the analog blocks comes straight from a register, except latch_clk,
+which is one gate after clk. The synthesised netlist has 147 sky130_fd_sc_hd cells. Each logic
+output reaches the analog blocks through a sky130_fd_sc_hd buffer, and comp enters the logic
+through one. The code testbenches run the logic in d_cosim (Verilator), and the power testbench
+runs the synthesised kit cells as transistors.
+
+The logic flow run must hold two port rules. Driver gates must be valid within 3 ns of the rising
+edge. comp arrives up to 30 ns after latch_clk, which is launched by the falling edge, and is
+captured at the next rising edge, buffer delays included.
+
+Simulation notes
+----------------
+Every MOSFET of the project's own blocks carries junction areas. The kit's standard-cell netlists
+carry none, so their drain junctions are missing from the buffers and the logic. Wire loads on
+X, Y, the bottom plates, the references, VCM and the switch phases are estimates and are marked
+so in the netlists.

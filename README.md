@@ -20,7 +20,29 @@ sub-arrays of cap_mim_m3_1 units joined by a bridge capacitor. The converter run
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim signoff/sar10.toml BENCH --corner CORNER` on the schematic (the
+transistor netlists of spice/ with estimated wire loads, logic in d_cosim unless noted). The full
+`signoff run` in CI repeats every row at its corners.
+
+| Row | Limit | Figure | Corners | From |
+|---|---|---|---|---|
+| convert | at most 1 LSB | 0.34 LSB | tt | schematic |
+| dc_codes | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | schematic; the extracted core is not drawn yet |
+| fast_codes (stretch) | at most 1 LSB | 0 LSB | tt | schematic |
+| power | at most 400 uW | POWER_FIGURE | tt | schematic, logic as kit-cell transistors |
+| reference_charge (reported) | none | REFERENCE_FIGURE | tt | schematic |
+| bias_startup | at most 10 us | 1.2 to 1.8 us | tt, ss_hot, ss_cold, ff_cold | schematic |
+| comp_delay | at most 30 ns | 0.36 ns | ss_hot, ss_cold | schematic |
+| comp_offset | mean plus and minus 3 sigma within 10 mV | -3.85 to +3.49 mV (sigma 1.22 mV) | tt, 30 samples | schematic |
+| comp_noise | at most 400 uV rms | 184 to 249 uV rms, an estimate from .noise | tt, ss_hot, ss_cold, ff_cold | schematic |
+| dnl, missing_codes, sndr, agreement | 0.6 LSB, 0, 56 dB, 1 LSB | not built | | model (pending) |
+| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | 0, 0, 0 ns, 0 ns, 0 | not built | | logic (pending) |
+
+The sampling testbench has no row. It gives the input time constant with the source, the input
+switch and half the top-plate short: at most 1.94 ns at mid-scale (ss_cold), with a spread
+2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) of 0.17 ns at tt, 0.40 ns at ss_hot, 1.05 ns at ss_cold
+and 0.04 ns at ff_cold. The convert testbench keeps Y_p within 0.37 to 1.33 V and Y_n within
+0.46 to 1.43 V at tt. Open items are listed in signoff/pending.
 
 ## Use
 
