@@ -3,6 +3,9 @@ sar10 convert: back-to-back conversions of a -1 dBFS 100 kHz sine at 14 MHz
 .include spice/sar_logic_cosim.spice
 .include benches/converter.spice
 
+* the latch regenerates within one default time step, so the truncation error is held tight
+.option trtol=1 klu
+
 .param period={1/14meg} fin=100k amplitude={0.5*0.8913}
 .include benches/supplies.spice
 
@@ -17,7 +20,7 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xconv.xadc.yp) v(xconv.xadc.yn)
-tran 0.5n 16.4u 0 0.2n
+tran 0.5n 16.4u
 
 * lsb top plates over whole conversions
 meas tran y_p_min_v min v(xconv.xadc.yp) from=1.2u to=16.4u

@@ -3,6 +3,9 @@ sar10 fast_codes: eight dc inputs at 28 MHz
 .include spice/sar_logic_cosim.spice
 .include benches/converter.spice
 
+* the latch regenerates within one default time step, so the truncation error is held tight
+.option trtol=1 klu
+
 .param period={1/28meg}
 .include benches/supplies.spice
 .include benches/dc_inputs.spice
@@ -12,7 +15,7 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 0.25n 4.1u 0 0.1n
+tran 0.25n 4.1u
 set wr_singlescale
 set wr_vecnames
 linearize v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)

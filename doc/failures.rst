@@ -3,8 +3,35 @@ Design failures
 
 Each entry names a failure met while the converter was designed, its cause and the fix.
 
-d_cosim outputs above bit 31
-----------------------------
-The d_cosim model of the logic drove only its low 32 outputs. The shim that ``ngspice vlnggen``
-compiles tests each output bit with ``(1 << i)``, an ``int``, and the logic has 50 outputs. The
-Makefile builds from a copy of the shim with ``1ULL``.
+Logic outputs above bit 31 in d_cosim
+-------------------------------------
+In the d_cosim view of the logic, sample_top and sample_top_b were both high and valid stayed
+high. The shim that ``ngspice vlnggen`` compiles tests each output bit with ``1 << i``, an
+``int``, and the logic has 50 outputs. The Makefile builds from a copy of the shim that shifts
+``1ULL``.
+
+Reset at time zero in d_cosim
+-----------------------------
+With rst_n low from time zero, the d_cosim logic did nothing until the first clock edge and the
+P-side drivers started on. Verilator acts on edges only. The wrapper starts its copy of rst_n
+high, so the first evaluation sees a falling edge.
+
+Kit-cell flops misclocked in the transient
+------------------------------------------
+The synthesised logic as kit-cell transistors lost a bit and counted backwards (codes 895, 895
+and 0 where 1023, 0 and 677 were due). One 0.47 ns time step spanned the clock edge at the
+default truncation tolerance. The power testbench sets ``trtol=1``, which puts steps of 30 to
+50 ps on the edges.
+
+StrongARM repeated its last decision
+------------------------------------
+The first latch fed its internal nodes straight into a NAND SR latch. The load on each node
+depended on the state held, and the latch repeated its previous decision with 26 mV at its
+input. Each latch node now drives one equal inverter, and the inverters set a NOR SR latch.
+
+Latch decided by truncation error
+---------------------------------
+With the default tolerances and time steps of 0.1 ns or more, the comparator testbench decided
+the wrong way with 300 mV at the latch input. The latch regenerates in 0.1 to 0.2 ns, shorter
+than the step. The comparator testbenches set ``reltol=1e-4``, and the converter testbenches set
+``trtol=1``. Runs with 10 ps steps gave the same decisions and trip points.

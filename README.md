@@ -26,11 +26,11 @@ transistor netlists of spice/ with estimated wire loads, logic in d_cosim unless
 
 | Row | Limit | Figure | Corners | From |
 |---|---|---|---|---|
-| convert | at most 1 LSB | 0.34 LSB | tt | schematic |
+| convert | at most 1 LSB | 0.33 LSB | tt | schematic |
 | dc_codes | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | schematic; the extracted core is not drawn yet |
-| fast_codes (stretch) | at most 1 LSB | 0 LSB | tt | schematic |
-| power | at most 400 uW | POWER_FIGURE | tt | schematic, logic as kit-cell transistors |
-| reference_charge (reported) | none | REFERENCE_FIGURE | tt | schematic |
+| fast_codes (stretch) | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold | schematic |
+| power | at most 400 uW | 200 uW (codes 4, 1020, 161 and 862 exact) | tt | schematic, logic as kit-cell transistors |
+| reference_charge (reported) | none | 7.9 pC a conversion from VREFP (7.9 pC into VREFN) | tt | schematic |
 | bias_startup | at most 10 us | 1.2 to 1.8 us | tt, ss_hot, ss_cold, ff_cold | schematic |
 | comp_delay | at most 30 ns | 0.36 ns | ss_hot, ss_cold | schematic |
 | comp_offset | mean plus and minus 3 sigma within 10 mV | -3.85 to +3.49 mV (sigma 1.22 mV) | tt, 30 samples | schematic |
@@ -54,7 +54,9 @@ tools listed below on the image) and run:
 | `make convert` | builds the logic, then runs the convert testbench at the typical corner and prints the codes |
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`.ci/run` installs the Debian packages that these need and then calls `make test`.
+`.ci/run` installs the Debian packages that these need and then calls `make test`. The power
+testbench is the longest run, about 14 minutes of one core, because the synthesised logic runs
+as 2,000 kit-cell transistors. The convert testbench takes under 3 minutes.
 
 Required tools: signoff (the project's sign-off), ngspice 45 with XSPICE and `vlnggen`,
 Verilator, Yosys with read_slang, GNU make, g++, Python 3 with venv, and the sky130A PDK under
