@@ -16,7 +16,7 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff
+.PHONY: all clean test convert pytest signoff plots
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice
 
 VENV := $(BUILD)/venv
@@ -44,6 +44,16 @@ signoff: all $(VENV)/ready
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# datasheet plots in doc/plots, from the convert testbench at tt and the sampling testbench
+PLOTS_VENV := $(BUILD)/venv-plots
+plots: all $(VENV)/ready
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install -q --no-cache-dir numpy matplotlib
+	signoff sim signoff/sar10.toml convert --corner tt
+	signoff sim signoff/sar10.toml sampling
+	$(PLOTS_VENV)/bin/python scripts/plots.py --convert $(BUILD)/signoff/sar10.sim.convert/spec/convert/tt/convert_codes.txt \
+		--sampling $(foreach corner,tt ss_hot ss_cold ff_cold,$(BUILD)/signoff/sar10.sim.sampling/spec/sampling/$(corner)/run.log)
 
 # d_cosim model
 # The shim is patched because it tests output bits with (1 << i), which is an int

@@ -1,4 +1,3 @@
-* converter and its logic, either view of sar_logic
 .subckt converter vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6
 + data7 data8 data9 valid vdd vss
 xlogic clk rst_n comp p_pg5 p_pg6 p_pg7 p_pg8 p_pg9 p_pgt p_ng5 p_ng6 p_ng7 p_ng8 p_ng9 p_ngt

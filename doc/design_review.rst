@@ -21,8 +21,8 @@ their run; "schematic" means the transistor netlists of spice/ with estimated wi
        top plates and the mid-scale inputs are not refreshed.
      - Every switch that passes mid-scale (input gates, top plates to VCM, top-plate short) is a
        tgate unit of nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 10/0.35 with its n-well at VREFP.
-     - sampling testbench at all four corners; dc_codes at ss_cold. Both ran with signoff sim on
-       the schematic (figures in the README).
+     - sampling testbench at all four corners (signoff sim); dc_codes at every corner, ss_cold
+       included (signoff run). Figures are in the README.
    * - R2
      - serious
      - A time constant of about 20 ns at mid-scale and 2 to 7 ns at the ends gives HD3 near

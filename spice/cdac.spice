@@ -1,4 +1,3 @@
-* one side of the split dac: msb and lsb sub-arrays, termination unit, bridge and drivers
 .subckt cdac top top_lsb bot5 bot6 bot7 bot8 bot9 bott pg5 pg6 pg7 pg8 pg9 pgt ng5 ng6 ng7 ng8 ng9 ngt d0 d1 d2 d3 d4 vrefp vrefn vdd vss
 
 * msb sub-array, 6x6 um units set by the dnl row (75.6 fF, 0.076 % sigma)
