@@ -1,5 +1,22 @@
 bias start-up from an all-zero state
 
+* preamp tails on vbn, ten 4/1 units
+.subckt tail_load vbn vdd vss
+xl1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl10 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rtail vdd tail 4k
+* estimated wire load
+cvbn vbn vss 0.1p
+.ends tail_load
+
 * supply and reference ramps
 vsup sup 0 pwl(0 0 1u {vdd})
 rsup sup vdd 1
@@ -11,20 +28,7 @@ rrn refn vrefn 10
 
 xdut vddb 0 vrefp vrefn vbn vcm bias
 
-* preamp tails on vbn
-xl1 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl3 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl4 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl5 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl6 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl7 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl8 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl9 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl10 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rtail vdd tail 4k
-* estimated wire load
-cvbn vbn 0 0.1p
+xload vbn vdd 0 tail_load
 
 * top-plate charge, 0.1 pc a conversion
 ivcm vcm 0 pulse(0 1u 10u 1n 1n 99n 1u)
@@ -39,22 +43,10 @@ rrnc refnc vrefnc 10
 
 xcopy vddc 0 vrefpc vrefnc vbnc vcmc bias
 
-xlc1 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc2 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc3 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc4 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc5 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc6 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc7 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc8 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc9 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlc10 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rtailc vddc tailc 4k
-* estimated wire load
-cvbnc vbnc 0 0.1p
+xloadc vbnc vddc 0 tail_load
 
 .ic v(xcopy.nb)=0.7 v(xcopy.pg)={vdd-0.8} v(xcopy.ns)=0.07 v(vbnc)=0.7 v(xcopy.st)=0
-.ic v(vcmc)={(vrefp+vrefn)/2} v(tailc)={vdd-0.4}
+.ic v(vcmc)={(vrefp+vrefn)/2} v(xloadc.tail)={vdd-0.4}
 
 .control
 save time v(vcm) i(vidd)

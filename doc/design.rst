@@ -67,7 +67,7 @@ Comparator and bias
 
 The preamplifier has two resistively loaded stages. The first has a 32/0.5 um nfet_01v8 input
 pair and 1.41 x 68 um res_high_po loads, the second an 8/0.5 um pair with the same loads. Each
-tail is four nfet_01v8 4/1 um units mirrored from vbn, about 77 uA in all at tt. The StrongARM
+tail is four nfet_01v8 4/1 um units mirrored from vbn, 80 uA in all at the nominal 10 uA a unit. The StrongARM
 latch drives one equal inverter from each of its nodes, and those set a NOR SR latch that holds
 the decision while latch_clk is low.
 

@@ -35,3 +35,9 @@ With the default tolerances and time steps of 0.1 ns or more, the comparator tes
 the wrong way with 300 mV at the latch input. The latch regenerates in 0.1 to 0.2 ns, shorter
 than the step. The comparator testbenches set ``reltol=1e-4``, and the converter testbenches set
 ``trtol=1``. Runs with 10 ps steps gave the same decisions and trip points.
+
+Power figures voided by the code check
+--------------------------------------
+The first full run of the power testbench gave no figure. Its post script expected five codes,
+but the run ended 5.1 us in, before the fifth valid pulse had fallen. The power window covers
+conversions 1 to 4, and the post script now checks the four codes that the run completes.

@@ -110,7 +110,7 @@ xdum33 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xdum34 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xdum35 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* msb split-gate drivers, 0.5/1 um per unit: 0.25 lsb well inside 20 ns at ss_cold
+* msb split-gate drivers, 0.5/1 um per unit, sized for 20 ns: fast_codes (17.9 ns half cycles, preamp included) converts exactly at ss_cold
 xpd9 bot9 pg9 vrefp vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnd9 bot9 ng9 vrefn vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd8 bot8 pg8 vrefp vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

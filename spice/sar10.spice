@@ -3,7 +3,7 @@
 + n_ng7 n_ng8 n_ng9 n_ngt n_d0 n_d1 n_d2 n_d3 n_d4 sample_top sample_top_b sample_bottom
 + sample_bottom_b latch_clk
 
-* logic to analog buffers
+* logic to analog buffers: buf_1 for gates under 10 fF, buf_2 for the 16-unit drivers (about 30 fF)
 xbuf_p_pg5 p_pg5 vss vss vdd vdd p_pg5_a sky130_fd_sc_hd__buf_1
 xbuf_p_ng5 p_ng5 vss vss vdd vdd p_ng5_a sky130_fd_sc_hd__buf_1
 xbuf_p_pg6 p_pg6 vss vss vdd vdd p_pg6_a sky130_fd_sc_hd__buf_1
