@@ -1,114 +1,115 @@
 .subckt cdac top top_lsb bot5 bot6 bot7 bot8 bot9 bott pg5 pg6 pg7 pg8 pg9 pgt ng5 ng6 ng7 ng8 ng9 ngt d0 d1 d2 d3 d4 vrefp vrefn vdd vss
 
-* msb sub-array, 6x6 um units set by the dnl row (75.6 fF, 0.076 % sigma)
-xm9_0 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_1 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_2 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_3 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_4 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_5 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_6 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_7 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_8 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_9 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_10 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_11 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_12 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_13 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_14 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm9_15 top bot9 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_0 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_1 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_2 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_3 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_4 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_5 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_6 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm8_7 top bot8 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm7_0 top bot7 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm7_1 top bot7 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm7_2 top bot7 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm7_3 top bot7 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm6_0 top bot6 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm6_1 top bot6 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xm5_0 top bot5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* msb sub-array, 8x8 um units set by the dnl rows (133 fF, 0.058 % sigma)
+xm9_0 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_1 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_2 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_3 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_4 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_5 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_6 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_7 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_8 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_9 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_10 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_11 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_12 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_13 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_14 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm9_15 top bot9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_0 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_1 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_2 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_3 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_4 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_5 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_6 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm8_7 top bot8 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm7_0 top bot7 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm7_1 top bot7 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm7_2 top bot7 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm7_3 top bot7 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm6_0 top bot6 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm6_1 top bot6 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xm5_0 top bot5 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * termination unit
-xmt top bott sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xmt top bott sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * lsb sub-array
-xl4_0 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_1 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_2 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_3 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_4 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_5 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_6 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_7 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_8 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_9 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_10 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_11 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_12 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_13 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_14 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl4_15 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_0 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_1 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_2 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_3 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_4 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_5 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_6 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl3_7 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl2_0 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl2_1 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl2_2 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl2_3 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl1_0 top_lsb lsb1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl1_1 top_lsb lsb1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xl0_0 top_lsb lsb0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xl4_0 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_1 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_2 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_3 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_4 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_5 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_6 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_7 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_8 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_9 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_10 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_11 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_12 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_13 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_14 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl4_15 top_lsb lsb4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_0 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_1 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_2 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_3 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_4 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_5 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_6 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl3_7 top_lsb lsb3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl2_0 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl2_1 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl2_2 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl2_3 top_lsb lsb2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl1_0 top_lsb lsb1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl1_1 top_lsb lsb1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xl0_0 top_lsb lsb0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* bridge, 0.66 % over the unit for 17 fF on top_lsb (31 cb = 31 c + cpy)
-xcb top_lsb top sky130_fd_pr__cap_mim_m3_1 w=6.02 l=6.02
+* bridge, capm on x so that its met3 plate couples to neighbours on y
+* 0.49 % over the unit for an estimated cpy of 20 ff (cb = c (1 + cpy/31c))
+xcb top top_lsb sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02
 
 * dummy ring, both plates grounded
-xdum0 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum1 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum2 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum3 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum4 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum5 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum6 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum7 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum8 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum9 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum10 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum11 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum12 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum13 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum14 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum15 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum16 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum17 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum18 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum19 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum20 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum21 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum22 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum23 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum24 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum25 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum26 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum27 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum28 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum29 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum30 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum31 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum32 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum33 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum34 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xdum35 vss vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xdum0 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum1 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum2 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum3 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum4 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum5 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum6 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum7 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum8 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum9 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum10 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum11 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum12 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum13 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum14 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum15 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum16 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum17 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum18 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum19 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum20 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum21 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum22 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum23 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum24 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum25 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum26 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum27 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum28 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum29 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum30 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum31 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum32 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum33 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum34 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum35 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * msb split-gate drivers, 0.5/1 um per unit, sized for 20 ns: fast_codes (17.9 ns half cycles, preamp included) converts exactly at ss_cold
 xpd9 bot9 pg9 vrefp vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -136,18 +137,4 @@ xnl1 lsb1 d1 vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xpl0 lsb0 d0 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnl0 lsb0 d0 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load estimates
-cwtop top vss 30f
-cwlsb top_lsb vss 15f
-cwb9 bot9 vss 11f
-cwb8 bot8 vss 7f
-cwb7 bot7 vss 5f
-cwb6 bot6 vss 4f
-cwb5 bot5 vss 3f
-cwbt bott vss 3f
-cwl4 lsb4 vss 11f
-cwl3 lsb3 vss 7f
-cwl2 lsb2 vss 5f
-cwl1 lsb1 vss 4f
-cwl0 lsb0 vss 3f
 .ends cdac
