@@ -2,6 +2,8 @@ cdac bit weights, bridge and top-plate parasitics on one side's split array
 
 * lone reference mim, the size of xcb in the cdac
 .param bridge_w=8.02 bridge_l=8.02
+.csparam bridge_w={bridge_w}
+.csparam bridge_l={bridge_l}
 .param vcm=0.9 first=100n slot=100n half=50n
 
 * copy a: x held at vcm, y floating, every bit stepped alone
@@ -166,8 +168,10 @@ meas tran y_low min v(y_a) from=90n to=1.2u
 meas tran y_high max v(y_a) from=90n to=1.2u
 
 set numdgt=10
-echo "* charges in C for a reference step of dv" > cdac_weights.txt
+echo "* charges in C for a reference step of dv (V), reference mim size in um" > cdac_weights.txt
 print dv >> cdac_weights.txt
+print bridge_w >> cdac_weights.txt
+print bridge_l >> cdac_weights.txt
 foreach name b9 b8 b7 b6 b5 bt b4 b3 b2 b1 b0 yl4 yl3 yl2 yl1 yl0 ybridge ytotal reference
   print q_$name >> cdac_weights.txt
 end

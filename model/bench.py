@@ -67,11 +67,13 @@ def simulate(folder, deck):
 
 def figures(array):
     corner = capacitors.cap_corner(array)
+    unit_mim = capacitors.mim_capacitance(capacitors.UNIT_UM, capacitors.UNIT_UM, corner)
     dnl_values, steps = capacitors.systematic(array)
     runs = {}
     for name, coefficient in (("combined", capacitors.MISMATCH_UM), ("older", capacitors.OLDER_MISMATCH_UM)):
         runs[name] = capacitors.monte_carlo(
             array,
+            unit_mim,
             capacitors.unit_sigma(coefficient, corner),
             capacitors.bridge_sigma(coefficient, array, corner),
             draws=DRAWS,
@@ -91,6 +93,7 @@ def figures(array):
         f"unit_sigma_percent = {100 * capacitors.unit_sigma(capacitors.MISMATCH_UM, corner):.4f}",
         f"cpy_ff = {array.cpy * 1e15:.3f}",
         f"cxy_ff = {array.cxy * 1e15:.3f}",
+        f"unit_parasitic_ff = {(array.unit - unit_mim) * 1e15:.3f}",
         f"draws = {DRAWS}",
     ]
 

@@ -12,7 +12,9 @@ compares P against N, so its threshold is the mean of the two sides' u(D).
 
 Mismatch follows the SKY130 combined device models (global model parameters, sw_mm_cmim;
 continuous capacitor models, MIM capacitor): every cap_mim_m3_1 instance gets its own draw
-of sigma(dC/C) = sw_mm_cmim / sqrt(Wc Lc), with Wc = W + sw_cap_mim_dw.
+of sigma(dC/C) = sw_mm_cmim / sqrt(Wc Lc), with Wc = W + sw_cap_mim_dw. The draw scales the
+MIM alone, so mismatch and cap corners enter as changes of MIM capacitance added to measured
+bit capacitances that also hold the extracted fringe and wiring.
 """
 
 import math
@@ -54,6 +56,7 @@ CHARGE_NAMES = (
     ["q_b9", "q_b8", "q_b7", "q_b6", "q_b5", "q_bt", "q_b4", "q_b3", "q_b2", "q_b1", "q_b0"]
     + ["q_yl4", "q_yl3", "q_yl2", "q_yl1", "q_yl0", "q_ybridge", "q_ytotal", "q_reference"]
 )
+FILE_NAMES = ["dv", "bridge_w", "bridge_l"] + CHARGE_NAMES
 
 
 class ChargeError(ValueError):
@@ -83,7 +86,7 @@ def read_charges(path):
             raise ChargeError(f"{path}:{number}: {name.strip()} is {value}, a positive value is expected")
         values[name.strip()] = value
 
-    missing = [name for name in ["dv"] + CHARGE_NAMES if name not in values]
+    missing = [name for name in FILE_NAMES if name not in values]
     if missing:
         raise ChargeError(f"{path}: no value for {', '.join(missing)}")
     return values
@@ -100,6 +103,7 @@ class SplitArray:
     bridge: float
     y_total: float
     reference: float
+    reference_size: tuple = (UNIT_UM, UNIT_UM)
 
     @classmethod
     def from_charges(cls, charges):
@@ -113,11 +117,12 @@ class SplitArray:
             bridge=charges["q_ybridge"] / dv,
             y_total=charges["q_ytotal"] / dv,
             reference=charges["q_reference"] / dv,
+            reference_size=(charges["bridge_w"], charges["bridge_l"]),
         )
 
     @classmethod
-    def from_capacitances(cls, unit, bridge, cpy=0.0, cxy=0.0):
-        """The ideal split array built from a unit, a bridge MIM and the two parasitics."""
+    def from_capacitances(cls, unit, bridge, cpy=0.0, cxy=0.0, bridge_size=(UNIT_UM, UNIT_UM)):
+        """The split array built from a unit, a bridge MIM and the two parasitics."""
         lsb_own = LSB_UNITS * unit
         y_total = lsb_own.sum() + bridge + cxy + cpy
         return cls(
@@ -128,6 +133,7 @@ class SplitArray:
             bridge=bridge + cxy,
             y_total=y_total,
             reference=bridge,
+            reference_size=bridge_size,
         )
 
     @property
@@ -143,40 +149,40 @@ class SplitArray:
         return self.lsb_own.sum() / LSB_UNITS.sum()
 
 
-def bit_means(unit_errors, counts):
+def bit_sums(unit_changes, counts):
     edges = np.cumsum(counts)[:-1]
-    return np.stack([part.mean(axis=-1) for part in np.split(unit_errors, edges, axis=-1)], axis=-1)
+    return np.stack([part.sum(axis=-1) for part in np.split(unit_changes, edges, axis=-1)], axis=-1)
 
 
-def weights(array, unit_errors=None, bridge_errors=None):
+def weights(array, unit_changes=None, bridge_change=None):
     """Bit weights 9..0 and the termination's, in LSB of their own side's sampled total.
 
-    unit_errors holds dC/C of every unit (MSB bits 9..5, termination, LSB bits 4..0, in
-    the netlist's order) along its last axis, and bridge_errors that of the bridge MIM.
-    An error scales a bit's whole measured charge. On the LSB side it also moves the
-    bridge and the total on Y, which divide that charge:
+    unit_changes holds the change of every unit's MIM in F (MSB bits 9..5, termination,
+    LSB bits 4..0, in the netlist's order) along its last axis, and bridge_change that of
+    the bridge MIM. A change adds to its bit's capacitance, and on the LSB side it also
+    moves the bridge and the total on Y, which divide that bit's charge:
 
-        w_k = q_k (1 + e_k) (Cb + Cxy + e_b Cb) / (Cb + Cxy)
-                  * C_Y / (C_Y + sum_j C_j e_j + e_b Cb)
+        q_k' = q_k + dC_k                                   (MSB bits, termination)
+        q_k' = q_k (C_k + dC_k) / C_k * (Cb + Cxy + dCb) / (Cb + Cxy)
+                   * C_Y / (C_Y + sum_j dC_j + dCb)         (LSB bits)
     """
-    if unit_errors is None:
-        unit_errors = np.zeros(UNITS)
-    if bridge_errors is None:
-        bridge_errors = np.zeros(np.shape(unit_errors)[:-1])
-    unit_errors = np.asarray(unit_errors, dtype=float)
-    bridge_errors = np.asarray(bridge_errors, dtype=float)[..., None]
+    if unit_changes is None:
+        unit_changes = np.zeros(UNITS)
+    if bridge_change is None:
+        bridge_change = np.zeros(np.shape(unit_changes)[:-1])
+    unit_changes = np.asarray(unit_changes, dtype=float)
+    bridge_change = np.asarray(bridge_change, dtype=float)[..., None]
 
     counts = np.concatenate([MSB_UNITS, [TERMINATION_UNITS], LSB_UNITS])
-    means = bit_means(unit_errors, counts)
-    msb_errors, termination_errors, lsb_errors = means[..., :5], means[..., 5:6], means[..., 6:]
+    changes = bit_sums(unit_changes, counts)
+    msb_changes, termination_change, lsb_changes = changes[..., :5], changes[..., 5:6], changes[..., 6:]
 
-    msb = array.msb * (1 + msb_errors)
-    termination = array.termination * (1 + termination_errors)
+    msb = array.msb + msb_changes
+    termination = array.termination + termination_change
 
-    bridge = (array.bridge + array.reference * bridge_errors) / array.bridge
-    y_total = array.y_total + (array.lsb_own * lsb_errors).sum(axis=-1, keepdims=True)
-    y_total = (y_total + array.reference * bridge_errors) / array.y_total
-    lsb = array.lsb * (1 + lsb_errors) * bridge / y_total
+    bridge = (array.bridge + bridge_change) / array.bridge
+    y_total = (array.y_total + lsb_changes.sum(axis=-1, keepdims=True) + bridge_change) / array.y_total
+    lsb = array.lsb * (array.lsb_own + lsb_changes) / array.lsb_own * bridge / y_total
 
     total = msb.sum(axis=-1, keepdims=True) + termination
     scale = CODES / total
@@ -232,43 +238,45 @@ def systematic(array):
     return values, boundary_steps(values)
 
 
+def mim_capacitance(width, length, corner):
+    area, dw = CAP_CORNERS[corner]
+    return area * (width + dw) * (length + dw)
+
+
 def unit_sigma(coefficient, corner):
     _, dw = CAP_CORNERS[corner]
     return coefficient / (UNIT_UM + dw)
 
 
 def bridge_sigma(coefficient, array, corner):
-    """sw_mm_cmim / sqrt(Wc Lc) of the bridge, whose Wc Lc is its capacitance over sw_cap_mim_ca."""
-    area, _ = CAP_CORNERS[corner]
-    return coefficient / math.sqrt(array.reference / area)
+    _, dw = CAP_CORNERS[corner]
+    width, length = array.reference_size
+    return coefficient / math.sqrt((width + dw) * (length + dw))
 
 
-def unit_capacitance(corner):
-    area, dw = CAP_CORNERS[corner]
-    return area * (UNIT_UM + dw) ** 2
-
-
-def cap_corner(array, tolerance=0.03):
-    """The cap corner whose unit capacitance the measured LSB units match."""
-    corner = min(CAP_CORNERS, key=lambda name: abs(array.unit / unit_capacitance(name) - 1))
-    if abs(array.unit / unit_capacitance(corner) - 1) > tolerance:
-        raise ChargeError(f"unit of {array.unit * 1e15:.2f} fF matches no cap corner")
+def cap_corner(array, tolerance=0.005):
+    """The cap corner whose MIM capacitance the lone reference MIM matches."""
+    matches = {name: array.reference / mim_capacitance(*array.reference_size, name) - 1 for name in CAP_CORNERS}
+    corner = min(matches, key=lambda name: abs(matches[name]))
+    if abs(matches[corner]) > tolerance:
+        raise ChargeError(f"reference MIM of {array.reference * 1e15:.2f} fF matches no cap corner")
     return corner
 
 
 def corner_drift(array, corner):
     """Change of the worst 32-code step when the MIMs move to the other cap corners.
 
-    Every MIM (units and bridge) scales by the same ratio while Cpy and Cxy, which are
-    wiring and junctions, stay. The signed change of largest magnitude is returned.
+    Every MIM, units and bridge, moves by its own size's change while the extracted fringe,
+    Cpy and Cxy stay. The signed change of largest magnitude is returned.
     """
     base = signed_worst(systematic(array)[1])
     changes = []
     for other in CAP_CORNERS:
         if other == corner:
             continue
-        ratio = unit_capacitance(other) / unit_capacitance(corner) - 1
-        bits, _ = weights(array, np.full(UNITS, ratio), ratio)
+        unit = mim_capacitance(UNIT_UM, UNIT_UM, other) - mim_capacitance(UNIT_UM, UNIT_UM, corner)
+        bridge = array.reference * (mim_capacitance(*array.reference_size, other) / mim_capacitance(*array.reference_size, corner) - 1)
+        bits, _ = weights(array, np.full(UNITS, unit), bridge)
         changes.append(signed_worst(boundary_steps(dnl(thresholds(bits)))) - base)
     return float(signed_worst(changes))
 
@@ -282,8 +290,8 @@ class MonteCarlo:
     step_3sigma: float
 
 
-def monte_carlo(array, unit_sigma_value, bridge_sigma_value, draws=3000, seed=1):
-    """Both sides drawn independently, one draw per unit and per bridge.
+def monte_carlo(array, unit_mim, unit_sigma_value, bridge_sigma_value, draws=3000, seed=1):
+    """Both sides drawn independently, one draw per unit MIM and per bridge MIM.
 
     dnl_3sigma is mean plus three sigma, over the draws, of the largest |DNL| of a draw.
     worst_code is the largest |mean| plus three sigma of one code's DNL. A code is counted
@@ -292,9 +300,9 @@ def monte_carlo(array, unit_sigma_value, bridge_sigma_value, draws=3000, seed=1)
     generator = np.random.default_rng(seed)
     sides = []
     for _ in range(2):
-        unit_errors = generator.normal(0.0, unit_sigma_value, (draws, UNITS))
-        bridge_errors = generator.normal(0.0, bridge_sigma_value, draws)
-        sides.append(weights(array, unit_errors, bridge_errors)[0])
+        unit_changes = unit_mim * generator.normal(0.0, unit_sigma_value, (draws, UNITS))
+        bridge_change = array.reference * generator.normal(0.0, bridge_sigma_value, draws)
+        sides.append(weights(array, unit_changes, bridge_change)[0])
     values = dnl(converter_thresholds(*sides))
 
     largest = np.abs(values).max(axis=-1)

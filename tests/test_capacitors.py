@@ -21,13 +21,14 @@ from model.capacitors import (
     signed_worst,
     systematic,
     thresholds,
-    unit_capacitance,
+    mim_capacitance,
     unit_sigma,
     weight_errors,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = 132.845e-15
+BRIDGE = (8.02, 8.02)
 
 
 def write_charges(path, array, dv=1.0):
@@ -35,6 +36,7 @@ def write_charges(path, array, dv=1.0):
         [array.msb, [array.termination], array.lsb, array.lsb_own, [array.bridge, array.y_total, array.reference]]
     )
     lines = ["* charges in C for a reference step of dv", f"dv = {dv!r}"]
+    lines += [f"bridge_w = {array.reference_size[0]}", f"bridge_l = {array.reference_size[1]}"]
     lines += [f"{name} = {value * dv:.10e}" for name, value in zip(CHARGE_NAMES, values)]
     path.write_text("\n".join(lines) + "\n")
 
@@ -97,19 +99,19 @@ def test_monte_carlo_counts_code_closed_at_three_sigma():
     array.msb[0] -= 0.00185 * 16 * UNIT
     values, _ = systematic(array)
     assert -0.97 < values[511 - 1] < -0.9
-    assert monte_carlo(array, 0.0, 0.0, draws=200).missing_codes == 0
-    assert monte_carlo(array, 3e-4, 3e-4, draws=2000).missing_codes == 1
+    assert monte_carlo(array, UNIT, 0.0, 0.0, draws=200).missing_codes == 0
+    assert monte_carlo(array, UNIT, 3e-4, 3e-4, draws=2000).missing_codes == 1
 
 
 def test_monte_carlo_scale_at_8um():
     array = SplitArray.from_capacitances(UNIT, UNIT)
     sigma = unit_sigma(MISMATCH_UM, "nominal")
     assert sigma == pytest.approx(0.0047 / 8.15)
-    result = monte_carlo(array, sigma, bridge_sigma(MISMATCH_UM, array, "nominal"), draws=3000)
+    result = monte_carlo(array, UNIT, sigma, bridge_sigma(MISMATCH_UM, array, "nominal"), draws=3000)
     assert 0.16 < result.dnl_3sigma < 0.22
     assert result.missing_codes == 0
     # one side alone reads sqrt(2) higher than the converter
-    half = monte_carlo(array, sigma * np.sqrt(2), bridge_sigma(MISMATCH_UM, array, "nominal") * np.sqrt(2))
+    half = monte_carlo(array, UNIT, sigma * np.sqrt(2), bridge_sigma(MISMATCH_UM, array, "nominal") * np.sqrt(2))
     assert half.dnl_3sigma == pytest.approx(result.dnl_3sigma * np.sqrt(2), rel=0.1)
 
 
@@ -135,20 +137,29 @@ def test_largest_dnl_in_both_orders():
 
 def test_cap_corner_and_drift():
     for corner in ("low", "nominal", "high"):
-        array = SplitArray.from_capacitances(unit_capacitance(corner), unit_capacitance(corner))
+        array = SplitArray.from_capacitances(0, mim_capacitance(*BRIDGE, corner), bridge_size=BRIDGE)
         assert cap_corner(array) == corner
     with pytest.raises(ChargeError):
-        cap_corner(SplitArray.from_capacitances(100e-15, 100e-15))
+        cap_corner(SplitArray.from_capacitances(UNIT, 1.02 * mim_capacitance(*BRIDGE, "nominal"), bridge_size=BRIDGE))
+
     # bridge set for cpy at nominal, so only the cap corners move the steps
     cpy = 31e-15
-    array = SplitArray.from_capacitances(UNIT, UNIT + cpy / 31, cpy=cpy)
+    unit = mim_capacitance(8, 8, "nominal")
+    bridge = unit + cpy / 31
+    array = SplitArray.from_capacitances(unit, bridge, cpy=cpy, bridge_size=BRIDGE)
     steps = []
     for corner in ("low", "high"):
-        scale = unit_capacitance(corner) / UNIT
-        bridge = scale * (UNIT + cpy / 31)
-        steps.append(ratio_step(bridge / (31 * scale * UNIT + bridge + cpy)))
+        scale = mim_capacitance(8, 8, corner) / unit
+        bridge_scale = mim_capacitance(*BRIDGE, corner) / mim_capacitance(*BRIDGE, "nominal")
+        steps.append(ratio_step(bridge_scale * bridge / (31 * scale * unit + bridge_scale * bridge + cpy)))
     assert steps[0] > 0 > steps[1]
-    assert corner_drift(array, "nominal") == pytest.approx(signed_worst(steps), rel=1e-6)
+    drift = corner_drift(array, "nominal")
+    assert drift == pytest.approx(signed_worst(steps), rel=1e-6)
+
+    # an equal fringe on every unit and on the bridge stays put at the corners
+    fringe = 6e-15
+    array = SplitArray.from_capacitances(unit + fringe, bridge, cpy=cpy, cxy=fringe, bridge_size=BRIDGE)
+    assert corner_drift(array, "nominal") == pytest.approx(drift, rel=0.1)
 
 
 def test_read_charges_round_trip(tmp_path):
