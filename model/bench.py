@@ -1,8 +1,4 @@
-"""Capacitor figures of the converter model at one corner, from the cdac's simulated bit weights.
-
-Runs benches/cdac_weights.sp on $SIGNOFF_NETLIST through $SIGNOFF_HEADER in $SIGNOFF_DIR,
-then the Monte Carlo of both arrays in model/capacitors.py.
-"""
+"""Capacitor figures of the converter model at one corner, from the cdac's simulated bit weights."""
 
 import os
 import re

@@ -22,12 +22,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# sw_mm_cmim in %·um / 100, combined device models (CBCM data) and the older ngspice models
+# sw_mm_cmim (0.47 %·um, CBCM data) of the combined device models, and the older ngspice
+# models' 2.8 %·um for the same device
 MISMATCH_UM = 4.7e-3
 OLDER_MISMATCH_UM = 2.8e-2
 
-# sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (um) at the cap corners, SKY130 combined device
-# models, continuous capacitor parameters (nominal, and corner_factor 1 at high and low)
+# sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (um), SKY130 combined device models, continuous
+# capacitor parameters at the low, nominal and high cap corners
 CAP_CORNERS = {
     "low": (2.0e-15 - 0.22e-15, 0.15 - 0.095),
     "nominal": (2.0e-15, 0.15),
@@ -48,8 +49,7 @@ IDEAL_TERMINATION = 32.0
 # rows are codes 0..1023, columns bits 9..0
 CODE_BITS = (np.arange(CODES)[:, None] >> np.arange(BITS - 1, -1, -1)[None, :]) & 1
 
-# dnl arrays hold the inner codes 1..1022, the end codes having one edge only
-DNL_CODES = np.arange(1, CODES - 1)
+# dnl arrays hold the inner codes 1..1022, since the end codes have one edge only
 BOUNDARY_CODES = np.arange(32, CODES, 32) - 1
 
 CHARGE_NAMES = (
@@ -275,8 +275,8 @@ def corner_drift(array, corner):
         if other == corner:
             continue
         unit = mim_capacitance(UNIT_UM, UNIT_UM, other) - mim_capacitance(UNIT_UM, UNIT_UM, corner)
-        bridge = array.reference * (mim_capacitance(*array.reference_size, other) / mim_capacitance(*array.reference_size, corner) - 1)
-        bits, _ = weights(array, np.full(UNITS, unit), bridge)
+        ratio = mim_capacitance(*array.reference_size, other) / mim_capacitance(*array.reference_size, corner)
+        bits, _ = weights(array, np.full(UNITS, unit), array.reference * (ratio - 1))
         changes.append(signed_worst(boundary_steps(dnl(thresholds(bits)))) - base)
     return float(signed_worst(changes))
 
