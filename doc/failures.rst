@@ -41,3 +41,19 @@ Power figures voided by the code check
 The first full run of the power testbench gave no figure. Its post script expected five codes,
 but the run ended 5.1 us in, before the fifth valid pulse had fallen. The power window covers
 conversions 1 to 4, and the post script now checks the four codes that the run completes.
+
+Charge integral short at a 0.1 ns step
+--------------------------------------
+The first cdac_weights run read bit 9 0.03 % light against bit 5 on the schematic, where every
+unit is equal, which is 0.14 LSB of weight error. ngspice restarts its integration with
+backward Euler at every breakpoint of the driving sources, and the trapezoidal integral of the
+source current then differs from the charge. The testbench now steps at 10 ps, and the MSB
+weights agree with their unit counts within 0.001 LSB.
+
+Extracted fringe scaled with the MIM
+------------------------------------
+A first model scaled every measured bit capacitance by the mismatch draw and by the cap
+corner. The extracted core carries about 6.7 fF of fringe between the plates of each unit and
+about 6.3 fF across the bridge, which neither moves, so the model read a drift of the 32-code
+step near 0.2 LSB that the extracted core did not show. Mismatch and cap corners now add a
+change of MIM capacitance alone.

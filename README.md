@@ -36,7 +36,10 @@ and the rows of the model and the logic flow are open in signoff/pending.
 | comp_delay | at most 30 ns | 0.36 ns | ss_hot, ss_cold | schematic |
 | comp_offset | mean plus and minus 3 sigma within 10 mV | -3.85 to +3.49 mV (sigma 1.22 mV) | tt, 30 samples | schematic |
 | comp_noise | at most 400 uV rms | 184 to 249 uV rms, an estimate from .noise | tt, ss_hot, ss_cold, ff_cold | schematic |
-| dnl, missing_codes, sndr, agreement | 0.6 LSB, 0, 56 dB, 1 LSB | not built | | model (pending) |
+| dnl | at most 0.6 LSB | 0.297 to 0.305 LSB at mean plus 3 sigma, signoff sim | tt, ss_hot, ss_cold, ff_cold | model on the cdac schematic's weights |
+| dnl_stretch (stretch) | at most 0.3 LSB | met at tt, ss_hot and ss_cold, 0.305 LSB at ff_cold, signoff sim | tt, ss_hot, ss_cold, ff_cold | model on the cdac schematic's weights, whose bridge is sized for the drawn core's Cpy |
+| missing_codes | 0 | 0, signoff sim | tt, ss_hot, ss_cold, ff_cold | model on the cdac schematic's weights |
+| sndr, agreement | 56 dB, 1 LSB | not built | | model (pending) |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | 0, 0, 0 ns, 0 ns, 0 | not built | | logic (pending) |
 
 The sampling testbench has no row, so `signoff run` leaves it out. `signoff sim` at the four
@@ -90,5 +93,6 @@ cycle 3, because the bottom plates still follow the input until then and a step 
 floating top plates beyond the switch wells. An analogue memory that feeds the converter must
 advance after that edge (the dc_codes testbench steps its input 5 ns after it).
 
-More detail is in doc/: the design (doc/design.rst), the review of the plan
-(doc/design_review.rst) and the design failures met so far (doc/failures.rst).
+More detail is in doc/: the design (doc/design.rst), the capacitor model (doc/model.rst), the
+review of the plan (doc/design_review.rst) and the design failures met so far
+(doc/failures.rst).
