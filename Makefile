@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC ?= magic
 YOSYS ?= yosys
 NGSPICE ?= ngspice
 
@@ -16,8 +18,8 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots
-all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice
+.PHONY: all clean test convert pytest signoff plots gds layout-plot
+all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds
 
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -55,6 +57,22 @@ plots: all $(VENV)/ready
 	$(PLOTS_VENV)/bin/python scripts/plots.py --convert $(BUILD)/signoff/sar10.sim.convert/spec/convert/tt/convert_codes.txt \
 		--sampling $(foreach corner,tt ss_hot ss_cold ff_cold,$(BUILD)/signoff/sar10.sim.sampling/spec/sampling/$(corner)/run.log)
 
+# drawn cdac core: kit devices from Magic's generators, placed and wired by klayout.db
+gds: $(BUILD)/gds/cdac.gds
+
+$(BUILD)/devices/cdac_devices.gds: layout/devices.tcl
+	mkdir -p $(BUILD)/devices
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl \
+		> $(BUILD)/devices/magic.log 2>&1 </dev/null
+	test -s $@
+
+$(BUILD)/gds/cdac.gds: layout/cdac.py $(BUILD)/devices/cdac_devices.gds
+	$(PYTHON_EXE) layout/cdac.py
+
+# layout picture for the design notes
+layout-plot: $(BUILD)/gds/cdac.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/cdac.gds doc/plots/cdac_layout.png
+
 # d_cosim model
 # The shim is patched because it tests output bits with (1 << i), which is an int
 # and fails for ports wider than 32 bits. vlnggen uses the copy in its working folder.
@@ -89,4 +107,5 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic_synth.json scripts/cells_to_spice.p
 	$(PYTHON) scripts/cells_to_spice.py $< $(CELLS_SPICE) $@ --top sar_logic
 
 clean:
-	rm -rf $(BUILD)/vlnggen $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.* $(BUILD)/sar_logic.spice
+	rm -rf $(BUILD)/vlnggen $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.* $(BUILD)/sar_logic.spice \
+		$(BUILD)/devices $(BUILD)/gds

@@ -73,7 +73,7 @@ xl0_0 top_lsb lsb0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * 0.49 % over the unit for an estimated cpy of 20 ff (cb = c (1 + cpy/31c))
 xcb top top_lsb sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02
 
-* dummy ring, both plates grounded
+* dummy ring (38) and the fence between the sub-arrays (8), both plates grounded
 xdum0 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdum1 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdum2 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -110,6 +110,16 @@ xdum32 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdum33 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdum34 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdum35 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum36 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum37 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum38 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum39 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum40 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum41 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum42 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum43 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum44 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xdum45 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * msb split-gate drivers, 0.5/1 um per unit, sized for 20 ns: fast_codes (17.9 ns half cycles, preamp included) converts exactly at ss_cold
 xpd9 bot9 pg9 vrefp vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
