@@ -1,0 +1,48 @@
+import argparse
+
+import klayout.db as db
+import klayout.lay as lay
+
+# layer, name, fill colour, dither pattern (0 solid, 1 hollow, 5 hatched)
+STYLE = [
+    ((65, 20), "diff", 0x2e8b57, 0),
+    ((66, 20), "poly", 0xc0392b, 0),
+    ((68, 20), "met1", 0x5dade2, 5),
+    ((69, 20), "met2", 0xe67e22, 0),
+    ((70, 20), "met3", 0x8e44ad, 5),
+    ((89, 44), "capm", 0xd4ac0d, 1),
+    ((71, 20), "met4", 0x7f8c8d, 1),
+    ((72, 20), "met5", 0x1abc9c, 5),
+]
+
+parser = argparse.ArgumentParser(description="draw the cdac layout to a png")
+parser.add_argument("gds")
+parser.add_argument("png")
+parser.add_argument("--width", type=int, default=900)
+arguments = parser.parse_args()
+
+layout = db.Layout()
+layout.read(arguments.gds)
+if layout.cell("cdac") is None:
+    raise SystemExit(f"{arguments.gds}: no cell cdac")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+index = view.show_layout(layout, False)
+view.max_hier()
+for (number, datatype), name, colour, dither in STYLE:
+    properties = lay.LayerPropertiesNode()
+    properties.source = f"{number}/{datatype}@{index + 1}"
+    properties.name = name
+    properties.fill_color = colour
+    properties.frame_color = colour
+    properties.dither_pattern = dither
+    properties.width = 1
+    view.insert_layer(view.end_layers(), properties)
+view.zoom_fit()
+
+box = layout.cell("cdac").dbbox()
+height = int(arguments.width * box.height() / box.width())
+view.save_image(arguments.png, arguments.width, height)
