@@ -32,6 +32,7 @@ TRACK_WIDTH = 0.4
 TAB_DEPTH = 1.4
 X_CLEARANCE = 0.5
 Y_CLEARANCE = 2.0
+Y_FAR = 3.0
 
 
 def snap(value):
@@ -159,14 +160,20 @@ y_patches = []
 for (row, column), net in site.items():
     gx, gy = centre_of(row, column)
     device = bridge if net == "bridge" else unit
-    top.insert(db.DCellInstArray(device["cell"].cell_index(),
-                                 db.DTrans(db.DVector(gx, gy) + device["offset"])))
     patch = device["patch"].moved(db.DVector(gx, gy))
     plate = device["plate"].moved(db.DVector(gx, gy))
     if net == "dummy":
+        # the left ring column is mirrored so that its plate ties face outwards, away from y
+        side = -1 if column == 0 else 1
+        offset = db.DVector(side * device["offset"].x, device["offset"].y)
+        rotation = db.DTrans.M90 if side < 0 else db.DTrans.R0
+        top.insert(db.DCellInstArray(device["cell"].cell_index(),
+                                     db.DTrans(rotation, db.DVector(gx, gy) + offset)))
         for dy in (-1.5, 1.5):
-            via3(gx + device["half"] + 0.9, gy + dy)
+            via3(gx + side * (device["half"] + 0.9), gy + dy)
         continue
+    top.insert(db.DCellInstArray(device["cell"].cell_index(),
+                                 db.DTrans(db.DVector(gx, gy) + device["offset"])))
     box(MET3, plate.left, plate.bottom - TAB_DEPTH, plate.right, plate.bottom)
     if row in MSB_ROWS or net == "bridge":
         x_patches.append(patch)
@@ -392,20 +399,26 @@ def itype(dbox):
     return db.DBox(snap(dbox.left), snap(dbox.bottom), snap(dbox.right), snap(dbox.top)).to_itype(layout.dbu)
 
 
-holes = db.Region()
-for patch in x_patches:
-    holes.insert(itype(patch.enlarged(X_CLEARANCE, X_CLEARANCE)))
-for patch in y_patches:
-    holes.insert(itype(patch.enlarged(Y_CLEARANCE, Y_CLEARANCE)))
-holes.insert(itype(y_pad.enlarged(0.5, 0.5)))
+def keep_out(clearance):
+    region = db.Region()
+    for patch in x_patches:
+        region.insert(itype(patch.enlarged(X_CLEARANCE, X_CLEARANCE)))
+    for patch in y_patches:
+        region.insert(itype(patch.enlarged(clearance, clearance)))
+    region.insert(itype(y_pad.enlarged(0.5, 0.5)))
+    return region
+
+
 half = unit["patch"].width() / 2
 left, upper = centre_of(LSB_ROWS[0], 1)
 right, lower = centre_of(LSB_ROWS[-1], COLUMNS - 2)
 lsb_group = db.Region(itype(db.DBox(left - half - Y_CLEARANCE, lower - half - Y_CLEARANCE,
                                     right + half + Y_CLEARANCE, upper + half + Y_CLEARANCE)))
-bridge_cell = db.DBox(bx - PITCH_X / 2, by - PITCH_Y / 2 - 0.3, bx + PITCH_X / 2, by + PITCH_Y / 2 + 1.5)
-holes += lsb_group - db.Region(itype(bridge_cell))
-shield = db.Region(itype(db.DBox(core_left, core_bottom, core_right, core_top))) - holes
+core = db.Region(itype(db.DBox(core_left, core_bottom, core_right, core_top)))
+shield = core - keep_out(Y_FAR) - lsb_group
+bridge_cell = db.DBox(bx - PITCH_X / 2, by - PITCH_Y / 2 - 0.3, bx + PITCH_X / 2, by + PITCH_Y - half + 0.5)
+shield += db.Region(itype(bridge_cell)) - keep_out(Y_CLEARANCE)
+shield.merge()
 top.shapes(layer[MET4]).insert(shield)
 
 
