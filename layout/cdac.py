@@ -148,6 +148,7 @@ def centre_of(row, column):
 
 bridge_site = next(place for place, net in site.items() if net == "bridge")
 spine_column = bridge_site[1]
+spine_x, _ = centre_of(0, spine_column)
 
 core_left = -5.5
 core_right = (COLUMNS - 1) * PITCH_X + unit["plate"].right + 0.85
@@ -422,41 +423,53 @@ shield.merge()
 top.shapes(layer[MET4]).insert(shield)
 
 
-# met5 straps for x
-spine_x, _ = centre_of(0, spine_column)
+# met5 straps
+# A strap over the gap round a top plate couples to that unit's own bottom plate, so every unit
+# is crossed on all four sides by straps of one width. Uneven crossings left bits 6 and 8 and
+# the termination unit up to 0.06 LSB off.
+REACH = 2.0
+first_x, _ = centre_of(0, 1)
+last_x, _ = centre_of(0, COLUMNS - 2)
+
+# x
+_, msb_top = centre_of(MSB_ROWS[0], 0)
+_, msb_bottom = centre_of(MSB_ROWS[-1], 0)
 for row in MSB_ROWS:
     _, gy = centre_of(row, 0)
-    left, _ = centre_of(row, 1)
-    right, _ = centre_of(row, COLUMNS - 2)
-    box(MET5, left - 2.5, gy - 1.5, right + 2.5, gy + 1.5)
+    box(MET5, first_x - half - REACH, gy - 1.5, last_x + half + REACH, gy + 1.5)
     for column in range(1, COLUMNS - 1):
         gx, _ = centre_of(row, column)
         for dx in (-1.2, 1.2):
             via4(gx + dx, gy)
+for column in range(1, COLUMNS - 1):
+    gx, _ = centre_of(0, column)
+    upper = msb_top + half + REACH
+    lower = msb_bottom - half - REACH
+    if column == spine_column:
+        upper = core_top
+        lower = by - 2.5
+    box(MET5, gx - 1.5, lower, gx + 1.5, upper)
 for dy in (-1.2, 1.2):
     via4(bx, by + dy)
-box(MET5, spine_x - 1.5, by - 2.5, spine_x + 1.5, core_top)
 label(MET5, "top", spine_x, core_top - 0.5)
 
-# met5 straps for y
+# y, leaving on the right beside the lsb group
+# The lsb units are left unevenly crossed, because each extra strap over the open lsb channels
+# adds about 3 fF to cpy, and a weight error there reaches x divided by 32.
 for column in range(1, COLUMNS - 1):
     gx, _ = centre_of(0, column)
     rows = [row for row in LSB_ROWS if site[row, column] != "bridge"]
     _, upper = centre_of(rows[0], column)
     _, lower = centre_of(rows[-1], column)
-    upper += 2.0
-    if column == spine_column:
-        upper = pad_y + 0.71
+    upper = pad_y + 0.71 if column == spine_column else upper + 2.0
     box(MET5, gx - 1.0, lower - 2.0, gx + 1.0, upper)
     for row in rows:
         _, gy = centre_of(row, column)
         for dy in (-1.2, 1.2):
             via4(gx, gy + dy)
-_, bottom_row_y = centre_of(LSB_ROWS[-1], 0)
-left, _ = centre_of(0, 1)
-right, _ = centre_of(0, COLUMNS - 2)
-box(MET5, left - 1.0, bottom_row_y - 0.8, core_right, bottom_row_y + 0.8)
-label(MET5, "top_lsb", core_right - 0.5, bottom_row_y)
+_, exit_y = centre_of(LSB_ROWS[-1], 0)
+box(MET5, first_x - 1.0, exit_y - 0.8, core_right, exit_y + 0.8)
+label(MET5, "top_lsb", core_right - 0.5, exit_y)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

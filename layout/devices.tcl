@@ -2,7 +2,7 @@
 # usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
 
 # bridge side from the extracted core, see the bridge in spice/cdac.spice
-set bridge_side 8.02
+set bridge_side 8.03
 
 proc device {name generator args} {
     load $name -silent

@@ -70,9 +70,9 @@ xl1_1 top_lsb lsb1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xl0_0 top_lsb lsb0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * bridge, capm on x so that its met3 plate couples to neighbours on y
-* 8.02 um from the extracted core (cpy 39 ff). Magic gives every mim about 6 ff of top-to-bottom
+* 8.03 um from the extracted core (cpy 38 ff). Magic gives every mim about 6 ff of top-to-bottom
 * wiring beside its area, the bridge too, so the mim takes only what that leaves of cpy/31.
-xcb top top_lsb sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02
+xcb top top_lsb sky130_fd_pr__cap_mim_m3_1 w=8.03 l=8.03
 
 * dummy ring (38) and the fence between the sub-arrays (8), both plates grounded
 xdum0 vss vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
