@@ -86,7 +86,7 @@ def cell_boxes(cell, spec):
 
 
 # capacitor cells
-# Magic brings each bottom plate up to a met4 strip beside the top plate. The strip and its
+# magic brings each bottom plate up to a met4 strip beside the top plate. the strip and its
 # via3 are removed, because that met4 would face the top plates of neighbouring units.
 def capacitor(name):
     cell = layout.cell(name)
@@ -112,7 +112,7 @@ bridge = capacitor("cdac_bridge")
 
 
 # floorplan
-# Grid rows count from the preamplifier edge (row 0). Bit 9 takes both diagonals of the
+# grid rows count from the preamplifier edge (row 0). bit 9 takes both diagonals of the
 # 4 x 8 msb field and every other bit is placed point-symmetric about its centre where it can be.
 def field(assignment, remainder):
     cells = {}
@@ -193,7 +193,7 @@ via4(bx, pad_y)
 
 
 # bottom-plate tracks under each column
-# Msb tracks stop under the fence and turn out to the ring columns, so that no msb route
+# msb tracks stop under the fence and turn out to the ring columns, so that no msb route
 # crosses the lsb group.
 bus_nets = ["bot9", "bot8", "bot7", "bot6", "bot5", "bott", "lsb4", "lsb3", "lsb2", "lsb1", "lsb0"]
 bus_y = {net: -7.2 - 1.2 * k for k, net in enumerate(bus_nets)}
@@ -249,7 +249,7 @@ for net, y in fence_line.items():
     tracks.append(x)
 
 
-# drivers, left to right, each pair beside its bus line
+# drivers, left to right, p and n of each bit side by side
 drivers = [
     ("pd9", "p", "4", 4, "pg9", "bot9"), ("nd9", "n", "4", 2, "ng9", "bot9"),
     ("pd8", "p", "4", 2, "pg8", "bot8"), ("nd8", "n", "2", 2, "ng8", "bot8"),
@@ -295,7 +295,6 @@ for (name, kind, width, fingers, gate, drain), slot in zip(drivers, widths):
     ring = [b.moved(db.DVector(x0, device_y)) for b in cell_boxes(cell, LI)]
     ring_left = min(b.left for b in ring)
     ring_right = max(b.right for b in ring)
-    ring_top = max(b.top for b in ring)
 
     # gate
     gx = ring_left - 0.6
@@ -336,20 +335,23 @@ for (name, kind, width, fingers, gate, drain), slot in zip(drivers, widths):
     box(MET2, tx - 0.13, rail_y[body] - 0.2, tx + 0.13, device_y)
     via2(tx, rail_y[body])
 
-    rises.append((drains[len(drains) // 2].center().x, drain_y, drain, ring_top))
+    rises.append((drains[len(drains) // 2].center().x, drain_y, drain))
 
 # drain rises to the bus, moved clear of the column tracks
-blocked = list(tracks) + [x for x, _, _, _ in rises]
+blocked = list(tracks) + [x for x, _, _ in rises]
 taken = []
 jogs = []
-for x, y, net, ring_top in rises:
-    def clear(candidate, own=x):
-        return (all(abs(candidate - t) >= 0.7 for t in tracks)
-                and all(abs(candidate - t) >= 0.7 for t in taken)
-                and all(abs(candidate - r) >= 0.7 for r in blocked if r != own))
+
+
+def clear(candidate, own):
+    return (all(abs(candidate - t) >= 0.7 for t in tracks + taken)
+            and all(abs(candidate - r) >= 0.7 for r in blocked if r != own))
+
+
+for x, y, net in rises:
     target = x
     step = 0
-    while not clear(target) or 1e-6 < abs(target - x) < 0.6:
+    while not clear(target, x) or 1e-6 < abs(target - x) < 0.6:
         step += 1
         target = x + (step // 2 + 1) * 0.1 * (1 if step % 2 else -1)
     taken.append(target)
@@ -394,8 +396,8 @@ for gate, xs in gate_lines.items():
 
 
 # met4 shield tied to vss
-# The lsb group carries lsb routes only, whose coupling to y reaches x divided by 32, so the
-# shield there is left out to hold cpy down. It is kept round the bridge, whose top plate is x.
+# the lsb group carries lsb routes only, whose coupling to y reaches x divided by 32, so the
+# shield there is left out to hold cpy down. it is kept round the bridge, whose top plate is x.
 def itype(dbox):
     return db.DBox(snap(dbox.left), snap(dbox.bottom), snap(dbox.right), snap(dbox.top)).to_itype(layout.dbu)
 
@@ -424,9 +426,9 @@ top.shapes(layer[MET4]).insert(shield)
 
 
 # met5 straps
-# A strap over the gap round a top plate couples to that unit's own bottom plate, so every unit
-# is crossed on all four sides by straps of one width. Uneven crossings left bits 6 and 8 and
-# the termination unit up to 0.06 LSB off.
+# a strap over the gap round a top plate couples to that unit's own bottom plate, so every unit
+# is crossed on all four sides by straps of one width. uneven crossings left bits 6 and 8 and
+# the termination unit up to 0.06 lsb off.
 REACH = 2.0
 first_x, _ = centre_of(0, 1)
 last_x, _ = centre_of(0, COLUMNS - 2)
@@ -454,7 +456,7 @@ for dy in (-1.2, 1.2):
 label(MET5, "top", spine_x, core_top - 0.5)
 
 # y, leaving on the right beside the lsb group
-# The lsb units are left unevenly crossed, because each extra strap over the open lsb channels
+# the lsb units are left unevenly crossed, because each extra strap over the open lsb channels
 # adds about 3 fF to cpy, and a weight error there reaches x divided by 32.
 for column in range(1, COLUMNS - 1):
     gx, _ = centre_of(0, column)

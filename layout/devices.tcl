@@ -1,6 +1,3 @@
-# kit devices for the drawn cdac, written to build/devices/cdac_devices.gds
-# usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
-
 # bridge side from the extracted core, see the bridge in spice/cdac.spice
 set bridge_side 8.03
 
