@@ -1,7 +1,7 @@
 cdac bit weights, bridge and top-plate parasitics on one side's split array
 
 * lone reference mim, the size of xcb in the cdac
-.param bridge_w=8.02 bridge_l=8.02
+.param bridge_w=8.03 bridge_l=8.03
 .csparam bridge_w={bridge_w}
 .csparam bridge_l={bridge_l}
 .param vcm=0.9 first=100n slot=100n half=50n
