@@ -131,11 +131,8 @@ Figures
 Results
 -------
 
-Run with ``signoff sim signoff/cdac.toml cdac_weights --schematic`` and ``signoff sim
-signoff/sar10.toml model`` at each corner, on the cdac schematic. Its bridge (8.02 x 8.02 um)
-is sized for an estimated Cpy of 20 fF, while the schematic carries only the reset switch's
-junction, so the schematic reads a systematic 32-code step of -0.13 LSB. The drawn core's
-extracted Cpy sets the bridge.
+Run with ``signoff sim signoff/sar10.toml model`` at each corner on the extracted core (the
+layout key of cdac in signoff/sar10.toml), 3,000 draws with seed 1.
 
 .. list-table::
    :header-rows: 1
@@ -145,42 +142,50 @@ extracted Cpy sets the bridge.
      - cxy_ff
      - step32_lsb
      - step32_drift_lsb
-     - dnl_lsb (model)
+     - dnl_lsb
+     - dnl_worst_code_lsb
      - missing_codes
      - dnl_older_models_lsb
    * - tt
-     - 1.49
-     - 0.003
-     - -0.133
-     - 0.001
-     - 0.300
+     - 39.6
+     - 6.33
+     - -0.021
+     - 0.045
+     - 0.183
+     - 0.224
      - 0
-     - 1.16
+     - 1.07
    * - ss_hot
-     - 1.61
-     - 0.001
-     - -0.132
-     - -0.001
-     - 0.297
+     - 39.7
+     - 6.33
+     - -0.041
+     - 0.067
+     - 0.197
+     - 0.244
      - 0
-     - 1.14
+     - 1.06
    * - ss_cold
-     - 1.58
-     - 0.002
-     - -0.132
-     - -0.001
-     - 0.297
+     - 39.7
+     - 6.33
+     - -0.042
+     - 0.067
+     - 0.197
+     - 0.244
      - 0
-     - 1.14
+     - 1.06
    * - ff_cold
-     - 1.36
-     - 0.007
-     - -0.136
-     - 0.002
-     - 0.305
+     - 39.4
+     - 6.33
+     - 0.021
+     - -0.067
+     - 0.181
+     - 0.226
      - 0
-     - 1.17
+     - 1.07
 
-At the older models' 2.8 %·um the same array reads about 1.15 LSB with three missing codes at
+Cxy is mostly the fringe of Cb's own cell (the drawn core's notes, doc/cdac_layout.rst), which
+the bridge size already allows for.
+
+At the older models' 2.8 %·um the same array reads about 1.07 LSB with one missing code at
 mean plus three sigma, six times the mismatch part of the combined models' figure. The
 combined models are the ones that every run simulates.
