@@ -16,7 +16,7 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots
+.PHONY: all clean test convert pytest signoff plots crossings
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice
 
 VENV := $(BUILD)/venv
@@ -54,6 +54,17 @@ plots: all $(VENV)/ready
 	signoff sim signoff/sar10.toml sampling
 	$(PLOTS_VENV)/bin/python scripts/plots.py --convert $(BUILD)/signoff/sar10.sim.convert/spec/convert/tt/convert_codes.txt \
 		--sampling $(foreach corner,tt ss_hot ss_cold ff_cold,$(BUILD)/signoff/sar10.sim.sampling/spec/sampling/$(corner)/run.log)
+
+# each block's shortest testbench at the crossings of the specification's ranges, outside ci
+CROSSINGS := ff_hot_low ss_hot_rc_low ss_cold_rc_low ff_cold_rc_high
+CROSSING_BENCHES := bias_startup sampling comp_delay comp_noise dc_codes
+crossings: all $(VENV)/ready
+	mkdir -p $(BUILD)/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/sar10_crossings.toml $$bench --corner $$corner -j 1 \
+			> $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+		grep -v "^Not a sign-off" $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 # d_cosim model
 # The shim is patched because it tests output bits with (1 << i), which is an int

@@ -14,13 +14,19 @@ rrefn refn_src vrefn 10
 xbias vdd 0 vrefp vrefn vbn vcm_bias bias
 
 * dac-like source, full scale the wrong way then 0.9 mV the right way
+* 75 ohm brings x within 0.25 lsb 3.3 ns after a full-scale edge, as the array does in 3.0 to
+* 4.4 ns at ss (dac_settling)
 vinp inp_src 0 pwl(0 {0.9-pol*full} 71.4n {0.9-pol*full} 72.4n {0.9+pol*fine})
 vinn inn_src 0 pwl(0 {0.9+pol*full} 71.4n {0.9+pol*full} 72.4n {0.9-pol*fine})
-rinp inp_src inp 1k
-rinn inn_src inn 1k
-* dac top plate
-cinp inp 0 2.4p
-cinn inn 0 2.4p
+rinp inp_src inp 75
+rinn inn_src inn 75
+* dac top plate: one mim of the area of 33 units (32 sampling units and the bridge path), so that
+* it follows the cap corner, and 90 ff of switch junctions and wiring, 4.5 pf a side at tt and
+* 5.1 pf at ss
+xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=46.67 l=46.67
+xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=46.67 l=46.67
+cwinp inp 0 90f
+cwinn inn 0 90f
 
 * latch clock, high while the system clock is low
 vclk clk_src 0 pulse(0 {vdd} 35.2n 1n 1n 34.7n 71.4n)

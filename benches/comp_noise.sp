@@ -14,11 +14,13 @@ xbias vdd 0 vrefp vrefn vbn vcm_bias bias
 * dac-like source, noiseless because the dac noise is counted as kt/c
 vcm cm 0 0.9
 vdiff inp_src cm dc 0 ac 1
-rinp inp_src inp 1k noisy=0
-rinn cm inn 1k noisy=0
-* dac top plate
-cinp inp 0 2.4p
-cinn inn 0 2.4p
+rinp inp_src inp 75 noisy=0
+rinn cm inn 75 noisy=0
+* dac top plate, as in comp_delay
+xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=46.67 l=46.67
+xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=46.67 l=46.67
+cwinp inp 0 90f
+cwinn inn 0 90f
 
 * latch clock held low (reset)
 vclk clk_src 0 0

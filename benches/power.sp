@@ -1,4 +1,4 @@
-sar10 power: four conversions at 1 MS/s with the logic as kit-cell transistors
+sar10 power: two whole conversions at 1 MS/s with the logic as kit-cell transistors
 .include spice/sar10.spice
 .include build/sar_logic.spice
 .include benches/converter.spice
@@ -15,18 +15,18 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save i(vsupply) i(vrefp_s) i(vrefn_s) v(xconv.xadc.vbn) v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 0.5n 5.1u
+tran 0.5n 3.15u
 
-* conversions 1 to 4, each from the clock edge that starts its cycle 0
+* conversions 1 and 2, each from the clock edge that starts its cycle 0
 let start = 14.5/14e6
-let stop = 70.5/14e6
+let stop = 42.5/14e6
 meas tran supply_charge integ i(vsupply) from=$&start to=$&stop
 meas tran refp_charge integ i(vrefp_s) from=$&start to=$&stop
 meas tran refn_charge integ i(vrefn_s) from=$&start to=$&stop
 meas tran vbn_end find v(xconv.xadc.vbn) at=$&stop
 let supply = -supply_charge*@vsupply[dc]/(stop - start)*1e6
-let refp = -refp_charge/4*1e12
-let refn = refn_charge/4*1e12
+let refp = -refp_charge/2*1e12
+let refn = refn_charge/2*1e12
 echo "bias_vbn_v = $&vbn_end"
 * a bias left in its zero state would read as low power
 if vbn_end > 0.4

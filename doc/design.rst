@@ -56,11 +56,79 @@ Switches
 --------
 
 Every switch that passes mid-scale is a tgate unit of nfet_01v8_lvt 2/0.15 um and
-pfet_01v8_lvt 10/0.35 um with its n-well at VREFP. A width ratio of 5 keeps the on-resistance
-flat from 0.45 to 1.35 V. The input of each side has ten units (four on bit 9, two on bit 8, one
-each on bits 7, 6, 5 and the termination unit). Each top plate reaches VCM through two units and
-the two top plates are shorted by four. The Y switches work at a reference and use standard
-devices (nfet_01v8 2/0.15 um to VREFN, pfet_01v8 4/0.15 um to VREFP).
+pfet_01v8_lvt 10/0.35 um. A width ratio of 5 keeps the on-resistance flat from 0.45 to 1.35 V.
+The input of each side has ten units (four on bit 9, two on bit 8, one each on bits 7, 6, 5 and
+the termination unit), with their n-wells at VREFP to keep the body effect small. Each top plate
+reaches VCM through two units and the two top plates are shorted by four. These six units have
+their n-wells at VDD, because X can rise past VREFP when the input common mode is low, and a
+well at VREFP would then forward-bias a junction on X. The Y switches work at a reference and
+use standard devices (nfet_01v8 2/0.15 um to VREFN, pfet_01v8 4/0.15 um to VREFP).
+
+The sizes were kept when the unit grew from 6 x 6 to 8 x 8 um, because the larger load still
+fits every budget. The table gives the figures on the schematic with 8 x 8 um units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Switch
+     - Budget
+     - Figure (schematic)
+   * - input gate, time constant at mid-scale
+     - 7 ns
+     - 3.5 ns at ss_cold (sampling)
+   * - input gate, spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V)
+     - 5 ns at ss, 3 ns at tt
+     - 1.8 ns at ss_cold, 0.3 ns at tt (sampling)
+   * - top plate to VCM, two units
+     - settled in the track phase
+     - 1.2 kohm at ss_cold against about 5 pF, 35 time constants in 214 ns
+   * - Y reset
+     - settled in the track phase
+     - 0.76 kohm (P) and 1.6 kohm (N) at ss_cold against about 4.9 pF, 13 time constants in
+       the 107 ns track phase at 28 MHz
+   * - DAC drivers, X within 0.25 LSB of the driver-gate edge
+     - 20 ns (14 ns at 28 MHz)
+     - 2.6 to 4.4 ns over the four corners (dac_settling)
+
+Input common mode
+-----------------
+
+The converter accepts an input common mode of 0.8 to 1.0 V. X samples VCM and then moves by the
+difference between the bottom plates' trial levels and the input, so at 0.8 V and a code near
+full scale X rises past VREFP, and at 1.0 V it falls towards ground. The cm_codes testbench
+converts codes 4, 1019, 161 and 862 at both common modes and judges all eight against one
+endpoint line through the lowest and highest input at 0.8 V, so a shift between the common modes
+counts as error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 32 32
+
+   * - Corner
+     - Largest error
+     - Highest X
+     - Lowest X
+   * - tt
+     - 0 LSB
+     - 1.459 V
+     - 0.245 V
+   * - ss_hot
+     - 0 LSB
+     - 1.457 V
+     - 0.377 V
+   * - ss_cold
+     - 0 LSB
+     - 1.456 V
+     - 0.250 V
+   * - ff_cold
+     - 0 LSB
+     - 1.464 V
+     - 0.146 V
+
+The figures are from ``signoff sim`` on the schematic. X stays at most 64 mV above VREFP, and a
+run at ss_hot with the wells of the top-plate and short switches at VREFP also converted
+exactly. The wells are at VDD all the same, so that no junction on X is forward-biased.
 
 Comparator and bias
 -------------------

@@ -41,3 +41,13 @@ Power figures voided by the code check
 The first full run of the power testbench gave no figure. Its post script expected five codes,
 but the run ended 5.1 us in, before the fifth valid pulse had fallen. The power window covers
 conversions 1 to 4, and the post script now checks the four codes that the run completes.
+
+Common-mode testbench short of its stress
+-----------------------------------------
+The first cm_codes run converted exactly at every corner, but X rose only to 1.35 to 1.39 V at
+an input common mode of 0.8 V, where about 1.45 V was due, so the case that the X-switch wells
+guard against was never reached. VCM started up to 0.17 V low. At the operating point the
+drivers and the input switches both hold the bottom plates near 1 V, and when reset hands the
+plates to the input, the step reaches VCM through the closed top-plate switches. The 8 pF
+decoupling takes a few microseconds to recover. The testbench now converts five times before the
+eight conversions that it judges, and X then reaches 1.45 to 1.46 V at ss_hot and tt.

@@ -56,6 +56,8 @@ xdac_n xn yn bn5 bn6 bn7 bn8 bn9 bnt
 + n_d0_a n_d1_a n_d2_a n_d3_a n_d4_a vrefp vrefn vdd vss cdac
 
 * input switches, one tgate unit per 4 dac units (at least one a branch)
+* with 8x8 um units tau is 3.5 ns at mid-scale at ss_cold, against 7 ns
+* wells at vrefp keep the body effect small
 xsw_p9_0 vinp bp9 sb sbb vrefp vss tgate
 xsw_p9_1 vinp bp9 sb sbb vrefp vss tgate
 xsw_p9_2 vinp bp9 sb sbb vrefp vss tgate
@@ -78,17 +80,21 @@ xsw_n5_0 vinn bn5 sb sbb vrefp vss tgate
 xsw_nt_0 vinn bnt sb sbb vrefp vss tgate
 
 * top plates to vcm, two units a side; they carry common mode only
-xsw_xp_vcm0 xp vcm st stb vrefp vss tgate
-xsw_xp_vcm1 xp vcm st stb vrefp vss tgate
-xsw_xn_vcm0 xn vcm st stb vrefp vss tgate
-xsw_xn_vcm1 xn vcm st stb vrefp vss tgate
+* 1.2 kohm at ss_cold against about 5 pf, 35 time constants in the 214 ns track phase
+* wells at vdd because x rises past vrefp at an input common mode of 0.8 v
+xsw_xp_vcm0 xp vcm st stb vdd vss tgate
+xsw_xp_vcm1 xp vcm st stb vdd vss tgate
+xsw_xn_vcm0 xn vcm st stb vdd vss tgate
+xsw_xn_vcm1 xn vcm st stb vdd vss tgate
 * top plate short, four units: half of it adds to the input time constant
-xsw_short0 xp xn st stb vrefp vss tgate
-xsw_short1 xp xn st stb vrefp vss tgate
-xsw_short2 xp xn st stb vrefp vss tgate
-xsw_short3 xp xn st stb vrefp vss tgate
+xsw_short0 xp xn st stb vdd vss tgate
+xsw_short1 xp xn st stb vdd vss tgate
+xsw_short2 xp xn st stb vdd vss tgate
+xsw_short3 xp xn st stb vdd vss tgate
 
-* lsb top plate reset to its zero state, 500 ohm against 2.4 pF
+* lsb top plate reset to its zero state
+* 0.76 kohm (p) and 1.6 kohm (n) at ss_cold against about 4.9 pf,
+* 13 time constants in the 107 ns track phase at 28 mhz
 xy_p yp st vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xy_n yn stb vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -106,6 +112,18 @@ cwrefn vrefn vss 100f
 cwvcm vcm vss 30f
 cwxp xp vss 20f
 cwxn xn vss 20f
+cwbp9 bp9 vss 5f
+cwbp8 bp8 vss 5f
+cwbp7 bp7 vss 5f
+cwbp6 bp6 vss 5f
+cwbp5 bp5 vss 5f
+cwbpt bpt vss 5f
+cwbn9 bn9 vss 5f
+cwbn8 bn8 vss 5f
+cwbn7 bn7 vss 5f
+cwbn6 bn6 vss 5f
+cwbn5 bn5 vss 5f
+cwbnt bnt vss 5f
 cwsb sb vss 40f
 cwsbb sbb vss 40f
 cwst st vss 20f

@@ -135,6 +135,60 @@ def test_dc_post_known_answer(tmp_path, monkeypatch, capsys):
     assert "code_302 = 305" in out
 
 
+CM_IDEAL = [4, 1019, 161, 862, 4, 1019, 161, 862]
+
+
+@pytest.mark.parametrize("shift", [2, -2])
+def test_cm_post_common_mode_shift_counts(tmp_path, monkeypatch, capsys, shift):
+    measured = CM_IDEAL[:4] + [code + shift for code in CM_IDEAL[4:]]
+    write_codes(tmp_path / "cm_codes.txt", measured)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ideal = ",".join(map(str, CM_IDEAL))
+    assert dc_codes_post.main(["--table", "cm_codes.txt", "--ideal", ideal, "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "max_error_lsb = 2.0000" in out
+    assert "code_1019_1 = 1019" in out
+    assert f"code_1019_2 = {1019 + shift}" in out
+
+
+@pytest.mark.parametrize("low_group", [True, False])
+def test_cm_post_worst_in_either_group(tmp_path, monkeypatch, capsys, low_group):
+    measured = list(CM_IDEAL)
+    measured[2 if low_group else 6] -= 3
+    write_codes(tmp_path / "cm_codes.txt", measured)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ideal = ",".join(map(str, CM_IDEAL))
+    assert dc_codes_post.main(["--table", "cm_codes.txt", "--ideal", ideal, "--vdd", "1.8"]) == 0
+    assert "max_error_lsb = 3.0000" in capsys.readouterr().out
+
+
+def test_cm_post_skips_warm_up(tmp_path, monkeypatch, capsys):
+    write_codes(tmp_path / "cm_codes.txt", [0, 1023, 7] + CM_IDEAL[:6] + [163, 862])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ideal = ",".join(map(str, CM_IDEAL))
+    args = ["--table", "cm_codes.txt", "--skip", "3", "--ideal", ideal, "--vdd", "1.8"]
+    assert dc_codes_post.main(args) == 0
+    out = capsys.readouterr().out
+    assert "code_4_1 = 4" in out
+    assert "code_161_2 = 163" in out
+    assert "max_error_lsb = 2.0000" in out
+
+
+def test_cm_post_skip_past_the_end_fails(tmp_path, monkeypatch, capsys):
+    write_codes(tmp_path / "cm_codes.txt", [0, 1023] + CM_IDEAL)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ideal = ",".join(map(str, CM_IDEAL))
+    for skip in ["3", "-1"]:
+        args = ["--table", "cm_codes.txt", "--skip", skip, "--ideal", ideal, "--vdd", "1.8"]
+        assert dc_codes_post.main(args) == 1
+    assert "max_error_lsb" not in capsys.readouterr().out
+
+
+def test_code_names_unique_and_repeated():
+    assert dc_codes_post.code_names([4, 1020]) == ["code_4", "code_1020"]
+    assert dc_codes_post.code_names([4, 9, 4]) == ["code_4_1", "code_9", "code_4_2"]
+
+
 def test_dc_post_missing_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dc_codes_post.main(["--ideal", "4,509,1020", "--vdd", "1.8"]) == 1

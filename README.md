@@ -63,8 +63,10 @@ tools listed below on the image) and run:
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 `.ci/run` installs the Debian packages that these need and then calls `make test`. The power
-testbench is the longest run, about 14 minutes of one core, because the synthesised logic runs
-as 2,000 kit-cell transistors. The convert testbench takes under 3 minutes.
+testbench is the longest run, about 6 minutes of one core for two whole conversions, because
+the synthesised logic runs as 2,000 kit-cell transistors. The convert testbench takes under 3
+minutes. `make crossings` runs each block's shortest testbench at the crossings of the
+specification's ranges (doc/crossings.rst), outside CI.
 
 Required tools: signoff (the project's sign-off), ngspice 45 with XSPICE and `vlnggen`,
 Verilator, Yosys with read_slang, GNU make, g++, Python 3 with venv, and the sky130A PDK under
