@@ -112,6 +112,12 @@ cwrefn vrefn vss 100f
 cwvcm vcm vss 30f
 cwxp xp vss 20f
 cwxn xn vss 20f
+cwsb sb vss 40f
+cwsbb sbb vss 40f
+cwst st vss 20f
+cwstb stb vss 20f
+cwlclk lclk vss 10f
+* bottom-plate routes from the input switches to the core
 cwbp9 bp9 vss 5f
 cwbp8 bp8 vss 5f
 cwbp7 bp7 vss 5f
@@ -124,9 +130,4 @@ cwbn7 bn7 vss 5f
 cwbn6 bn6 vss 5f
 cwbn5 bn5 vss 5f
 cwbnt bnt vss 5f
-cwsb sb vss 40f
-cwsbb sbb vss 40f
-cwst st vss 20f
-cwstb stb vss 20f
-cwlclk lclk vss 10f
 .ends sar10
