@@ -57,3 +57,13 @@ corner. The extracted core carries about 6.7 fF of fringe between the plates of 
 about 6.3 fF across the bridge, which neither moves, so the model read a drift of the 32-code
 step near 0.2 LSB that the extracted core did not show. Mismatch and cap corners now add a
 change of MIM capacitance alone.
+
+Common-mode testbench short of its stress
+-----------------------------------------
+The first cm_codes run converted exactly at every corner, but X rose only to 1.35 to 1.39 V at
+an input common mode of 0.8 V, where about 1.45 V was due, so the case that the X-switch wells
+guard against was never reached. VCM started up to 0.17 V low. At the operating point the
+drivers and the input switches both hold the bottom plates near 1 V, and when reset hands the
+plates to the input, the step reaches VCM through the closed top-plate switches. The 8 pF
+decoupling takes a few microseconds to recover. The testbench now converts five times before the
+eight conversions that it judges, and X then reaches 1.45 to 1.46 V at ss_hot and tt.
