@@ -40,12 +40,19 @@ Split DAC
 
 Each side has an MSB sub-array (16, 8, 4, 2 and 1 units for bits 9 to 5, plus the termination
 unit) and an LSB sub-array (16, 8, 4, 2 and 1 units for bits 4 to 0), joined by the bridge Cb
-between X and Y. The unit is a 6 x 6 um cap_mim_m3_1 (75.6 fF at the nominal corner, mismatch
-sigma 0.076 %). Only the MSB sub-array and the termination unit sample the input, 32 units a side.
-The LSB plates are always driven and Y is reset to the LSB zero state, so Y stays between the
-references. The LSB weights are exact for Cb = C(1 + Cpy/31C). The schematic estimates Cpy at
-17 fF (15 fF of wiring and the reset switch junction), which gives a 6.02 x 6.02 um bridge. The
-drawn core will replace the estimate with the extracted value.
+between X and Y. The unit is an 8 x 8 um cap_mim_m3_1 (133 fF at the nominal corner, 151.6 fF
+at the high and 115.5 fF at the low cap corner), every one its own instance. The combined device
+models give it a mismatch sigma of 0.058 %, which sets the unit through the dnl rows (doc/model.rst).
+Only the MSB sub-array and the termination unit sample the input, 32 units a side. The LSB
+plates are always driven and Y is reset to the LSB zero state, so Y stays between the references.
+
+The LSB weights are exact for Cb = C(1 + Cpy/31C). Cb's top plate (capm) is on X and its met3
+plate on Y, so that the sideways coupling of that plate to the neighbouring bottom plates lands
+on Y, where it counts 32 times less. The extracted core has 39.6 fF on Y (the reset switch's
+junction included) and 6.3 fF from X to Y, nearly all of it the fringe between Cb's own plates
+that Magic extracts beside every MIM. The units carry the same fringe, so the MIM of Cb is drawn
+at 8.03 x 8.03 um, which the cdac_weights testbench on the extracted core confirms at every
+corner (core_dnl 0.021 to 0.042 LSB against 0.1 LSB).
 
 MSB and termination plates are driven by split-gate inverters between VREFP and VREFN
 (nfet_01v8 0.5 um and pfet_01v8 1 um wide per unit, L = 0.15 um) so that both devices can be off
@@ -65,7 +72,8 @@ well at VREFP would then forward-bias a junction on X. The Y switches work at a 
 use standard devices (nfet_01v8 2/0.15 um to VREFN, pfet_01v8 4/0.15 um to VREFP).
 
 The sizes were kept when the unit grew from 6 x 6 to 8 x 8 um, because the larger load still
-fits every budget. The table gives the figures on the schematic with 8 x 8 um units.
+fits every budget. The table gives the figures with the extracted 8 x 8 um core
+(``signoff sim`` at the four corners) unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -73,23 +81,37 @@ fits every budget. The table gives the figures on the schematic with 8 x 8 um un
 
    * - Switch
      - Budget
-     - Figure (schematic)
+     - Figure
    * - input gate, time constant at mid-scale
      - 7 ns
-     - 3.5 ns at ss_cold (sampling)
+     - 3.7 ns at ss_cold (sampling)
    * - input gate, spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V)
      - 5 ns at ss, 3 ns at tt
-     - 1.8 ns at ss_cold, 0.3 ns at tt (sampling)
+     - 1.9 ns at ss_cold, 0.3 ns at tt (sampling)
    * - top plate to VCM, two units
      - settled in the track phase
-     - 1.2 kohm at ss_cold against about 5 pF, 35 time constants in 214 ns
+     - 1.2 kohm at ss_cold against about 5 pF, 35 time constants in 214 ns (schematic, DC run)
    * - Y reset
      - settled in the track phase
      - 0.76 kohm (P) and 1.6 kohm (N) at ss_cold against about 4.9 pF, 13 time constants in
-       the 107 ns track phase at 28 MHz
+       the 107 ns track phase at 28 MHz (schematic, DC run)
    * - DAC drivers, X within 0.25 LSB of the driver-gate edge
      - 20 ns (14 ns at 28 MHz)
-     - 2.6 to 4.4 ns over the four corners (dac_settling)
+     - 2.7 to 5.7 ns over the four corners (dac_settling)
+
+Floorplan
+---------
+
+The drawn core (doc/cdac_layout.rst) is 112.8 x 154.5 um, 0.0175 mm2 a side. X leaves on the
+edge that faces the preamplifier. Below it lie the MSB field with bit 9 on both diagonals, a
+fence of grounded dummies, the LSB group with Cb next to the fence, and along the far edge the
+bottom-plate bus and the drivers. A dummy ring closes the field. Bottom-plate tracks run on met2
+under the plates of other units, and over the MSB field, the fence and the ring a met4 shield
+tied to vss covers every channel. X is a met5 mesh over the MSB units, and Y has met5 straps
+over the LSB units and leaves at the side of the LSB group. X and Y metal never face each other.
+
+The LSB group has no shield, because its channels carry LSB routes only, whose coupling to Y
+reaches X divided by 32, and a shield there raised Cpy above 80 fF.
 
 Input common mode
 -----------------
@@ -111,24 +133,25 @@ counts as error.
      - Lowest X
    * - tt
      - 0 LSB
-     - 1.459 V
-     - 0.245 V
+     - 1.431 V
+     - 0.337 V
    * - ss_hot
      - 0 LSB
-     - 1.457 V
-     - 0.377 V
+     - 1.423 V
+     - 0.417 V
    * - ss_cold
      - 0 LSB
-     - 1.456 V
-     - 0.250 V
+     - 1.425 V
+     - 0.341 V
    * - ff_cold
      - 0 LSB
-     - 1.464 V
-     - 0.146 V
+     - 1.434 V
+     - 0.268 V
 
-The figures are from ``signoff sim`` on the schematic. X stays at most 64 mV above VREFP, and a
-run at ss_hot with the wells of the top-plate and short switches at VREFP also converted
-exactly. The wells are at VDD all the same, so that no junction on X is forward-biased.
+The figures are from ``signoff sim`` with the extracted core. X rises at most 34 mV above VREFP
+there (64 mV on the schematic, whose top plate has less parasitic capacitance), and a run at
+ss_hot on the schematic with the wells of the top-plate and short switches at VREFP also
+converted exactly. The wells are at VDD all the same, so that no junction on X is forward-biased.
 
 Comparator and bias
 -------------------
@@ -161,6 +184,7 @@ captured at the next rising edge, buffer delays included.
 Simulation notes
 ----------------
 Every MOSFET of the project's own blocks carries junction areas. The kit's standard-cell netlists
-carry none, so their drain junctions are missing from the buffers and the logic. Wire loads on
-X, Y, the bottom plates, the references, VCM and the switch phases are estimates and are marked
-so in the netlists.
+carry none, so their drain junctions are missing from the buffers and the logic. The converter
+testbenches simulate the extracted cdac (capacitance only), which serves both sides. Wire loads
+at the top level (X, the bottom plates outside the core, the references, VCM and the switch
+phases) are estimates and are marked so in spice/sar10.spice.

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan of the converter was reviewed before any design work by reviewers who had only the
-specification and the plan. A second reading of the plan later added S1 to S3. The table keeps
-each finding that held, the fix as built and the testbench or run that covers it. Figures name
-their run; "schematic" means the transistor netlists of spice/ with estimated wire loads.
+specification and the plan. A second reading of the plan later added S1 to S3, and a reading of
+the first-cut converter against the revised plan added R11 to R17. The table keeps each finding
+that held, the fix as built and the testbench or run that covers it. Figures name their run.
+"Schematic" means the transistor netlists of spice/ with estimated wire loads, "extracted" the
+drawn cdac core from signoff's extraction with the rest as schematic, and "model" the Python
+model.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +63,8 @@ their run; "schematic" means the transistor netlists of spice/ with estimated wi
    * - R7
      - minor
      - kT/C was taken on the whole array.
-     - kT/C counts 32C + Cpx, about 2.5 pF a side (66 uV rms at 125 C).
+     - kT/C counts 32C + Cpx, about 4.5 pF a side with 8 x 8 um units (49 uV rms differential at
+       125 C).
      - The model is not built yet (listed in signoff/pending).
    * - R8
      - minor
@@ -71,10 +75,10 @@ their run; "schematic" means the transistor netlists of spice/ with estimated wi
      - minor
      - The MIM unit moves with the cap corner while the wiring part of Cpy does not, so a bridge
        set at tt drifts.
-     - The bridge is 6.02 x 6.02 um against 6 x 6 um units, for an estimated 17 fF on Y. Cpy must
-       stay under 45 fF once drawn.
-     - Model dnl at every corner and the drawn core are not built yet (listed in
-       signoff/pending).
+     - Cpy of the drawn core is 39.6 fF (extracted), under 45 fF. The bridge is 8.03 x 8.03 um
+       against 8 x 8 um units, set on the extracted core.
+     - model prints the 32-code step and its drift over the cap corners, 0.045 to 0.067 LSB
+       (extracted, signoff sim at every corner); cdac_weights (core_dnl) at every corner.
    * - R10
      - minor
      - comp_delay at 0.9 mV with 2 mV of systematic offset decides the wrong way.
@@ -103,3 +107,62 @@ their run; "schematic" means the transistor netlists of spice/ with estimated wi
      - Interface rule: the input holds until the input switches open after the falling edge of
        cycle 3 (README).
      - dc_codes steps its input by up to full scale 5 ns after that edge.
+   * - R11
+     - minor
+     - The kit's older ngspice models carry 2.8 %·um of MIM mismatch against 0.47 %·um in the
+       combined models that every run simulates, so a model on the older figure sizes a far
+       larger unit than the runs justify.
+     - The model draws every unit from the combined models' coefficient and prints the older
+       figure's result under a name of its own.
+     - model at every corner (extracted): dnl_lsb 0.18 to 0.20 LSB, dnl_older_models_lsb 1.06
+       to 1.07 LSB.
+   * - R12
+     - minor
+     - With 6 x 6 um units the stretch row dnl_stretch (0.3 LSB) leaves no room for the core's
+       systematic DNL.
+     - 8 x 8 um units. The switches, drivers and buffers were checked against the 1.8 times
+       larger load and kept their sizes.
+     - model dnl at every corner (0.18 to 0.20 LSB); sampling at every corner (tau at
+       mid-scale at most 3.7 ns, spread at most 1.9 ns at ss_cold and 0.3 ns at tt);
+       dac_settling (2.7 to 5.7 ns against 20 ns); dc_codes and fast_codes at every corner and
+       convert at tt, all extracted.
+   * - R13
+     - serious
+     - At an input common mode of 0.8 V X rises to about 1.46 V near full scale, past the wells
+       of the X and short switches at VREFP, and the first cut lost a code at ss_hot.
+     - The PMOS wells of the X-to-VCM and short switches are at VDD. The input common-mode range
+       is 0.9 V plus or minus 0.1 V.
+     - cm_codes, a row of the project's own, at every corner (codes 4, 1019, 161 and 862 at 0.8
+       and 1.0 V, extracted); sampling at ss_cold (3.7 ns with the wells at VDD, extracted).
+   * - R14
+     - minor
+     - The comparator testbenches drove 2.4 pF through 1 kohm, the first cut's top plate.
+     - The DAC-like source is a MIM of 33 units' area plus 90 fF of junctions and wiring (4.5 pF
+       at tt, 5.1 pF at ss) behind 75 ohm, which settles like the array (3.3 ns to 0.25 LSB).
+     - comp_delay at ss_hot and ss_cold (0.36 ns), comp_noise at every corner (185 to 250 uV),
+       comp_offset at tt with 30 samples (-5.15 to +4.57 mV), schematic.
+   * - R15
+     - serious
+     - Drivers between the array and the preamplifier and bottom-plate routes under X straps add
+       about 0.24 LSB to a bit's weight for every fF of coupling to X.
+     - X leaves on the preamplifier's edge and the drivers sit on the far edge. The LSB group and
+       Cb form their own group behind a fence of dummies. Bottom-plate tracks run on met2 under
+       the plates of other units, with a met4 shield over the MSB field, the fence and the ring.
+       The LSB channels have no shield, because it raised Cpy above 80 fF.
+     - cdac_weights (core_dnl) at every corner, extracted: 0.021 to 0.042 LSB against 0.1 LSB,
+       with each bit's weight error printed.
+   * - R16
+     - serious
+     - X cells facing Y cells give 11 to 15 fF of Cxy, which does not follow the cap corners and
+       moves every 32-code step by 0.3 to 0.46 LSB at ss and ff_cold.
+     - X and Y metal never face each other. Of the 6.3 fF of extracted X-to-Y capacitance about
+       0.3 fF lies outside Cb's own cell. The rest is the fringe between Cb's plates, which every
+       unit carries too, and the bridge size allows for it.
+     - cdac_weights at ss_hot, ss_cold and ff_cold (extracted, core_dnl at most 0.042 LSB); model
+       step32_drift_lsb at most 0.067 LSB.
+   * - R17
+     - serious
+     - A bridge with its met3 plate on X couples to the neighbours' bottom plates on X.
+     - Cb's top plate (capm) is on X and its met3 plate on Y.
+     - LVS of the drawn core against spice/cdac.spice (signoff run signoff/cdac.toml);
+       cdac_weights (core_dnl).

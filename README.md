@@ -20,40 +20,52 @@ sub-arrays of cap_mim_m3_1 units joined by a bridge capacitor. The converter run
 
 ## Results
 
-Figures from `signoff run signoff/sar10.toml`, run by `make test` in a clean clone of this
-revision, on the schematic (the transistor netlists of spice/ with estimated wire loads, logic in
-d_cosim unless noted). The verdict of that run is SIGNOFF OPEN: every row that it measures is met,
-and the rows of the model and the logic flow are open in signoff/pending.
+Figures from `signoff sim` runs of this revision, one testbench at one corner at a time, and
+from `signoff run signoff/cdac.toml`. "Extracted" means that the cdac is the drawn core's
+extracted netlist (capacitance only) and every other block its schematic with estimated wire
+loads; the code testbenches run the logic in d_cosim unless noted. `make test` runs every row
+again at every corner, and its verdict for sar10 is SIGNOFF OPEN: the rows of the model's noise
+and distortion, the agreement and the logic are open in signoff/pending.
 
 | Row | Limit | Figure | Corners | From |
 |---|---|---|---|---|
-| convert | at most 1 LSB | 0.33 LSB | tt | schematic |
-| dc_codes | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | schematic; the extracted core is not drawn yet |
-| fast_codes (stretch) | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | schematic |
-| power | at most 400 uW | 200 uW (codes 4, 1020, 161 and 862 exact) | tt | schematic, logic as kit-cell transistors |
-| reference_charge (reported) | none | 7.9 pC a conversion from VREFP (7.9 pC into VREFN) | tt | schematic |
+| convert | at most 1 LSB | 0.33 LSB | tt | extracted |
+| dc_codes | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | extracted |
+| cm_codes (own row) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | tt, ss_hot, ss_cold, ff_cold | extracted |
+| fast_codes (stretch) | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | extracted |
+| power | at most 400 uW | 200.5 uW (two whole conversions, codes 4, 1020 and 161 exact) | tt | extracted, logic as kit-cell transistors |
+| reference_charge (reported) | none | 14.1 pC a conversion from VREFP (14.2 pC into VREFN) | tt | extracted |
 | bias_startup | at most 10 us | 1.2 to 1.8 us | tt, ss_hot, ss_cold, ff_cold | schematic |
 | comp_delay | at most 30 ns | 0.36 ns | ss_hot, ss_cold | schematic |
-| comp_offset | mean plus and minus 3 sigma within 10 mV | -3.85 to +3.49 mV (sigma 1.22 mV) | tt, 30 samples | schematic |
-| comp_noise | at most 400 uV rms | 184 to 249 uV rms, an estimate from .noise | tt, ss_hot, ss_cold, ff_cold | schematic |
-| dnl | at most 0.6 LSB | 0.297 to 0.305 LSB at mean plus 3 sigma, signoff sim | tt, ss_hot, ss_cold, ff_cold | model on the cdac schematic's weights |
-| dnl_stretch (stretch) | at most 0.3 LSB | met at tt, ss_hot and ss_cold, 0.305 LSB at ff_cold, signoff sim | tt, ss_hot, ss_cold, ff_cold | model on the cdac schematic's weights, whose bridge is sized for the drawn core's Cpy |
-| missing_codes | 0 | 0, signoff sim | tt, ss_hot, ss_cold, ff_cold | model on the cdac schematic's weights |
+| comp_offset | mean plus and minus 3 sigma within 10 mV | -5.15 to +4.57 mV (sigma 1.62 mV) | tt, 30 samples | schematic |
+| comp_noise | at most 400 uV rms | 185 to 250 uV rms, an estimate from .noise | tt, ss_hot, ss_cold, ff_cold | schematic |
+| dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma (3,000 draws) | tt, ss_hot, ss_cold, ff_cold | model on the extracted core's weights |
+| dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | tt, ss_hot, ss_cold, ff_cold | model on the extracted core's weights |
+| missing_codes | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | model on the extracted core's weights |
+| core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
 | sndr, agreement | 56 dB, 1 LSB | not built | | model (pending) |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | 0, 0, 0 ns, 0 ns, 0 | not built | | logic (pending) |
 
-The sampling testbench has no row, so `signoff run` leaves it out. `signoff sim` at the four
-corners gives an input time constant (source, input switch and half the top-plate short) of at
-most 1.94 ns at mid-scale (ss_cold), with a spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) of
-0.17 ns at tt, 0.40 ns at ss_hot, 1.05 ns at ss_cold and 0.04 ns at ff_cold. The convert
-testbench keeps Y_p within 0.37 to 1.33 V and Y_n within 0.46 to 1.43 V at tt. Open items are
-listed in signoff/pending.
+The drawn core (signoff/cdac.toml) passes DRC in KLayout and Magic and LVS against
+spice/cdac.spice, and its planted fault (a unit of bit 8 wired to bit 7) fails LVS. It is
+112.8 x 154.5 um (0.0175 mm2) a side, with 39.6 fF on Y and 200 fF from X to ground.
+
+The sampling and dac_settling testbenches have no row, so `signoff run` leaves them out.
+`signoff sim` at the four corners (extracted) gives an input time constant (source, input
+switch and half the top-plate short) of at most 3.74 ns at mid-scale (ss_cold, budget 7 ns),
+with a spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) of 0.28 ns at tt, 0.71 ns at ss_hot,
+1.94 ns at ss_cold and 0.05 ns at ff_cold. X settles within 0.25 LSB 2.7 to 5.7 ns after the
+driver-gate edge (budget 20 ns). The convert testbench keeps Y_p within 0.38 to 1.33 V and Y_n
+within 0.47 to 1.42 V at tt. Every block's shortest testbench also ran at the crossings of the
+specification's ranges, on the schematic, and met its rows there (doc/crossings.rst).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
 ![input time constant against input level](doc/plots/sampling_tau.png)
+![drawn cdac core](doc/plots/cdac_layout.png)
 
-Both plots are generated by scripts/plots.py (`make plots`) from signoff sim runs of convert at
-tt and of sampling at the four corners, on the schematic.
+The first two plots are generated by scripts/plots.py (`make plots`) from signoff sim runs of
+convert at tt and of sampling at the four corners, with the extracted core. The layout picture
+is drawn from the GDS by scripts/plot_layout.py (`make layout-plot`).
 
 ## Use
 
@@ -72,8 +84,8 @@ minutes. `make crossings` runs each block's shortest testbench at the crossings 
 specification's ranges (doc/crossings.rst), outside CI.
 
 Required tools: signoff (the project's sign-off), ngspice 45 with XSPICE and `vlnggen`,
-Verilator, Yosys with read_slang, GNU make, g++, Python 3 with venv, and the sky130A PDK under
-`$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
+Verilator, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`),
+GNU make, g++, Python 3 with venv, and the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its
 reason.
 
@@ -81,7 +93,7 @@ reason.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vinp, vinn | in | differential input, 0.4 to 1.4 V a side around 0.9 V |
+| vinp, vinn | in | differential input, 2 V full scale differential, common mode 0.8 to 1.0 V |
 | vrefp, vrefn | in | references, 1.4 V and 0.4 V |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | in | 14 MHz conversion clock (28 MHz for 2 MS/s) |
@@ -95,6 +107,6 @@ cycle 3, because the bottom plates still follow the input until then and a step 
 floating top plates beyond the switch wells. An analogue memory that feeds the converter must
 advance after that edge (the dc_codes testbench steps its input 5 ns after it).
 
-More detail is in doc/: the design (doc/design.rst), the capacitor model (doc/model.rst), the
-review of the plan (doc/design_review.rst) and the design failures met so far
-(doc/failures.rst).
+More detail is in doc/: the design (doc/design.rst), the drawn core (doc/cdac_layout.rst), the
+capacitor model (doc/model.rst), the crossings (doc/crossings.rst), the review of the plan
+(doc/design_review.rst) and the design failures met so far (doc/failures.rst).
