@@ -67,3 +67,26 @@ drivers and the input switches both hold the bottom plates near 1 V, and when re
 plates to the input, the step reaches VCM through the closed top-plate switches. The 8 pF
 decoupling takes a few microseconds to recover. The testbench now converts five times before the
 eight conversions that it judges, and X then reaches 1.45 to 1.46 V at ss_hot and tt.
+
+Shield over the LSB group raised Cpy
+------------------------------------
+With the met4 shield over every channel of the drawn core, the extracted Cpy was about 84 fF,
+above the 45 fF that R9 allows. The shield over the LSB group faced the Y plates across the
+whole group. It was removed there, because those channels carry LSB routes only, and it is kept
+round Cb and over the MSB field, the fence and the ring. Cpy is now 39.6 fF.
+
+Bit 8 light with row straps on X
+--------------------------------
+The first drawn core strapped X with one met5 strap on each MSB row, and bit 8 read 0.059 LSB
+light on the cdac_weights testbench. Units in different places were crossed by different lengths
+of strap and met different neighbours. X is now a met5 mesh with a strap on every MSB row and
+every MSB column, so every MSB unit is crossed alike, and the error of bit 8 fell to about
+0.005 LSB.
+
+Bridge by the formula
+---------------------
+Cb drawn to C(1 + Cpy/31C) from the extracted Cpy came to about 8.19 um a side, which an estimate
+from the extracted netlist put at about 1 LSB of systematic DNL. Magic extracts about 6 fF of
+fringe between the plates of every MIM in addition to its area capacitance, Cb included, so the
+formula counted the fringe of Cb twice. The bridge is 8.03 um, set with the cdac_weights
+testbench on the extracted core at every corner.
