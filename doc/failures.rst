@@ -85,8 +85,9 @@ every MSB column, so every MSB unit is crossed alike, and the error of bit 8 fel
 
 Bridge by the formula
 ---------------------
-Cb drawn to C(1 + Cpy/31C) from the extracted Cpy came to about 8.19 um a side, which an estimate
-from the extracted netlist put at about 1 LSB of systematic DNL. Magic extracts about 6 fF of
-fringe between the plates of every MIM in addition to its area capacitance, Cb included, so the
-formula counted the fringe of Cb twice. The bridge is 8.03 um, set with the cdac_weights
-testbench on the extracted core at every corner.
+A first sizing of Cb applied C(1 + Cpy/31C) to the MIM areas alone and came to about 8.19 um a
+side, which an estimate from the extracted netlist put at about 1 LSB of systematic DNL. Magic
+extracts about 6 fF of fringe between the plates of every MIM in addition to its area
+capacitance, the units and Cb alike, so the formula holds for the whole capacitances, fringe
+included. With the fringe counted on both sides the MIM of Cb is 8.03 um, which the cdac_weights
+testbench on the extracted core confirms at every corner.
