@@ -16,7 +16,7 @@ xbias vdd 0 vrefp vrefn vbn vcm_bias bias
 
 * dac-like source
 * 75 ohm brings x within 0.25 lsb 3.3 ns after a full-scale edge, as the array does in 3.0 to
-* 4.4 ns at ss (dac_settling)
+* 4.4 ns at ss on the schematic and 4.5 to 5.7 ns with the extracted core (dac_settling)
 vinp inp_src 0 pwl(0 {0.9-span/2} {start} {0.9-span/2} {start+ramp} {0.9+span/2} {start+2*ramp} {0.9-span/2})
 vinn inn_src 0 pwl(0 {0.9+span/2} {start} {0.9+span/2} {start+ramp} {0.9-span/2} {start+2*ramp} {0.9+span/2})
 rinp inp_src inp 75
