@@ -18,7 +18,7 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots gds layout-plot crossings
+.PHONY: all clean test convert pytest signoff plots gds layout-plot crossings logic-bench logic-reset
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds
 
 VENV := $(BUILD)/venv
@@ -46,6 +46,13 @@ signoff: all $(VENV)/ready
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# logic testbenches in icarus, in build/logic_bench and build/logic_reset
+logic-bench: $(VENV)/ready
+	bash scripts/logic_sim.sh bench
+
+logic-reset:
+	bash scripts/logic_sim.sh reset
 
 # datasheet plots in doc/plots, from the convert testbench at tt and the sampling testbench
 PLOTS_VENV := $(BUILD)/venv-plots

@@ -181,6 +181,76 @@ The logic flow run must hold two port rules. Driver gates must be valid within 3
 edge. comp arrives up to 30 ns after latch_clk, which is launched by the falling edge, and is
 captured at the next rising edge, buffer delays included.
 
+Logic testbenches
+~~~~~~~~~~~~~~~~~
+
+Two Icarus Verilog testbenches check rtl/sar_logic.sv at 14 MHz. scripts/logic_sim.sh compiles
+and runs either of them, and it is the command of the logic_bench and logic_reset benches in
+signoff/sar10.toml (``make logic-bench`` and ``make logic-reset`` run them outside signoff). The
+script exits non-zero when iverilog or vvp is missing, the compile fails or the simulation prints
+no figure.
+
+The logic testbench (tb/sar_logic_bench.sv) closes the loop through a comparator that works from
+the converter model's bit weights. model/logic_weights.py builds one side's split array with
+``SplitArray.from_capacitances`` from the extracted core's figures at tt, taken from
+``signoff sim signoff/sar10.toml model --corner tt``: a unit of 132.8 fF MIM plus 6.04 fF (its
+charge into X), Cpy 39.6 fF, Cxy 6.33 fF and a bridge MIM of 8.03 x 8.03 um. It writes the
+weights, the inputs and their expected codes into an include in the run folder. The expected
+code of an input is the one whose two thresholds bracket it. Because one unit value serves both
+sub-arrays, the 32-code step of these weights is +0.004 LSB, against -0.021 LSB from the core's
+own charges, which does not matter to a test of the logic.
+
+At each rising edge of latch_clk the testbench decodes every plate of both sides from its driver
+gates, takes the trial code from the plates, and drives comp high 20 ns later if the mean of the
+two sides' DAC levels is above the input held at the falling edge of sample_top. The 52 inputs
+are converted back to back, each applied 5 ns after the input switches of the previous
+conversion open:
+
+* the ideal centres of the eight dc_codes codes and of codes 0 and 1023,
+* 1024.5 and 1100 LSB above full scale, -0.5 and -60 LSB below zero,
+* 0.002 LSB either side of the thresholds of codes 1, 31, 32, 512, 513, 992 and 1023,
+* 24 uniform random inputs from -4 to 1028 LSB (seed 1).
+
+Every result is compared with its expected code when valid is high. 1 ns after each clock edge
+the outputs are compared with the conversion sequence: valid high in cycle 0 alone, data
+unchanged outside that edge, sample_top and sample_bottom with their complements in their
+cycles, latch_clk high only in the low half of cycles 4 to 13 and pulsed exactly ten times a
+conversion, MSB and termination plates floating while tracking and driven during the
+conversion, the termination unit and the LSB plates at their zero state, no plate shorted or
+unknown, and each N-side plate at the complement of its P-side plate. A separate monitor
+flags any MSB or termination driver that is on (pg low or ng high) while sample_bottom is
+asserted. The testbench prints a line for each of the first 40 failures and ``failures = N``.
+
+The reset testbench (tb/sar_logic_reset.sv) starts with clk, rst_n and comp unknown and asserts
+rst_n while clk and comp are still unknown. The clock then starts under reset, reset is released
+for 36 cycles, asserted again in the high half of cycle 8 and held for about six cycles, two of
+them with clk unknown, and released for 30 more cycles. comp is driven from a fixed
+pseudo-random sequence and is unknown except from 20 ns after each latch_clk edge to 1 ns after
+the next rising edge, so any use of comp outside its decision shows as X. Every 5 ns from the
+first assertion to the end, all 50 output bits are checked, and the number of bits found X or Z,
+summed over the checks, is printed as ``unknown_outputs = N``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Run
+     - Figure
+     - Limit
+   * - ``signoff sim signoff/sar10.toml logic_bench``
+     - failures = 0 (52 conversions)
+     - 0
+   * - ``signoff sim signoff/sar10.toml logic_reset``
+     - unknown_outputs = 0 (1,084 checks)
+     - 0
+   * - logic_bench on a copy patched with tests/faults/logic_result_before_decision.patch
+     - failures = 31
+     - more than 0
+
+Both rows come from RTL simulation in Icarus Verilog 13. The planted fault stores the code
+register in place of the decided code, so bit 0 of every result reads one and the 31 inputs with
+an even expected code fail.
+
 Simulation notes
 ----------------
 Every MOSFET of the project's own blocks carries junction areas. The kit's standard-cell netlists
