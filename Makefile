@@ -18,7 +18,7 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots gds layout-plot crossings
+.PHONY: all clean test convert pytest signoff plots gds layout-plot crossings flow
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds
 
 VENV := $(BUILD)/venv
@@ -83,6 +83,10 @@ crossings: all $(VENV)/ready
 			> $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 		grep -v "^Not a sign-off" $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# the logic through the OpenROAD flow, figures as the logic_flow testbench prints them
+flow:
+	bash flow/run.sh
 
 # d_cosim model
 # The shim is patched because it tests output bits with (1 << i), which is an int

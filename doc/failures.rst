@@ -91,3 +91,26 @@ extracts about 6 fF of fringe between the plates of every MIM in addition to its
 capacitance, the units and Cb alike, so the formula holds for the whole capacitances, fringe
 included. With the fringe counted on both sides the MIM of Cb is 8.03 um, which the cdac_weights
 testbench on the extracted core confirms at every corner.
+
+Logic pins against the power grid
+---------------------------------
+The first routed runs of the logic flow took up to 32 detailed-routing iterations and 8 minutes
+to clear five spacing violations between met3 pins on the die edge and the met3 via pads of the
+power grid at the core edge, with the core 1 um from the edge. ``CORE_MARGIN`` is now 5 um, and
+detailed routing finishes clean in about 20 s.
+
+Set flops too slow for the port rule
+------------------------------------
+Synthesis mapped the registers that reset to one (code_b, n_pg, sample_top, sample_bottom) to
+dfstp and dfbbn flops, which take 1.2 to 1.3 ns from clock to output at ss_n40C_1v60 against
+0.72 ns for a dfrtp. With 0.25 ns of setup uncertainty on every path, sample_bottom and
+sample_top missed the 3 ns port rule by 0.24 and 0.09 ns. The flow keeps set flops out of
+synthesis, so these are reset flops between inverters.
+
+Switch phases miss the 3 ns port rule
+-------------------------------------
+At ss_n40C_1v60 sample_bottom_b misses the port rule by 1.08 ns and sample_top_b by 0.19 ns. The
+buf_8 on sample_bottom_b drives about 0.74 pF of PMOS switch gates in 2.05 ns and the buf_4 on
+sample_top_b about 0.28 pF in 1.45 ns, while the clock tree and a flop take 1.6 to 1.9 ns. A
+buf_8 on sample_top_b would close its path. sample_bottom_b needs a faster driver than a buf_16
+alone. This is not fixed yet.

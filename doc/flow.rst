@@ -1,0 +1,207 @@
+Logic flow
+==========
+
+rtl/sar_logic.sv is placed and routed on sky130hd by the stock OpenROAD-flow-scripts Makefile at
+``$FLOW_HOME``. flow/config.mk is the design configuration and flow/constraint.sdc the
+constraints. flow/run.sh runs the flow through detailed routing, with ``WORK_HOME`` in the run
+folder (``$SIGNOFF_DIR``, or build/flow outside signoff) and two threads. It then opens one
+OpenROAD session for each corner (flow/slack.tcl), which reads the routed database with that
+corner's Liberty alone, extracts the parasitics of the routed layout with the platform's OpenRCX
+rules and reads the constraints with the clock tree built. scripts/flow_figures.py takes the
+worse of the two corners and the violations left by the detailed router, and prints the figures
+of the logic_flow testbench. ``make flow`` runs the same script outside signoff.
+
+The script exits non-zero when a flow step fails, when a timing session fails, and when a slack,
+the router's violation count or its DRC report is missing or cannot be read. The router's final
+count and the DRC report must agree.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``SYNTH_HDL_FRONTEND``
+     - slang
+     - the RTL is SystemVerilog, read by the read_slang built into yosys
+   * - ``CORE_UTILIZATION``, ``CORE_MARGIN``
+     - 30 %, 5 um
+     - at a 1 um margin the pins on met3 clashed with the grid's via pads (doc/failures.rst)
+   * - ``CORNERS``
+     - slow fast
+     - the flow repairs both corners, not only the typical one
+   * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
+     - 0.1 ns, 0.05 ns
+     - margin against the difference between the flow's parasitics and extraction
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, flow/post_cts.tcl
+     - timing is repaired after the constraints are read again with the tree built
+   * - ``TNS_END_PERCENT``
+     - 100
+     - every failing endpoint is repaired, not only the worst few
+   * - ``DONT_BUFFER_PORTS``
+     - 1
+     - the port buffers are the kit buffers of spice/sar10.spice
+   * - ``DONT_USE_CELLS``
+     - adds dfstp, dfsbp, dfbbn, dfbbp
+     - flops with a set input are slow (see below)
+
+flow/post_cts.tcl sets ``::clock_tree_built``, reads the constraints from ``SAR_LOGIC_SDC``
+(``SDC_FILE`` is unset in that step), estimates placement parasitics, repairs timing and
+legalises the placement. The constraints turn on propagated clocks only when
+``::clock_tree_built`` is set.
+
+At the slow corner a dfstp_1 takes 1.2 ns from clock to output with a 3 fF load, a dfrtp_1
+0.72 ns. The flops of the logic that reset to one are therefore mapped as reset flops between
+inverters.
+
+Corners
+-------
+
+The specification covers 1.62 to 1.98 V and -40 to 125 C. The kit's sky130_fd_sc_hd Liberty
+closest to these is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Reason
+   * - slow
+     - sky130_fd_sc_hd__ss_n40C_1v60
+     - The kit has ss files at 1.60 V for -40 and 100 C only, and the cold one is the slower.
+       A buf_8 driving 0.74 pF takes 2.02 ns there against 1.49 ns at 100 C, and a session like
+       flow/slack.tcl's with ss_100C_1v60 on the same routed design gave 0.23 ns more setup
+       slack. 1.60 V is 20 mV below the specification.
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - the fastest file, 30 mV below the highest supply
+
+Both corners carry a derate of 0.95 on early and 1.05 on late cell and net delays, set in the
+constraints, so the flow repairs with it too.
+
+Constraints
+-----------
+
+The clock is 14 MHz (71.43 ns). No jitter or duty cycle is given for it, so setup takes 0.1 ns
+of uncertainty between like edges and 0.35 ns between opposite edges, where a duty-cycle error
+of up to 0.25 ns counts. Hold takes 0.05 ns.
+
+Every output that reaches the analog blocks must be valid there within 3 ns of the clock edge
+that launches it: the rising edge for the driver gates and sample_top, the falling edge for
+sample_bottom, and each edge of clk for the edge of latch_clk that it causes. Each output passes
+one buffer of spice/sar10.spice, whose delay at the slow corner is taken off the 3 ns, and each
+port is loaded with that buffer's input capacitance. The loads below are estimates from the gate
+areas of the blocks and the wire loads of sar10.spice, with a 0.3 ns transition into the buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outputs
+     - Buffer
+     - Load
+     - Buffer delay, ss_n40C_1v60
+     - Left for the logic
+   * - driver gates of bits 5 to 8 and 0 to 3, termination unit
+     - buf_1
+     - 12 fF
+     - 0.45 ns
+     - 2.55 ns
+   * - driver gates of bit 9 and d4
+     - buf_2
+     - 35 fF
+     - 0.55 ns
+     - 2.45 ns
+   * - sample_top
+     - buf_2
+     - 55 fF
+     - 0.7 ns
+     - 2.3 ns
+   * - sample_top_b
+     - buf_4
+     - 280 fF
+     - 1.45 ns
+     - 1.55 ns
+   * - sample_bottom
+     - buf_4
+     - 110 fF
+     - 0.75 ns
+     - 2.25 ns
+   * - sample_bottom_b
+     - buf_8
+     - 740 fF
+     - 2.05 ns
+     - 0.95 ns
+   * - latch_clk
+     - buf_4
+     - 25 fF
+     - 0.5 ns
+     - 2.5 ns
+
+The fast corner is held to the same output delays, which is pessimistic because the buffers are
+faster there. data[9:0] and valid go to the read-out, which takes them a cycle later. They keep
+the 3 ns rule at the port with no buffer.
+
+comp is driven by its buf_1 (the driving cell in the constraints). It settles at most 30 ns
+after latch_clk reaches the StrongARM, and latch_clk gets there within its 3 ns budget, so comp
+has an input delay of 33 ns after the falling edge and is captured at the next rising edge.
+The rising edge of latch_clk cannot follow enable, because enable changes while clk is high and
+holds latch_clk low, and that transition is a false path.
+
+rst_n is taken as released from a register of the read-out on the rising edge, within 3 ns, so
+recovery and removal are timed. A chip that releases it asynchronously must synchronize it
+first.
+
+Results
+-------
+
+Figures of ``signoff sim signoff/sar10.toml logic_flow`` on this revision, which took 70 s of
+wall time on two threads (detailed routing 20 s of it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (ss_n40C_1v60)
+     - fast (ff_n40C_1v95)
+   * - worst setup slack
+     - -1.08 ns (sample_bottom_b)
+     - 0.24 ns (sample_bottom_b)
+   * - worst hold slack
+     - 0.46 ns (latch_clk)
+     - 0.14 ns (latch_clk)
+   * - comp to the code register
+     - 1.19 ns
+     - 2.16 ns
+   * - removal of rst_n
+     - 0.97 ns
+     - 0.41 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup_slack_ns
+     - -1.08 ns (limit at least 0)
+   * - hold_slack_ns
+     - 0.14 ns
+   * - route_violations
+     - 0
+   * - cells after routing, without fill and taps
+     - 182 (173 from synthesis)
+   * - core area
+     - 6,756 um2, in a die of 93 x 93 um
+
+The setup row is missed. At the slow corner sample_bottom_b misses the port rule by 1.08 ns and
+sample_top_b by 0.19 ns, and every other port meets it with at least 0.23 ns (sample_bottom).
+The clock tree (three clkbuf_16 stages) puts the registers 0.82 ns after the rising edge of the
+clk port at the slow corner and 1.0 ns after the falling edge, and a reset flop takes 0.8 to
+0.9 ns more, so 1.6 to 1.9 ns of logic delay comes before the buffer. The buf_8 on
+sample_bottom_b takes 2.05 ns and the buf_4 on sample_top_b 1.45 ns, so neither fits in 3 ns.
+OpenSTA on the kit's Liberty gives 1.33 ns for a buf_16 and 0.93 ns for a buf_8 at the same
+loads, which would leave sample_top_b about 0.3 ns of slack with a buf_8, while sample_bottom_b
+would still miss by about 0.4 ns with a buf_16.
