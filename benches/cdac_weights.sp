@@ -5,9 +5,12 @@ cdac bit weights, bridge and top-plate parasitics on one side's split array
 .csparam bridge_w={bridge_w}
 .csparam bridge_l={bridge_l}
 .param vcm=0.9 first=100n slot=100n half=50n
+.param xstep=0.1 xon={first+6*slot}
+.csparam xstep={xstep}
 
 * copy a: x held at vcm, y floating, every bit stepped alone
 * copy b: y held and stepped, then each lsb bit with y held
+* copy b: x stepped in slot 6 with every other node held, for the total capacitance on x
 
 * supplies and references, copy a
 vsup_a vdd_src_a 0 {vdd}
@@ -28,7 +31,7 @@ rrefn_b refn_src_b vrefn_b 10
 * top plates held at vcm
 vx_a x_src_a 0 {vcm}
 rx_a x_src_a x_a 10
-vx_b x_src_b 0 {vcm}
+vx_b x_src_b 0 pwl(0 {vcm} {xon} {vcm} {xon+1n} {vcm+xstep} {xon+half} {vcm+xstep} {xon+half+1n} {vcm})
 rx_b x_src_b x_b 10
 
 * y reset as in a conversion, opened before the first step
@@ -160,10 +163,18 @@ meas tran up_reference integ i(vref_hold) from=$&start to=$&up1
 meas tran down_reference integ i(vref_hold) from=$&up1 to=$&down1
 let q_reference = (up_reference - down_reference)/2
 
+let xon = start + 6*slot
+let xoff = xon + half
+let xend = xoff + half
+meas tran up_xtotal integ i(vx_b) from=$&xon to=$&xoff
+meas tran down_xtotal integ i(vx_b) from=$&xoff to=$&xend
+
 * reference step as the plates see it, and the floating y range
 meas tran vrefp_settled find v(vrefp_a) at=90n
 meas tran vrefn_settled find v(vrefn_a) at=90n
 let dv = vrefp_settled - vrefn_settled
+* x step scaled to dv like the other charges
+let q_xtotal = (down_xtotal - up_xtotal)/2*dv/xstep
 meas tran y_low min v(y_a) from=90n to=1.2u
 meas tran y_high max v(y_a) from=90n to=1.2u
 
@@ -172,7 +183,7 @@ echo "* charges in C for a reference step of dv (V), reference mim size in um" >
 print dv >> cdac_weights.txt
 print bridge_w >> cdac_weights.txt
 print bridge_l >> cdac_weights.txt
-foreach name b9 b8 b7 b6 b5 bt b4 b3 b2 b1 b0 yl4 yl3 yl2 yl1 yl0 ybridge ytotal reference
+foreach name b9 b8 b7 b6 b5 bt b4 b3 b2 b1 b0 yl4 yl3 yl2 yl1 yl0 ybridge ytotal reference xtotal
   print q_$name >> cdac_weights.txt
 end
 .endc

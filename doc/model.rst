@@ -1,10 +1,33 @@
-Capacitor model
+Converter model
 ===============
 
-The capacitor part of the converter model (model/capacitors.py) turns the simulated bit
-weights of one cdac into the converter's DNL, its 32-code steps and its missing codes, with the
-MIM mismatch of the SKY130 combined device models drawn on every unit. The same code serves the
-cdac_weights testbench of the drawn core and the model bench of the converter.
+The converter model (model/) predicts the converter's DNL, missing codes and SNDR at one
+corner from the simulated bit weights of the cdac, the comparator's noise and offset and the
+input switches' tracking time constant. The model bench (``python3 -m model.bench``, bench
+model in signoff/sar10.toml) lists cdac, tgate, preamp, strongarm and bias as its cells, so
+$SIGNOFF_NETLIST holds the extracted cdac and the four other blocks' schematics. It simulates
+every parameter at the run's corner, then runs the Python model on them. The capacitor part
+(model/capacitors.py) also serves the cdac_weights testbench of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - model/capacitors.py
+     - bit weights, mismatch, DNL, missing codes and 32-code steps
+   * - model/comparator.py
+     - comparator noise and offset
+   * - model/sampling.py
+     - tracking error and kT/C
+   * - model/converter.py
+     - the successive approximation of one converter
+   * - model/measure.py
+     - sine fit, SNDR, spectrum and the code-density test
+   * - model/spice.py
+     - the bench's ngspice runs and the figures they print
+   * - model/bench.py
+     - the model bench
 
 Bit weights
 -----------
@@ -19,7 +42,9 @@ the down step and averaged, so that leakage into the floating Y cancels.
 
 A second copy of the cdac holds Y by a source. A step of Y gives Cb + Cxy (charge into X) and
 the total capacitance on Y (charge from the Y source), and a step of each LSB bit gives that
-bit's own capacitance. A lone cap_mim_m3_1 of the bridge's size gives the MIM alone. From these:
+bit's own capacitance. A step of X by 0.1 V in the same copy, with Y and every bottom plate
+held, gives the total capacitance on X. A lone cap_mim_m3_1 of the bridge's size gives the MIM
+alone. From these:
 
 .. list-table::
    :header-rows: 1
@@ -30,6 +55,12 @@ bit's own capacitance. A lone cap_mim_m3_1 of the bridge's size gives the MIM al
      - X-to-Y coupling less the lone bridge MIM
    * - Cpy
      - total on Y less Cb + Cxy and the LSB units' own capacitances
+   * - C_S
+     - sampled total, the sum of the MSB bits' and the termination unit's charges
+   * - C_X
+     - total on X with Y and every bottom plate held, as while the input is sampled
+   * - Cpx
+     - C_X less C_S and Cb + Cxy, the capacitance from X to ground
    * - weight error
      - bit weight in LSB of the side's sampled total (MSB bits and termination unit) less
        its ideal (512 to 1 for bits 9 to 0, 32 for the termination unit)
@@ -81,12 +112,168 @@ it. The cap corner of a run is found from the lone reference MIM.
      - 0.0570 %
 
 The Monte Carlo draws both arrays independently (63 units and the bridge each), 3,000 draws
-with seed 1. dnl_lsb is the mean plus three sigma, over the draws, of a draw's largest |DNL|.
+with seed 1. dnl_lsb is the mean plus three sigma, over the draws, of a draw's largest absolute DNL.
 A code is missing when its width at mean minus three sigma is zero or less.
 
 The 32-code step drifts over the cap corners because the MIMs move while Cpy, Cxy and the
 fringe do not. step32_drift_lsb is the largest change of the worst 32-code step when every MIM
 of the run moves to one of the other two cap corners.
+
+Block parameters
+----------------
+
+The bench runs three groups of decks in three threads, so that at most three ngspice processes
+run at once: benches/cdac_weights.sp, then benches/comp_noise.sp followed by
+benches/comp_offset.sp, and benches/sampling.sp. The last three are run as they stand, with
+the run's header and netlist, the kit's sky130_fd_sc_hd cells and spice/sar10.spice included by
+absolute paths, because signoff resolves those for decks but not for a command. Their figures
+agree with those of ``signoff sim`` on the same benches (tt, 214.11 uV and every tau to the
+printed digit). The bench takes about 80 s a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+     - Figure read
+   * - bit weights, C_S, C_X
+     - cdac_weights, extracted cdac
+     - q_b9 to q_b0, q_bt, q_xtotal and the others in cdac_weights.txt
+   * - comparator noise
+     - comp_noise, .noise on the preamp with the latch in reset
+     - input_noise_uv
+   * - systematic offset
+     - comp_offset, slow ramps at the corner without mismatch
+     - offset_mv
+   * - offset sigma
+     - comp_offset, 30 samples at tt on the schematic, typed in as OFFSET_SIGMA
+     - 1.62 mV
+   * - tracking time constant
+     - sampling, extracted cdac
+     - tau_045_ns to tau_135_ns
+   * - temperature, references
+     - the run's corner
+     - SIGNOFF_TEMP, SIGNOFF_VREFP, SIGNOFF_VREFN
+
+A corner run has no mismatch, so the offset sigma cannot come from the bench's own
+simulations. It is the sigma of the comparator's mismatch run, which signoff runs for the
+comp_offset row. A bench that fails, or a figure that is missing, garbled or printed twice with
+different values, stops the model bench with a non-zero exit.
+
+Conversion
+----------
+
+An input is a differential voltage v in V, and x = v / LSB + 512 with LSB = 2 (VREFP - VREFN)
+/ 1024 is that input on the code scale, so the centre of code D lies at x = D + 0.5. For the
+trial code D of each bit, from bit 9 down, the comparator sees at the top plates
+
+.. math::
+
+   v_c = g \, (x_s - T(D)) \, \mathrm{LSB} + n_{kTC} + n_{comp} - v_{os}, \qquad g = C_S / C_X
+
+and keeps the trial bit when v_c > 0. T(D) is the mean of the two sides' thresholds u(D) with
+every unit and bridge MIM drawn as in the mismatch part. x_s is the input held by the switches.
+n_kTC is drawn once a sample, n_comp once a decision and the random part of v_os once a
+converter. A noisy decision near a threshold can therefore flip, and the SAR carries on from
+the wrong trial code.
+
+``model.converter.convert(parameters, v, slope, seed)`` returns one converter's codes for an
+array of inputs in V and their slopes in V/s. It draws mismatch, offset, kT/C and comparator
+noise from four streams of one seed, and each of the switches mismatch, offset_draw, noise and
+tracking turns off its own part without moving the other draws. With all four off and ideal
+weights it is the ideal quantiser, code floor(x) within 0 to 1023. The systematic offset stays
+in the parameters.
+
+Noise
+-----
+
+The comparator's input-referred noise is an estimate from .noise, because ngspice has no
+periodic noise analysis. benches/comp_noise.sp integrates the output noise of the preamp, with
+the latch in reset as its load and a noiseless DAC-like source, from 1 kHz to 10 GHz and divides
+it by the preamp's gain. The model draws it afresh for every decision as a Gaussian of that rms.
+The latch's own noise is left out.
+
+The top plates are released with the whole of C_X on them, so each side samples kT/C noise and
+the differential rms at the comparator is
+
+.. math::
+
+   \sigma_{kTC} = \sqrt{2 k T / C_X}
+
+with T the corner's temperature. Both noises and the offset are referred to the input by 1/g.
+The model bench at tt on the extracted core gives C_X = 4.79 pF (C_S 4.44 pF and Cpx 0.20 pF)
+and g = 0.929.
+
+The offset is the systematic offset at the corner plus a Gaussian draw with the mismatch run's
+sigma. It only shifts the transitions, so it changes the SNDR by clipping alone.
+
+Distortion
+----------
+
+While it tracks, each side's bottom plates follow its input through a first-order RC whose
+time constant tau(v) depends on the input level v. The value held at the sampling edge lags by
+tau, so each side's error is
+
+.. math::
+
+   e = -\tau(v) \, \frac{dv}{dt}
+
+and the differential error is e_P - e_N, each side with the tau of its own level. tau is
+interpolated linearly between the five levels of benches/sampling.sp (0.45, 0.675, 0.9, 1.125
+and 1.35 V) and held constant outside them. A constant tau only delays the sine, and a part of
+tau that is odd about the common mode cancels between the sides. A part that is even makes the
+third harmonic. For tau = tau_0 + k (v - VCM)^2 and a side amplitude a at angular frequency w,
+
+.. math::
+
+   HD3 = k a^2 w / 4
+
+relative to the fundamental, which tests/test_converter.py checks on the converter. Settling
+that is not complete at the sampling edge is not modelled, so a tau that is a large part of the
+178 ns tracking time reads optimistic.
+
+Measurements
+------------
+
+model/measure.py holds the measurements on a record of codes, and every one rejects an empty
+record, a value that is not a number, a code that is not an integer or lies outside 0 to 1023,
+and a record of the wrong length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measurement
+     - Method
+   * - fit_sine
+     - least squares of a cos + b sin + c at a given number of cycles per record (three
+       parameters), or with the frequency refined by Gauss-Newton steps (four parameters)
+   * - SineFit.sndr_db
+     - fitted amplitude squared over two, over the mean square of the residual
+   * - spectrum
+     - windowless FFT of a coherent record (cycles and length without a common factor); every
+       bin but DC and the signal's is noise and distortion, and each harmonic is read at its
+       aliased bin
+   * - code_density
+     - transition levels of a sine record from its cumulative code count,
+       T(k) = C + 0.5 - A cos(pi H(k) / N), with A and C from a sine fit; DNL against the mean
+       width and INL against the line through the first and last levels, end codes left out
+   * - enob
+     - (SNDR - 1.76) / 6.02, not referred to full scale
+
+The known-answer tests hold an ideal 10-bit quantiser at -1 dBFS to 60.96 dB within 0.1 dB by
+both the FFT and the fit. Half the amplitude must read 6 dB lower, and a doubled amplitude, a
+reversed bit order, a one-sample slip or a wrong number of cycles must collapse the SNDR. A
+planted DNL of +0.4 and -0.4 LSB at codes 300 and 700 must come back from the code density
+within 0.05 LSB in both signs, with the INL between them.
+
+SNDR
+----
+
+The model bench converts a -1 dBFS sine of 409 cycles in 4,096 samples at 1 MS/s (99.85 kHz,
+coherent) with 32 converters, each drawn from seed (1, n) for n = 1 to 32. Every draw holds its
+own mismatch of both arrays, offset, kT/C and comparator noise, and the same tracking time
+constants. sndr_db is the lowest SNDR of the 32 draws from the FFT. The worst draw is converted
+again with each part switched off in turn, which shows which part dominates.
 
 Figures
 -------
@@ -99,7 +286,7 @@ Figures
      - Meaning
    * - dnl_lsb
      - cdac_weights
-     - largest |DNL| of one side from its weights, no mismatch (core_dnl)
+     - largest absolute DNL of one side from its weights, no mismatch (core_dnl)
    * - step32_lsb
      - cdac_weights, model
      - 32-code step of largest magnitude, with its sign, no mismatch
@@ -117,7 +304,7 @@ Figures
      - missing codes at mean plus three sigma (row missing_codes)
    * - dnl_worst_code_lsb
      - model
-     - largest |mean| plus three sigma of a single code's DNL
+     - largest absolute mean plus three sigma of a single code's DNL
    * - step32_drift_lsb
      - model
      - change of the 32-code step over the cap corners
@@ -127,6 +314,44 @@ Figures
    * - unit_parasitic_ff
      - model
      - a unit's measured capacitance less its MIM
+   * - step32_worst_code
+     - model
+     - last code below the boundary of step32_lsb
+   * - sndr_db
+     - model
+     - lowest SNDR of the 32 draws (row sndr)
+   * - sndr_mean_db
+     - model
+     - mean SNDR of the 32 draws
+   * - sndr_fit_db, hd3_dbc, enob
+     - model
+     - the worst draw's SNDR from the sine fit, its third harmonic and its ENOB
+   * - sndr_without_noise_db, sndr_without_mismatch_db, sndr_without_tracking_db,
+       sndr_without_offset_draw_db
+     - model
+     - the worst draw's SNDR with that part switched off
+   * - comparator_noise_estimate_uv
+     - model
+     - comparator noise at its input, an estimate from .noise
+   * - comparator_offset_mv, comparator_offset_sigma_mv
+     - model
+     - systematic offset at the corner and the sigma of its random part
+   * - ktc_noise_uv
+     - model
+     - differential kT/C noise at the top plates
+   * - input_noise_estimate_uv
+     - model
+     - comparator and kT/C noise together, referred to the input
+   * - attenuation, cx_total_ff, cpx_ff
+     - model
+     - g, C_X and Cpx
+   * - tau_045_ns to tau_135_ns, tau_spread_ns
+     - model
+     - tracking time constants and 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V)
+
+The model bench also writes step32.txt into $SIGNOFF_DIR, with one line for each of the 31
+boundaries. Each line holds the step at the run's cap corner and at the other two, the largest
+change between them, and the boundary's mean plus three sigma over the 3,000 mismatch draws.
 
 Results
 -------
@@ -189,3 +414,67 @@ the bridge size already allows for.
 At the older models' 2.8 %·um the same array reads about 1.07 LSB with one missing code at
 mean plus three sigma, six times the mismatch part of the combined models' figure. The
 combined models are the ones that every run simulates.
+
+The SNDR figures below come from the same runs, made one corner after the other with the
+project's venv on PATH. They are the model's, on the extracted core's weights and the
+schematics of the other blocks. Each took 76 to 83 s. sndr_db is the worst of 32 draws, and the parts
+are the worst draw's SNDR with one part switched off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - sndr_mean_db
+     - hd3_dbc
+     - enob
+     - without noise
+     - without tracking
+     - comparator_noise_estimate_uv
+     - ktc_noise_uv
+     - tau_spread_ns
+   * - tt
+     - 60.15
+     - 60.24
+     - -90.2
+     - 9.70
+     - 60.93
+     - 60.22
+     - 214
+     - 41.6
+     - 0.28
+   * - ss_hot
+     - 59.91
+     - 60.01
+     - -83.7
+     - 9.66
+     - 60.91
+     - 60.05
+     - 250
+     - 45.1
+     - 0.71
+   * - ss_cold
+     - 60.16
+     - 60.26
+     - -74.5
+     - 9.70
+     - 60.78
+     - 60.35
+     - 190
+     - 34.5
+     - 1.94
+   * - ff_cold
+     - 60.30
+     - 60.39
+     - -85.7
+     - 9.73
+     - 60.94
+     - 60.43
+     - 185
+     - 39.1
+     - 0.05
+
+Quantisation (60.96 dB alone) dominates at every corner. Comparator noise costs 0.6 to 1.0 dB,
+and mismatch, offset and tracking cost at most 0.2 dB each. The tracking error makes the
+largest third harmonic at ss_cold, where tau spreads most, and it stays below -74 dBc.
+

@@ -54,7 +54,7 @@ BOUNDARY_CODES = np.arange(32, CODES, 32) - 1
 
 CHARGE_NAMES = (
     ["q_b9", "q_b8", "q_b7", "q_b6", "q_b5", "q_bt", "q_b4", "q_b3", "q_b2", "q_b1", "q_b0"]
-    + ["q_yl4", "q_yl3", "q_yl2", "q_yl1", "q_yl0", "q_ybridge", "q_ytotal", "q_reference"]
+    + ["q_yl4", "q_yl3", "q_yl2", "q_yl1", "q_yl0", "q_ybridge", "q_ytotal", "q_reference", "q_xtotal"]
 )
 FILE_NAMES = ["dv", "bridge_w", "bridge_l"] + CHARGE_NAMES
 
@@ -104,6 +104,7 @@ class SplitArray:
     y_total: float
     reference: float
     reference_size: tuple = (UNIT_UM, UNIT_UM)
+    x_total: float = 0.0
 
     @classmethod
     def from_charges(cls, charges):
@@ -118,13 +119,15 @@ class SplitArray:
             y_total=charges["q_ytotal"] / dv,
             reference=charges["q_reference"] / dv,
             reference_size=(charges["bridge_w"], charges["bridge_l"]),
+            x_total=charges["q_xtotal"] / dv,
         )
 
     @classmethod
-    def from_capacitances(cls, unit, bridge, cpy=0.0, cxy=0.0, bridge_size=(UNIT_UM, UNIT_UM)):
-        """The split array built from a unit, a bridge MIM and the two parasitics."""
+    def from_capacitances(cls, unit, bridge, cpy=0.0, cxy=0.0, bridge_size=(UNIT_UM, UNIT_UM), cpx=0.0):
+        """The split array built from a unit, a bridge MIM and the three parasitics."""
         lsb_own = LSB_UNITS * unit
         y_total = lsb_own.sum() + bridge + cxy + cpy
+        x_total = (MSB_UNITS.sum() + TERMINATION_UNITS) * unit + bridge + cxy + cpx
         return cls(
             msb=MSB_UNITS * unit,
             termination=TERMINATION_UNITS * unit,
@@ -134,6 +137,7 @@ class SplitArray:
             y_total=y_total,
             reference=bridge,
             reference_size=bridge_size,
+            x_total=x_total,
         )
 
     @property
@@ -143,6 +147,16 @@ class SplitArray:
     @property
     def cxy(self):
         return self.bridge - self.reference
+
+    @property
+    def sampled(self):
+        """The sampled total, MSB units and termination unit."""
+        return self.msb.sum() + self.termination
+
+    @property
+    def cpx(self):
+        """Capacitance from X to ground, with Y and every bottom plate held."""
+        return self.x_total - self.sampled - self.bridge
 
     @property
     def unit(self):
@@ -263,21 +277,25 @@ def cap_corner(array, tolerance=0.005):
     return corner
 
 
+def corner_steps(array, corner, other):
+    """The 32-code steps of one side with every MIM moved from its cap corner to another.
+
+    Every MIM, units and bridge, moves by its own size's change while the extracted fringe,
+    Cpy and Cxy stay.
+    """
+    unit = mim_capacitance(UNIT_UM, UNIT_UM, other) - mim_capacitance(UNIT_UM, UNIT_UM, corner)
+    ratio = mim_capacitance(*array.reference_size, other) / mim_capacitance(*array.reference_size, corner)
+    bits, _ = weights(array, np.full(UNITS, unit), array.reference * (ratio - 1))
+    return boundary_steps(dnl(thresholds(bits)))
+
+
 def corner_drift(array, corner):
     """Change of the worst 32-code step when the MIMs move to the other cap corners.
 
-    Every MIM, units and bridge, moves by its own size's change while the extracted fringe,
-    Cpy and Cxy stay. The signed change of largest magnitude is returned.
+    The signed change of largest magnitude is returned.
     """
     base = signed_worst(systematic(array)[1])
-    changes = []
-    for other in CAP_CORNERS:
-        if other == corner:
-            continue
-        unit = mim_capacitance(UNIT_UM, UNIT_UM, other) - mim_capacitance(UNIT_UM, UNIT_UM, corner)
-        ratio = mim_capacitance(*array.reference_size, other) / mim_capacitance(*array.reference_size, corner)
-        bits, _ = weights(array, np.full(UNITS, unit), array.reference * (ratio - 1))
-        changes.append(signed_worst(boundary_steps(dnl(thresholds(bits)))) - base)
+    changes = [signed_worst(corner_steps(array, corner, other)) - base for other in CAP_CORNERS if other != corner]
     return float(signed_worst(changes))
 
 
@@ -288,13 +306,15 @@ class MonteCarlo:
     worst_code: float
     missing_codes: int
     step_3sigma: float
+    boundary_3sigma: np.ndarray
 
 
 def monte_carlo(array, unit_mim, unit_sigma_value, bridge_sigma_value, draws=3000, seed=1):
     """Both sides drawn independently, one draw per unit MIM and per bridge MIM.
 
     dnl_3sigma is mean plus three sigma, over the draws, of the largest |DNL| of a draw.
-    worst_code is the largest |mean| plus three sigma of one code's DNL. A code is counted
+    worst_code is the largest |mean| plus three sigma of one code's DNL, and boundary_3sigma
+    the same for each 32-code step. A code is counted
     missing when its width at mean minus three sigma is zero or less.
     """
     generator = np.random.default_rng(seed)
@@ -315,4 +335,5 @@ def monte_carlo(array, unit_mim, unit_sigma_value, bridge_sigma_value, draws=300
         worst_code=float((np.abs(mean) + 3 * sigma).max()),
         missing_codes=missing_codes(mean - 3 * sigma),
         step_3sigma=float(steps.mean() + 3 * steps.std()),
+        boundary_3sigma=boundary_steps(np.abs(mean) + 3 * sigma),
     )

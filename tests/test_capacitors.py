@@ -33,7 +33,7 @@ BRIDGE = (8.02, 8.02)
 
 def write_charges(path, array, dv=1.0):
     values = np.concatenate(
-        [array.msb, [array.termination], array.lsb, array.lsb_own, [array.bridge, array.y_total, array.reference]]
+        [array.msb, [array.termination], array.lsb, array.lsb_own, [array.bridge, array.y_total, array.reference, array.x_total]]
     )
     lines = ["* charges in C for a reference step of dv", f"dv = {dv!r}"]
     lines += [f"bridge_w = {array.reference_size[0]}", f"bridge_l = {array.reference_size[1]}"]
@@ -163,11 +163,13 @@ def test_cap_corner_and_drift():
 
 
 def test_read_charges_round_trip(tmp_path):
-    array = SplitArray.from_capacitances(UNIT, UNIT * 1.004, cpy=20e-15, cxy=0.5e-15)
+    array = SplitArray.from_capacitances(UNIT, UNIT * 1.004, cpy=20e-15, cxy=0.5e-15, cpx=150e-15)
     write_charges(tmp_path / "c.txt", array, dv=0.998)
     read = SplitArray.from_charges(read_charges(tmp_path / "c.txt"))
     assert read.cpy == pytest.approx(20e-15, rel=1e-6)
     assert read.cxy == pytest.approx(0.5e-15, rel=1e-5)
+    assert read.cpx == pytest.approx(150e-15, rel=1e-5)
+    assert read.sampled == pytest.approx(32 * UNIT, rel=1e-9)
 
 
 def test_read_charges_fails(tmp_path):
