@@ -273,7 +273,9 @@ The model bench converts a -1 dBFS sine of 409 cycles in 4,096 samples at 1 MS/s
 coherent) with 32 converters, each drawn from seed (1, n) for n = 1 to 32. Every draw holds its
 own mismatch of both arrays, offset, kT/C and comparator noise, and the same tracking time
 constants. sndr_db is the lowest SNDR of the 32 draws from the FFT. The worst draw is converted
-again with each part switched off in turn, which shows which part dominates.
+again with each part switched off in turn, which shows which part dominates. Its converter also
+takes a long sine record without noise for the code-density test, whose DNL must agree with the
+DNL of that draw's thresholds (tests/test_converter.py holds them within 0.03 LSB).
 
 Figures
 -------
@@ -330,6 +332,10 @@ Figures
        sndr_without_offset_draw_db
      - model
      - the worst draw's SNDR with that part switched off
+   * - histogram_dnl_lsb, histogram_inl_lsb
+     - model
+     - worst DNL and INL from the code density of the worst draw without noise, 2^20 samples
+       of a -1 dBFS sine (104,729 cycles)
    * - comparator_noise_estimate_uv
      - model
      - comparator noise at its input, an estimate from .noise
@@ -476,5 +482,7 @@ are the worst draw's SNDR with one part switched off.
 
 Quantisation (60.96 dB alone) dominates at every corner. Comparator noise costs 0.6 to 1.0 dB,
 and mismatch, offset and tracking cost at most 0.2 dB each. The tracking error makes the
-largest third harmonic at ss_cold, where tau spreads most, and it stays below -74 dBc.
+largest third harmonic at ss_cold, where tau spreads most, and it stays below -74 dBc. The
+code-density test of the worst draw reads a DNL of -0.08 (tt), -0.09 (ss_hot), -0.13 (ss_cold)
+and +0.16 LSB (ff_cold), and an INL within 0.09 LSB.
 

@@ -29,6 +29,10 @@ LEVEL_DBFS = -1.0
 SINE_DRAWS = 32
 PHASE = 0.3
 
+# code-density record of the worst draw, about 720 hits a code at mid-scale
+DENSITY_SAMPLES = 1 << 20
+DENSITY_CYCLES = 104729
+
 STEP_TABLE = "step32.txt"
 
 
@@ -164,12 +168,12 @@ def block_parameters(array, comparator, tracking, temperature, vrefp, vrefn):
     )
 
 
-def sine_record(parameters):
+def sine_record(parameters, samples=SAMPLES, cycles=CYCLES):
     """Differential input and its slope at the sampling edges, a -1 dBFS sine."""
     full_scale = parameters.lsb * capacitors.CODES / 2
     amplitude = full_scale * 10 ** (LEVEL_DBFS / 20)
-    angle = 2 * np.pi * CYCLES * np.arange(SAMPLES) / SAMPLES + PHASE
-    frequency = CYCLES * RATE / SAMPLES
+    angle = 2 * np.pi * cycles * np.arange(samples) / samples + PHASE
+    frequency = cycles * RATE / samples
     return amplitude * np.sin(angle), 2 * np.pi * frequency * amplitude * np.cos(angle)
 
 
@@ -198,6 +202,12 @@ def dynamic_figures(parameters):
         codes = convert(parameters, differential, slope, seed=(SEED, worst + 1), **{part: False})
         parts[part] = measure.spectrum(codes, CYCLES).sndr_db
 
+    # noise would blur the density, so the worst draw's own DNL is read without it
+    differential, slope = sine_record(parameters, DENSITY_SAMPLES, DENSITY_CYCLES)
+    codes = convert(parameters, differential, slope, seed=(SEED, worst + 1), noise=False)
+    fit = measure.fit_sine(codes, DENSITY_CYCLES)
+    linearity = measure.code_density(codes, fit.amplitude, fit.offset)
+
     comparator = parameters.comparator
     gain = parameters.attenuation
     noise_input = np.hypot(comparator.noise, parameters.ktc_noise) / gain
@@ -215,6 +225,8 @@ def dynamic_figures(parameters):
         f"sndr_without_mismatch_db = {parts['mismatch']:.3f}",
         f"sndr_without_tracking_db = {parts['tracking']:.3f}",
         f"sndr_without_offset_draw_db = {parts['offset_draw']:.3f}",
+        f"histogram_dnl_lsb = {linearity.worst_dnl():.4f}",
+        f"histogram_inl_lsb = {linearity.worst_inl():.4f}",
         f"comparator_noise_estimate_uv = {comparator.noise * 1e6:.2f}",
         f"comparator_offset_mv = {comparator.offset * 1e3:.4f}",
         f"comparator_offset_sigma_mv = {comparator.offset_sigma * 1e3:.3f}",

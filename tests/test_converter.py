@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from model import measure
+from model import capacitors, measure
 from model.capacitors import SplitArray
 from model.comparator import Comparator
-from model.converter import Parameters, convert
+from model.converter import Parameters, convert, draw_thresholds
 from model.sampling import LEVELS, Tracking, ktc_noise
 
 UNIT = 132.845e-15
@@ -128,3 +128,17 @@ def test_bad_inputs_raise(record):
 def test_bad_slopes_raise():
     with pytest.raises(ValueError):
         convert(parameters(), [0.0, 0.1], slope=[1.0])
+
+
+def test_code_density_reads_the_drawn_dnl():
+    samples, cycles = 1 << 20, 104729
+    angle = 2 * np.pi * cycles * np.arange(samples) / samples + 0.3
+    amplitude = 10 ** (-1 / 20)
+    codes = convert(parameters(), amplitude * np.sin(angle), seed=4, offset_draw=False, noise=False, tracking=False)
+    fit = measure.fit_sine(codes, cycles)
+    linearity = measure.code_density(codes, fit.amplitude, fit.offset)
+    mismatch_stream = np.random.default_rng(np.random.SeedSequence(4).spawn(4)[0])
+    drawn = capacitors.dnl(draw_thresholds(parameters(), mismatch_stream))
+    inner = drawn[linearity.codes - 1]
+    assert np.abs(linearity.dnl - inner).max() < 0.03
+    assert linearity.worst_dnl() == pytest.approx(capacitors.signed_worst(inner), abs=0.02)

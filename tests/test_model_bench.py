@@ -97,6 +97,8 @@ def test_bench_on_fake_simulator(tmp_path, monkeypatch, capsys):
     assert 59 < float(lines["sndr_db"]) <= float(lines["sndr_mean_db"]) < 61
     assert float(lines["sndr_without_noise_db"]) == pytest.approx(60.96, abs=0.2)
     assert float(lines["hd3_dbc"]) < -75
+    assert 0.01 < abs(float(lines["histogram_dnl_lsb"])) < 0.3
+    assert abs(float(lines["histogram_inl_lsb"])) < 0.5
     assert lines["sndr_draws"] == "32"
     assert float(lines["comparator_noise_estimate_uv"]) == pytest.approx(214.1)
     assert float(lines["comparator_offset_mv"]) == pytest.approx(0.2)
