@@ -423,8 +423,8 @@ combined models are the ones that every run simulates.
 
 The SNDR figures below come from the same runs, made one corner after the other with the
 project's venv on PATH. They are the model's, on the extracted core's weights and the
-schematics of the other blocks. Each took 76 to 83 s. sndr_db is the worst of 32 draws, and the parts
-are the worst draw's SNDR with one part switched off.
+schematics of the other blocks. Each took 78 to 90 s. sndr_db is the worst of 32 draws, and
+the parts are the worst draw's SNDR with one part switched off.
 
 .. list-table::
    :header-rows: 1
