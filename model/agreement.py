@@ -2,8 +2,8 @@
 
 import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -11,7 +11,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np
 
-from model import bench, capacitors
+from model import bench, capacitors, spice
+from model.converter import convert
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -20,7 +21,6 @@ from sar_codes import WaveformError, read_codes, read_table  # noqa: E402
 
 DC_DECK = ROOT / "benches" / "dc_codes.sp"
 DC_TABLE = "dc_codes.txt"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # the order in which benches/dc_inputs.spice applies the code centres
 INPUT_CODES = [4, 1020, 161, 862, 302, 701, 509, 514]
@@ -48,45 +48,25 @@ def inline(path, root=ROOT, depth=0):
     return result
 
 
-def write_dc_deck(folder, header, netlist, pdk_root):
+def dc_deck(header, netlist, kit_cells):
     title, *body = inline(DC_DECK)
     text = "\n".join(body).replace("$ROOT", str(ROOT))
-    path = Path(folder) / "dc_codes.sp"
-    path.write_text(
-        f"{title}\n.include {header}\n.include {netlist}\n.include {Path(pdk_root) / KIT_CELLS}\n{text}\n"
-    )
-    return path
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {kit_cells}\n{text}\n"
 
 
-def run(folder, deck, log_name):
-    log = Path(folder) / log_name
-    handle = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    return process, handle, log
+def centres(codes, lsb):
+    """Differential inputs in V at the ideal centres of the codes."""
+    return (np.asarray(codes, dtype=float) + 0.5 - capacitors.CODES // 2) * lsb
 
 
-def finish(process, handle, log):
-    code = process.wait()
-    handle.close()
-    if code != 0:
-        raise AgreementError(f"ngspice exited with {code}, see {log}")
-    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise AgreementError(f"ngspice: {errors[0].strip()}, see {log}")
+def model_codes(parameters, differential):
+    """Codes of the model at the corner for DC inputs in V.
 
-
-def model_codes(array, inputs_lsb):
-    """Codes of the nominal converter for inputs in LSB above the bottom of the range.
-
-    Both sides take the same weights, without mismatch, noise or offset. The SAR result is
-    the highest code whose threshold lies at or below the input, as long as the
-    thresholds rise with the code.
+    The weights are the nominal ones of the extracted core and the comparator keeps the
+    corner's systematic offset, while mismatch, the random offset, noise and tracking are left
+    out, because the transistor testbench runs without them.
     """
-    levels = capacitors.thresholds(capacitors.weights(array)[0])
-    if np.any(np.diff(levels) <= 0):
-        raise AgreementError("the nominal thresholds do not rise with the code")
-    codes = np.searchsorted(levels, np.asarray(inputs_lsb, dtype=float), side="right") - 1
-    return np.clip(codes, 0, capacitors.CODES - 1)
+    return convert(parameters, differential, seed=1, mismatch=False, offset_draw=False, noise=False, tracking=False)
 
 
 def differences(transistor_codes, model_codes_values):
@@ -102,26 +82,29 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        vrefp, vrefn = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"])
+        text = dc_deck(header, netlist, spice.kit_cells())
 
-        # both simulations at once
-        weights_deck = bench.write_deck(folder, header, netlist)
-        dc_deck = write_dc_deck(folder, header, netlist, pdk_root)
+        # the converter on transistors beside the model's block decks
         (folder / DC_TABLE).unlink(missing_ok=True)
-        dc_run = run(folder, dc_deck, "dc_codes.log")
-        array = capacitors.SplitArray.from_charges(bench.simulate(folder, weights_deck))
-        finish(*dc_run)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            transistor_run = pool.submit(spice.run, folder, "dc_codes", text)
+            charges, comparator, tracking = bench.simulate_blocks(folder, header, netlist)
+            transistor_run.result()
 
         _, transistor = read_codes(read_table(folder / DC_TABLE), vdd)
         if len(transistor) < len(INPUT_CODES):
             raise AgreementError(f"{len(transistor)} conversions, {len(INPUT_CODES)} expected")
         transistor = transistor[: len(INPUT_CODES)]
-        model = model_codes(array, np.array(INPUT_CODES) + 0.5)
+        array = capacitors.SplitArray.from_charges(charges)
+        parameters = bench.block_parameters(array, comparator, tracking, temperature, vrefp, vrefn)
+        model = model_codes(parameters, centres(INPUT_CODES, parameters.lsb))
         difference = differences(transistor, model)
     except KeyError as error:
         print(f"model.agreement: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (AgreementError, bench.BenchError, capacitors.ChargeError, WaveformError, OSError, ValueError) as error:
+    except (AgreementError, bench.BenchError, spice.SimulationError, WaveformError, OSError, ValueError) as error:
         print(f"model.agreement: {error}", file=sys.stderr)
         return 1
 
