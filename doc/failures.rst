@@ -113,4 +113,10 @@ At ss_n40C_1v60 sample_bottom_b misses the port rule by 1.08 ns and sample_top_b
 buf_8 on sample_bottom_b drives about 0.74 pF of PMOS switch gates in 2.05 ns and the buf_4 on
 sample_top_b about 0.28 pF in 1.45 ns, while the clock tree and a flop take 1.6 to 1.9 ns. A
 buf_8 on sample_top_b would close its path. sample_bottom_b needs a faster driver than a buf_16
-alone. This is not fixed yet.
+alone.
+
+The input switches' PMOS gates are now split by side, each side's 0.37 pF driven by its own
+buf_16 (0.8 ns), and sample_top_b has a buf_8 (0.93 ns). The falling-edge flop of
+sample_bottom_b was the one size of dfrtn, whose output took 1.16 ns into the two buf_16 inputs,
+so the flow keeps dfrtn out, and the flop became a dfrtp_2 behind a clock inverter (0.97 ns).
+The setup slack at the slow corner is then 0.043 ns.

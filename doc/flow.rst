@@ -46,8 +46,8 @@ Flow settings
      - 1
      - the port buffers are the kit buffers of spice/sar10.spice
    * - ``DONT_USE_CELLS``
-     - adds dfstp, dfsbp, dfbbn, dfbbp
-     - flops with a set input are slow (see below)
+     - adds dfstp, dfsbp, dfbbn, dfbbp, dfrtn
+     - flops with a set input are slow, and dfrtn has one weak size only (see below)
 
 flow/post_cts.tcl sets ``::clock_tree_built``, reads the constraints from ``SAR_LOGIC_SDC``
 (``SDC_FILE`` is unset in that step), estimates placement parasitics, repairs timing and
@@ -56,7 +56,10 @@ legalises the placement. The constraints turn on propagated clocks only when
 
 At the slow corner a dfstp_1 takes 1.2 ns from clock to output with a 3 fF load, a dfrtp_1
 0.72 ns. The flops of the logic that reset to one are therefore mapped as reset flops between
-inverters.
+inverters. The falling-edge flops of sample_bottom and sample_bottom_b become rising-edge reset
+flops behind a clock inverter, as in the Makefile's synthesis for the power testbench, because
+the one dfrtn size took 1.16 ns into the two buf_16 of sample_bottom_b, where a dfrtp_2 takes
+0.97 ns.
 
 Corners
 -------
@@ -121,20 +124,20 @@ areas of the blocks and the wire loads of sar10.spice, with a 0.3 ns transition 
      - 0.7 ns
      - 2.3 ns
    * - sample_top_b
-     - buf_4
+     - buf_8
      - 280 fF
-     - 1.45 ns
-     - 1.55 ns
+     - 0.93 ns
+     - 2.07 ns
    * - sample_bottom
      - buf_4
      - 110 fF
      - 0.75 ns
      - 2.25 ns
    * - sample_bottom_b
-     - buf_8
-     - 740 fF
-     - 2.05 ns
-     - 0.95 ns
+     - two buf_16, one a side
+     - 370 fF each
+     - 0.8 ns
+     - 2.2 ns
    * - latch_clk
      - buf_4
      - 25 fF
@@ -158,8 +161,8 @@ first.
 Results
 -------
 
-Figures of ``signoff sim signoff/sar10.toml logic_flow`` on this revision, which took 70 s of
-wall time on two threads (detailed routing 20 s of it).
+Figures of ``signoff sim signoff/sar10.toml logic_flow`` on this revision, which took 69 s of
+wall time on two threads.
 
 .. list-table::
    :header-rows: 1
@@ -168,17 +171,11 @@ wall time on two threads (detailed routing 20 s of it).
      - slow (ss_n40C_1v60)
      - fast (ff_n40C_1v95)
    * - worst setup slack
-     - -1.08 ns (sample_bottom_b)
-     - 0.24 ns (sample_bottom_b)
+     - 0.043 ns (sample_bottom_b)
+     - 1.41 ns
    * - worst hold slack
      - 0.46 ns (latch_clk)
      - 0.14 ns (latch_clk)
-   * - comp to the code register
-     - 1.19 ns
-     - 2.16 ns
-   * - removal of rst_n
-     - 0.97 ns
-     - 0.41 ns
 
 .. list-table::
    :header-rows: 1
@@ -186,22 +183,19 @@ wall time on two threads (detailed routing 20 s of it).
    * - Figure
      - Value
    * - setup_slack_ns
-     - -1.08 ns (limit at least 0)
+     - 0.043 ns (limit at least 0)
    * - hold_slack_ns
-     - 0.14 ns
+     - 0.14 ns (limit at least 0)
    * - route_violations
      - 0
    * - cells after routing, without fill and taps
-     - 182 (173 from synthesis)
+     - 184
    * - core area
      - 6,756 um2, in a die of 93 x 93 um
 
-The setup row is missed. At the slow corner sample_bottom_b misses the port rule by 1.08 ns and
-sample_top_b by 0.19 ns, and every other port meets it with at least 0.23 ns (sample_bottom).
-The clock tree (three clkbuf_16 stages) puts the registers 0.82 ns after the rising edge of the
-clk port at the slow corner and 1.0 ns after the falling edge, and a reset flop takes 0.8 to
-0.9 ns more, so 1.6 to 1.9 ns of logic delay comes before the buffer. The buf_8 on
-sample_bottom_b takes 2.05 ns and the buf_4 on sample_top_b 1.45 ns, so neither fits in 3 ns.
-OpenSTA on the kit's Liberty gives 1.33 ns for a buf_16 and 0.93 ns for a buf_8 at the same
-loads, which would leave sample_top_b about 0.3 ns of slack with a buf_8, while sample_bottom_b
-would still miss by about 0.4 ns with a buf_16.
+The sampling phases set the setup slack. The clock tree (three clkbuf_16 stages) puts the
+registers 0.82 ns after the rising edge of the clk port at the slow corner and 1.0 ns after the
+falling edge, and a flop takes 0.8 to 1.0 ns more, so the buffer of sample_bottom_b has about
+1.2 ns left. The first run of the flow drove sample_bottom_b from one buf_8 (2.05 ns into
+0.74 pF) and sample_top_b from a buf_4 (1.45 ns into 0.28 pF), which missed the rule by 1.08 and
+0.19 ns (doc/failures.rst).

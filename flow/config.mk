@@ -42,3 +42,8 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky13
   sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2 \
   sky130_fd_sc_hd__dfbbp_1
 
+# dfrtn comes in one weak size only, and its Q took 1.16 ns into the two buf_16 of sample_bottom_b
+# at the slow corner, so the falling-edge flops become reset flops behind a clock inverter as in
+# the Makefile's synthesis for the power testbench
+export DONT_USE_CELLS += sky130_fd_sc_hd__dfrtn_1
+

@@ -38,10 +38,12 @@ xbuf_n_d1 n_d1 vss vss vdd vdd n_d1_a sky130_fd_sc_hd__buf_1
 xbuf_n_d2 n_d2 vss vss vdd vdd n_d2_a sky130_fd_sc_hd__buf_1
 xbuf_n_d3 n_d3 vss vss vdd vdd n_d3_a sky130_fd_sc_hd__buf_1
 xbuf_n_d4 n_d4 vss vss vdd vdd n_d4_a sky130_fd_sc_hd__buf_2
-* sample_bottom_b drives the 20 input pmos gates, about 0.7 pF
-xbuf_sample_bottom_b sample_bottom_b vss vss vdd vdd sbb sky130_fd_sc_hd__buf_8
+* the input pmos gates take about 0.37 pF a side, so each side has its own buf_16 to keep
+* sample_bottom_b within 3 ns of the falling edge at the slow corner (0.8 ns, flow/constraint.sdc)
+xbuf_sample_bottom_b_p sample_bottom_b vss vss vdd vdd sbb_p sky130_fd_sc_hd__buf_16
+xbuf_sample_bottom_b_n sample_bottom_b vss vss vdd vdd sbb_n sky130_fd_sc_hd__buf_16
 xbuf_sample_bottom sample_bottom vss vss vdd vdd sb sky130_fd_sc_hd__buf_4
-xbuf_sample_top_b sample_top_b vss vss vdd vdd stb sky130_fd_sc_hd__buf_4
+xbuf_sample_top_b sample_top_b vss vss vdd vdd stb sky130_fd_sc_hd__buf_8
 xbuf_sample_top sample_top vss vss vdd vdd st sky130_fd_sc_hd__buf_2
 xbuf_latch_clk latch_clk vss vss vdd vdd lclk sky130_fd_sc_hd__buf_4
 
@@ -58,26 +60,26 @@ xdac_n xn yn bn5 bn6 bn7 bn8 bn9 bnt
 * input switches, one tgate unit per 4 dac units (at least one a branch)
 * with 8x8 um units tau is 3.5 ns at mid-scale at ss_cold, against 7 ns
 * wells at vrefp keep the body effect small
-xsw_p9_0 vinp bp9 sb sbb vrefp vss tgate
-xsw_p9_1 vinp bp9 sb sbb vrefp vss tgate
-xsw_p9_2 vinp bp9 sb sbb vrefp vss tgate
-xsw_p9_3 vinp bp9 sb sbb vrefp vss tgate
-xsw_p8_0 vinp bp8 sb sbb vrefp vss tgate
-xsw_p8_1 vinp bp8 sb sbb vrefp vss tgate
-xsw_p7_0 vinp bp7 sb sbb vrefp vss tgate
-xsw_p6_0 vinp bp6 sb sbb vrefp vss tgate
-xsw_p5_0 vinp bp5 sb sbb vrefp vss tgate
-xsw_pt_0 vinp bpt sb sbb vrefp vss tgate
-xsw_n9_0 vinn bn9 sb sbb vrefp vss tgate
-xsw_n9_1 vinn bn9 sb sbb vrefp vss tgate
-xsw_n9_2 vinn bn9 sb sbb vrefp vss tgate
-xsw_n9_3 vinn bn9 sb sbb vrefp vss tgate
-xsw_n8_0 vinn bn8 sb sbb vrefp vss tgate
-xsw_n8_1 vinn bn8 sb sbb vrefp vss tgate
-xsw_n7_0 vinn bn7 sb sbb vrefp vss tgate
-xsw_n6_0 vinn bn6 sb sbb vrefp vss tgate
-xsw_n5_0 vinn bn5 sb sbb vrefp vss tgate
-xsw_nt_0 vinn bnt sb sbb vrefp vss tgate
+xsw_p9_0 vinp bp9 sb sbb_p vrefp vss tgate
+xsw_p9_1 vinp bp9 sb sbb_p vrefp vss tgate
+xsw_p9_2 vinp bp9 sb sbb_p vrefp vss tgate
+xsw_p9_3 vinp bp9 sb sbb_p vrefp vss tgate
+xsw_p8_0 vinp bp8 sb sbb_p vrefp vss tgate
+xsw_p8_1 vinp bp8 sb sbb_p vrefp vss tgate
+xsw_p7_0 vinp bp7 sb sbb_p vrefp vss tgate
+xsw_p6_0 vinp bp6 sb sbb_p vrefp vss tgate
+xsw_p5_0 vinp bp5 sb sbb_p vrefp vss tgate
+xsw_pt_0 vinp bpt sb sbb_p vrefp vss tgate
+xsw_n9_0 vinn bn9 sb sbb_n vrefp vss tgate
+xsw_n9_1 vinn bn9 sb sbb_n vrefp vss tgate
+xsw_n9_2 vinn bn9 sb sbb_n vrefp vss tgate
+xsw_n9_3 vinn bn9 sb sbb_n vrefp vss tgate
+xsw_n8_0 vinn bn8 sb sbb_n vrefp vss tgate
+xsw_n8_1 vinn bn8 sb sbb_n vrefp vss tgate
+xsw_n7_0 vinn bn7 sb sbb_n vrefp vss tgate
+xsw_n6_0 vinn bn6 sb sbb_n vrefp vss tgate
+xsw_n5_0 vinn bn5 sb sbb_n vrefp vss tgate
+xsw_nt_0 vinn bnt sb sbb_n vrefp vss tgate
 
 * top plates to vcm, two units a side; they carry common mode only
 * 1.2 kohm at ss_cold against about 5 pf, 35 time constants in the 214 ns track phase
@@ -113,7 +115,8 @@ cwvcm vcm vss 30f
 cwxp xp vss 20f
 cwxn xn vss 20f
 cwsb sb vss 40f
-cwsbb sbb vss 40f
+cwsbb_p sbb_p vss 20f
+cwsbb_n sbb_n vss 20f
 cwst st vss 20f
 cwstb stb vss 20f
 cwlclk lclk vss 10f
