@@ -54,8 +54,10 @@ logic-bench: $(VENV)/ready
 logic-reset:
 	bash scripts/logic_sim.sh reset
 
-# datasheet plots in doc/plots, from the convert testbench at tt and the sampling testbench
+# datasheet plots in doc/plots, from the convert testbench at tt, the sampling testbench and the model
 PLOTS_VENV := $(BUILD)/venv-plots
+# the corner of the lowest sndr in the model bench
+MODEL_PLOT_CORNER ?= ss_hot
 plots: all $(VENV)/ready
 	python3 -m venv $(PLOTS_VENV)
 	$(PLOTS_VENV)/bin/pip install -q --no-cache-dir numpy matplotlib
@@ -63,6 +65,9 @@ plots: all $(VENV)/ready
 	signoff sim signoff/sar10.toml sampling
 	$(PLOTS_VENV)/bin/python scripts/plots.py --convert $(BUILD)/signoff/sar10.sim.convert/spec/convert/tt/convert_codes.txt \
 		--sampling $(foreach corner,tt ss_hot ss_cold ff_cold,$(BUILD)/signoff/sar10.sim.sampling/spec/sampling/$(corner)/run.log)
+	signoff sim signoff/sar10.toml model --corner $(MODEL_PLOT_CORNER)
+	$(PLOTS_VENV)/bin/python scripts/model_plots.py $(BUILD)/signoff/sar10.sim.model/spec/model/$(MODEL_PLOT_CORNER) \
+		--corner $(MODEL_PLOT_CORNER)
 
 # drawn cdac core: kit devices from Magic's generators, placed and wired by klayout.db
 gds: $(BUILD)/gds/cdac.gds
