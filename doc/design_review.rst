@@ -32,8 +32,9 @@ model.
        -57 dBc at ss_cold, so SNDR falls to 51 to 55 dB.
      - One tgate unit per four DAC units keeps the input time constant under 2 ns at every
        corner and its spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) near 1 ns.
-     - sampling testbench at all four corners; convert at tt. The model's sndr row is not built
-       yet (listed in signoff/pending).
+     - sampling testbench at all four corners; convert at tt; the model's sndr at every corner
+       takes the sampling testbench's time constants (third harmonic at most -74.5 dBc, at
+       ss_cold).
    * - R3
      - serious
      - With sigma 2.5 mV and 2 mV of systematic offset, about 30 % of 30-sample runs miss 10 mV.
@@ -59,13 +60,14 @@ model.
      - DAC drivers sized at 0.5/1 um per unit, preamplifier in two fast resistive stages, logic
        outputs straight from registers.
      - convert and dc_codes with d_cosim logic; fast_codes at 28 MHz; power with the synthesised
-       logic as kit-cell transistors at tt. The routed logic's port timing is not run yet (S2).
+       logic as kit-cell transistors at tt; logic_flow times the routed logic's ports (S2).
    * - R7
      - minor
      - kT/C was taken on the whole array.
      - kT/C counts 32C + Cpx, about 4.5 pF a side with 8 x 8 um units (49 uV rms differential at
        125 C).
-     - The model is not built yet (listed in signoff/pending).
+     - The model's kT/C takes the extracted capacitance on X at the corner's temperature
+       (4.79 pF and 41.6 uV rms at tt, 45.1 uV rms at ss_hot), in sndr at every corner.
    * - R8
      - minor
      - bias_startup passes a start-up device that never turns off.
@@ -98,8 +100,9 @@ model.
      - Port constraints for the logic flow: driver gates valid within 3 ns of the rising edge,
        comp arriving 30 ns after latch_clk, which is launched by the falling edge, buffer delays
        included.
-     - The logic flow is not built yet (listed in signoff/pending). power runs the synthesised
-       logic on transistors at tt and checks its codes.
+     - logic_flow (flow/constraint.sdc): routed, setup slack 0.043 ns at ss_n40C_1v60 and hold
+       slack 0.14 ns at ff_n40C_1v95 with a 5 % derate. power runs the synthesised logic on
+       transistors at tt and checks its codes.
    * - S3
      - serious
      - An input step at the sampling instant drives the floating top plates 0.45 V above the switch

@@ -20,52 +20,53 @@ sub-arrays of cap_mim_m3_1 units joined by a bridge capacitor. The converter run
 
 ## Results
 
-Figures from `signoff sim` runs of this revision, one testbench at one corner at a time, and
-from `signoff run signoff/cdac.toml`. "Extracted" means that the cdac is the drawn core's
-extracted netlist (capacitance only) and every other block its schematic with estimated wire
-loads; the code testbenches run the logic in d_cosim unless noted. `make test` runs every row
-again at every corner, and its verdict for sar10 is SIGNOFF OPEN: the rows of the model's noise
-and distortion, the agreement and the logic are open in signoff/pending.
+The table is the datasheet's (doc/datasheet.rst). Every figure comes from `signoff sim` runs of
+this revision, one testbench at one corner at a time, and `make test` runs every row again at
+every corner. "Extracted" means that the cdac is the drawn core's extracted netlist
+(capacitance only) and every other analog block its schematic with estimated wire loads; the
+code testbenches run the logic in d_cosim, and the power testbench runs it as kit-cell
+transistors. The model takes its parameters from block simulations at the same corner.
 
-| Row | Limit | Figure | Corners | From |
-|---|---|---|---|---|
-| convert | at most 1 LSB | 0.33 LSB | tt | extracted |
-| dc_codes | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | extracted |
-| cm_codes (own row) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | tt, ss_hot, ss_cold, ff_cold | extracted |
-| fast_codes (stretch) | at most 1 LSB | 0 LSB (all eight codes exact) | tt, ss_hot, ss_cold, ff_cold | extracted |
-| power | at most 400 uW | 200.5 uW (two whole conversions, codes 4, 1020 and 161 exact) | tt | extracted, logic as kit-cell transistors |
-| reference_charge (reported) | none | 14.1 pC a conversion from VREFP (14.2 pC into VREFN) | tt | extracted |
-| bias_startup | at most 10 us | 1.2 to 1.8 us | tt, ss_hot, ss_cold, ff_cold | schematic |
-| comp_delay | at most 30 ns | 0.36 ns | ss_hot, ss_cold | schematic |
-| comp_offset | mean plus and minus 3 sigma within 10 mV | -5.15 to +4.57 mV (sigma 1.62 mV) | tt, 30 samples | schematic |
-| comp_noise | at most 400 uV rms | 185 to 250 uV rms, an estimate from .noise | tt, ss_hot, ss_cold, ff_cold | schematic |
-| dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma (3,000 draws) | tt, ss_hot, ss_cold, ff_cold | model on the extracted core's weights |
-| dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | tt, ss_hot, ss_cold, ff_cold | model on the extracted core's weights |
-| missing_codes | 0 | 0 | tt, ss_hot, ss_cold, ff_cold | model on the extracted core's weights |
-| core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
-| sndr, agreement | 56 dB, 1 LSB | not built | | model (pending) |
-| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | 0, 0, 0 ns, 0 ns, 0 | not built | | logic (pending) |
+| Row | Limit | Figure | Corners | From | Testbench |
+|---|---|---|---|---|---|
+| convert | at most 1 LSB | 0.32 LSB | tt | extracted | convert |
+| dc_codes | at most 1 LSB | 0 LSB (all eight codes exact) | all four | extracted | dc_codes |
+| cm_codes (own row) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | all four | extracted | cm_codes |
+| fast_codes (stretch) | at most 1 LSB | 0 LSB (all eight codes exact) | all four | extracted | fast_codes |
+| power | at most 400 uW | 201.0 uW | tt | extracted, logic as transistors | power |
+| reference_charge (reported) | none | 14.1 pC a conversion from VREFP (14.3 pC into VREFN) | tt | extracted | power |
+| bias_startup | at most 10 us | 1.2 to 1.8 us | all four | schematic | bias_startup |
+| comp_delay | at most 30 ns | 0.36 ns | ss_hot, ss_cold | schematic | comp_delay |
+| comp_offset | mean plus and minus 3 sigma within 10 mV | -5.15 to +4.57 mV (sigma 1.62 mV) | tt, 30 samples | schematic | comp_offset |
+| comp_noise | at most 400 uV rms | 185 to 250 uV rms, an estimate from .noise | all four | schematic | comp_noise |
+| dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma (3,000 draws) | all four | model | model |
+| dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | all four | model | model |
+| missing_codes | 0 | 0 | all four | model | model |
+| sndr | at least 56 dB | 59.9 dB (ss_hot) to 60.3 dB (ff_cold), worst of 32 draws | all four | model | model |
+| agreement | at most 1 LSB | 0 LSB | all four | model against extracted | agreement |
+| logic_bench | 0 | 0 failures in 52 conversions | none (RTL) | Icarus Verilog | logic_bench |
+| logic_reset | 0 | 0 unknown outputs in 1,084 checks | none (RTL) | Icarus Verilog | logic_reset |
+| setup_slack | at least 0 ns | 0.043 ns (slow, sample_bottom_b) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
+| hold_slack | at least 0 ns | 0.14 ns (fast, latch_clk) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
+| route_violations | 0 | 0 | one routing | routed logic | logic_flow |
+| core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted | cdac_weights |
 
 The drawn core (signoff/cdac.toml) passes DRC in KLayout and Magic and LVS against
-spice/cdac.spice, and its planted fault (a unit of bit 8 wired to bit 7) fails LVS. It is
-112.8 x 154.5 um (0.0175 mm2) a side, with 39.6 fF on Y and 200 fF from X to ground.
-
-The sampling and dac_settling testbenches have no row, so `signoff run` leaves them out.
-`signoff sim` at the four corners (extracted) gives an input time constant (source, input
-switch and half the top-plate short) of at most 3.74 ns at mid-scale (ss_cold, budget 7 ns),
-with a spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) of 0.28 ns at tt, 0.71 ns at ss_hot,
-1.94 ns at ss_cold and 0.05 ns at ff_cold. X settles within 0.25 LSB 2.7 to 5.7 ns after the
-driver-gate edge (budget 20 ns). The convert testbench keeps Y_p within 0.38 to 1.33 V and Y_n
-within 0.47 to 1.42 V at tt. Every block's shortest testbench also ran at the crossings of the
-specification's ranges, on the schematic, and met its rows there (doc/crossings.rst).
+spice/cdac.spice. It is 112.8 x 154.5 um (0.0175 mm2) a side, with 39.6 fF on Y and 200 fF from
+X to ground. Four planted faults in tests/faults/ must be caught: a unit of bit 8 wired to bit
+7 (LVS), an open bias start-up branch (bias_startup), a transmission-gate PMOS typed 1 um wide
+(the model's sndr) and a result register that stores the code before the last decision
+(logic_bench).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
+![model spectrum at the worst corner](doc/plots/model_spectrum.png)
+![model DNL and INL from the code-density test](doc/plots/model_dnl_inl.png)
 ![input time constant against input level](doc/plots/sampling_tau.png)
 ![drawn cdac core](doc/plots/cdac_layout.png)
 
-The first two plots are generated by scripts/plots.py (`make plots`) from signoff sim runs of
-convert at tt and of sampling at the four corners, with the extracted core. The layout picture
-is drawn from the GDS by scripts/plot_layout.py (`make layout-plot`).
+The plots are generated by `make plots` (scripts/plots.py and scripts/model_plots.py) from
+signoff sim runs of convert at tt, sampling at the four corners and the model at ss_hot, and by
+`make layout-plot` (scripts/plot_layout.py) from the GDS.
 
 ## Use
 
@@ -80,14 +81,16 @@ tools listed below on the image) and run:
 `.ci/run` installs the Debian packages that these need and then calls `make test`. The power
 testbench is the longest run, about 6 minutes of one core for two whole conversions, because
 the synthesised logic runs as 2,000 kit-cell transistors. The convert testbench takes under 3
-minutes. `make crossings` runs each block's shortest testbench at the crossings of the
+minutes. The model and agreement testbenches take about 2 minutes a corner, and the logic flow
+(`make flow`) about 70 s. `make crossings` runs each block's shortest testbench at the crossings of the
 specification's ranges (doc/crossings.rst), outside CI.
 
 Required tools: signoff (the project's sign-off), ngspice 45 with XSPICE and `vlnggen`,
-Verilator, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`),
-GNU make, g++, Python 3 with venv, and the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its
-reason.
+Verilator, Icarus Verilog 13 (iverilog and vvp), Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module
+(`$PYTHON_EXE`), GNU make, g++, Python 3 with venv, and the sky130A PDK under `$PDK_ROOT`. The
+last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, with its reason.
 
 ## Interface
 
@@ -107,6 +110,7 @@ cycle 3, because the bottom plates still follow the input until then and a step 
 floating top plates beyond the switch wells. An analogue memory that feeds the converter must
 advance after that edge (the dc_codes testbench steps its input 5 ns after it).
 
-More detail is in doc/: the design (doc/design.rst), the drawn core (doc/cdac_layout.rst), the
-capacitor model (doc/model.rst), the crossings (doc/crossings.rst), the review of the plan
+More detail is in doc/: the datasheet (doc/datasheet.rst), the design (doc/design.rst), the
+drawn core (doc/cdac_layout.rst), the converter model (doc/model.rst), the logic flow
+(doc/flow.rst), the crossings (doc/crossings.rst), the review of the plan
 (doc/design_review.rst) and the design failures met so far (doc/failures.rst).
