@@ -1,6 +1,10 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+
+# the model testbenches and the flow script read these, also under an empty environment
+export PDK_ROOT FLOW_HOME
 MAGIC ?= magic
 YOSYS ?= yosys
 NGSPICE ?= ngspice
