@@ -26,7 +26,7 @@ rrp refp vrefp 10
 vrn refn 0 pwl(0 0 1u {vrefn})
 rrn refn vrefn 10
 
-xdut vddb 0 vrefp vrefn vbn vcm bias
+xdut vddb 0 vrefp vrefn vbn vcm 0 bias
 
 xload vbn vdd 0 tail_load
 
@@ -41,7 +41,7 @@ rrpc refpc vrefpc 10
 vrnc refnc 0 {vrefn}
 rrnc refnc vrefnc 10
 
-xcopy vddc 0 vrefpc vrefnc vbnc vcmc bias
+xcopy vddc 0 vrefpc vrefnc vbnc vcmc 0 bias
 
 xloadc vbnc vddc 0 tail_load
 

@@ -8,6 +8,8 @@ sar10 cm_codes: four dc inputs at input common modes of 0.8 and 1.0 v, 14 MHz
 
 .param period={1/14meg}
 .include benches/supplies.spice
+.param fast_mode=0
+.include benches/modes.spice
 
 * five conversions of code 1019 at 0.8 v, then codes 4, 1019, 161 and 862 (low bits 00, 11,
 * 01, 10) at 0.8 v and at 1.0 v
@@ -38,7 +40,7 @@ rinp vinp_s vinp 200
 rinn vinn_s vinn 200
 
 xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
-+ valid vdd 0 converter
++ valid pd fast vdd 0 converter
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xconv.xadc.xp) v(xconv.xadc.xn)

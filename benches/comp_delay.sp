@@ -11,7 +11,7 @@ vrefp_src refp_src 0 {vrefp}
 rrefp refp_src vrefp 10
 vrefn_src refn_src 0 {vrefn}
 rrefn refn_src vrefn 10
-xbias vdd 0 vrefp vrefn vbn vcm_bias bias
+xbias vdd 0 vrefp vrefn vbn vcm_bias 0 bias
 
 * dac-like source, full scale the wrong way then 0.9 mV the right way
 * 75 ohm brings x within 0.25 lsb 3.3 ns after a full-scale edge, as the array does in 3.0 to
@@ -33,7 +33,7 @@ vclk clk_src 0 pulse(0 {vdd} 35.2n 1n 1n 34.7n 71.4n)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
-xpre inp inn prep pren vbn vdd 0 preamp
+xpre inp inn prep pren vbn 0 vdd vdd 0 preamp
 xlatch prep pren clk outp outn vdd 0 strongarm
 xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
 

@@ -8,6 +8,8 @@ sar10 convert: back-to-back conversions of a -1 dBFS 100 kHz sine at 14 MHz
 
 .param period={1/14meg} fin=100k amplitude={0.5*0.8913}
 .include benches/supplies.spice
+.param fast_mode=0
+.include benches/modes.spice
 
 * -1 dBFS differential sine, 200 ohm a side
 vinp_s vinp_s 0 sin(0.9 {amplitude} {fin} 0 0 0)
@@ -16,7 +18,7 @@ vinn_s vinn_s 0 sin(0.9 {-amplitude} {fin} 0 0 0)
 rinn vinn_s vinn 200
 
 xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
-+ valid vdd 0 converter
++ valid pd fast vdd 0 converter
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xconv.xadc.yp) v(xconv.xadc.yn)

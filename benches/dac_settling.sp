@@ -39,7 +39,7 @@ rlo lo 0 1k
 xdut vinp vinn vrefp vrefn vdd 0 comp
 + hi hi hi hi off hi on on on on lo on hi hi hi hi hi
 + off off off off hi off lo lo lo lo on lo lo lo lo lo lo
-+ st stb sb sbb lo sar10
++ st stb sb sbb lo lo lo sar10
 
 .control
 save v(xdut.xp) v(xdut.xn) v(xdut.p_pg9_a) v(vdd_s) v(vrefp_s) v(vrefn_s) v(vinp_s) v(vinn_s)

@@ -8,10 +8,12 @@ sar10 dc_codes: eight dc inputs at 14 MHz
 
 .param period={1/14meg}
 .include benches/supplies.spice
+.param fast_mode=0
+.include benches/modes.spice
 .include benches/dc_inputs.spice
 
 xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
-+ valid vdd 0 converter
++ valid pd fast vdd 0 converter
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)

@@ -5,13 +5,15 @@ sar10 power: two whole conversions at 1 MS/s with the logic as kit-cell transist
 
 .param period={1/14meg}
 .include benches/supplies.spice
+.param fast_mode=0
+.include benches/modes.spice
 .include benches/dc_inputs.spice
 
 * the kit-cell flops misclock when one time step spans a clock edge, so the truncation error is held tight
 .option trtol=1 klu
 
 xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
-+ valid vdd 0 converter
++ valid pd fast vdd 0 converter
 
 .control
 save i(vsupply) i(vrefp_s) i(vrefn_s) v(xconv.xadc.vbn) v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)

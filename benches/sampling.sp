@@ -24,7 +24,7 @@ rlo lo 0 1k
 xdut vinp vinn vrefp vrefn vdd 0 comp
 + hi hi hi hi hi hi lo lo lo lo lo lo hi hi hi hi hi
 + hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo
-+ hi lo hi lo lo sar10
++ hi lo hi lo lo lo lo sar10
 
 .control
 set levels = ( 0.45 0.675 0.9 1.125 1.35 )

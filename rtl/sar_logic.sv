@@ -2,6 +2,7 @@ module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic       pd,
 
     output logic [9:5] p_pg,
     output logic       p_pgt,

@@ -1,6 +1,6 @@
 // vlnggen orders the ports of the top module by type, so every signal goes through one vector each way
 module sar_logic_cosim (
-    input  logic [2:0]  in,
+    input  logic [3:0]  in,
     output logic [49:0] out
 );
 
@@ -14,6 +14,7 @@ module sar_logic_cosim (
         .clk             (in[0]),
         .rst_n           (reset_n),
         .comp            (in[2]),
+        .pd              (in[3]),
         .p_pg            (out[4:0]),
         .p_pgt           (out[5]),
         .p_ng            (out[10:6]),

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vrefp vrefn vbn vcm
+.subckt bias vdd vss vrefp vrefn vbn vcm pd
 
 * pmos mirror
 xm3 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for 1.62 v headroom

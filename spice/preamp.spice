@@ -1,4 +1,4 @@
-.subckt preamp inp inn outp outn vbn vdd vss
+.subckt preamp inp inn outp outn vbn fast fast_b vdd vss
 
 * first stage
 xin1p mid1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pair vth sigma below 1 mv

@@ -1,7 +1,7 @@
 .subckt sar10 vinp vinn vrefp vrefn vdd vss comp p_pg5 p_pg6 p_pg7 p_pg8 p_pg9 p_pgt p_ng5 p_ng6
 + p_ng7 p_ng8 p_ng9 p_ngt p_d0 p_d1 p_d2 p_d3 p_d4 n_pg5 n_pg6 n_pg7 n_pg8 n_pg9 n_pgt n_ng5 n_ng6
 + n_ng7 n_ng8 n_ng9 n_ngt n_d0 n_d1 n_d2 n_d3 n_d4 sample_top sample_top_b sample_bottom
-+ sample_bottom_b latch_clk
++ sample_bottom_b latch_clk pd fast
 
 * logic to analog buffers: buf_1 for gates under 10 fF, buf_2 for the 16-unit drivers (about 30 fF)
 xbuf_p_pg5 p_pg5 vss vss vdd vdd p_pg5_a sky130_fd_sc_hd__buf_1
@@ -46,6 +46,10 @@ xbuf_sample_bottom sample_bottom vss vss vdd vdd sb sky130_fd_sc_hd__buf_4
 xbuf_sample_top_b sample_top_b vss vss vdd vdd stb sky130_fd_sc_hd__buf_8
 xbuf_sample_top sample_top vss vss vdd vdd st sky130_fd_sc_hd__buf_2
 xbuf_latch_clk latch_clk vss vss vdd vdd lclk sky130_fd_sc_hd__buf_4
+
+* preamplifier mode, static
+xbuf_fast fast vss vss vdd vdd fast_a sky130_fd_sc_hd__buf_1
+xinv_fast fast vss vss vdd vdd fast_b sky130_fd_sc_hd__inv_1
 
 * dac sides
 xdac_p xp yp bp5 bp6 bp7 bp8 bp9 bpt
@@ -101,8 +105,8 @@ xy_p yp st vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xy_n yn stb vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias and comparator
-xbias vdd vss vrefp vrefn vbn vcm bias
-xpreamp xp xn pre_p pre_n vbn vdd vss preamp
+xbias vdd vss vrefp vrefn vbn vcm pd bias
+xpreamp xp xn pre_p pre_n vbn fast_a fast_b vdd vss preamp
 xlatch pre_p pre_n lclk latch_p latch_n vdd vss strongarm
 xbuf_comp latch_p vss vss vdd vdd comp sky130_fd_sc_hd__buf_1
 

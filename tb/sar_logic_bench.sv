@@ -21,6 +21,7 @@ module sar_logic_bench;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic comp = 1'b0;
+    logic pd = 1'b0;
 
     logic [9:5] p_pg, p_ng, n_pg, n_ng;
     logic       p_pgt, p_ngt, n_pgt, n_ngt;

@@ -13,6 +13,7 @@ module sar_logic_reset;
     logic clk = 1'bx;
     logic rst_n = 1'bx;
     logic comp = 1'bx;
+    logic pd = 1'b0;
 
     logic [9:5] p_pg, p_ng, n_pg, n_ng;
     logic       p_pgt, p_ngt, n_pgt, n_ngt;
