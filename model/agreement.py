@@ -3,7 +3,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -86,12 +85,10 @@ def main():
         vrefp, vrefn = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"])
         text = dc_deck(header, netlist, spice.kit_cells())
 
-        # the converter on transistors beside the model's block decks
+        # the converter on transistors, then the model's block decks
         (folder / DC_TABLE).unlink(missing_ok=True)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            transistor_run = pool.submit(spice.run, folder, "dc_codes", text)
-            charges, comparator, tracking = bench.simulate_blocks(folder, header, netlist)
-            transistor_run.result()
+        spice.run(folder, "dc_codes", text)
+        charges, comparator, tracking = bench.simulate_blocks(folder, header, netlist)
 
         _, transistor = read_codes(read_table(folder / DC_TABLE), vdd)
         if len(transistor) < len(INPUT_CODES):

@@ -3,7 +3,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -91,15 +90,9 @@ def simulate_tracking(folder, header, netlist):
 
 
 def simulate_blocks(folder, header, netlist):
-    """The three groups of decks in three threads, so that at most three ngspice run at once."""
-    jobs = (simulate_weights, simulate_comparator, simulate_tracking)
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(job, folder, header, netlist) for job in jobs]
-        errors = [future.exception() for future in futures]
-    for error in errors:
-        if error is not None:
-            raise error
-    return [future.result() for future in futures]
+    """The three groups of decks one after another, so that the bench runs one ngspice at a time
+    like every other signoff worker."""
+    return [job(folder, header, netlist) for job in (simulate_weights, simulate_comparator, simulate_tracking)]
 
 
 def figures(array):

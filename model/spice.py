@@ -11,6 +11,10 @@ BENCHES = ROOT / "benches"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
+# ngspice carries on after a d_cosim library fails to load, with the logic's outputs frozen at
+# their initial state, so these lines count as errors too
+ERROR_LINE = re.compile(r"\s*error|.*cannot open shared library|.*failed to load simulation binary", re.I)
+
 
 class SimulationError(Exception):
     pass
@@ -63,7 +67,7 @@ def run(folder, name, text):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {name}.sp, see {log}")
     text = log.read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = [line for line in text.splitlines() if ERROR_LINE.match(line)]
     if errors:
         raise SimulationError(f"ngspice: {errors[0].strip()}, see {log}")
     return text

@@ -49,7 +49,14 @@ def fake_ngspice(tmp_path, monkeypatch, script):
 
 @pytest.mark.parametrize(
     "script",
-    ["exit 1\n", "echo 'Error: no such vector q_b9'\n", "echo 'dv = 1' > cdac_weights.txt\n", "exit 0\n"],
+    [
+        "exit 1\n",
+        "echo 'Error: no such vector q_b9'\n",
+        "echo 'dv = 1' > cdac_weights.txt\n",
+        "exit 0\n",
+        "echo 'Cannot open shared library /x/sar_logic_cosim.so: No such file'\n",
+        "echo 'Instance: alogic   Message: d_cosim failed to load simulation binary /x/sar_logic_cosim.so.'\n",
+    ],
 )
 def test_failed_simulation_fails(tmp_path, monkeypatch, capsys, script):
     fake_ngspice(tmp_path, monkeypatch, script)
