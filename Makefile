@@ -22,7 +22,7 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots gds layout-plot crossings logic-bench logic-reset flow
+.PHONY: all clean test convert pytest signoff plots gds layout-plot crossings residue logic-bench logic-reset flow
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds
 
 VENV := $(BUILD)/venv
@@ -99,6 +99,13 @@ crossings: all $(VENV)/ready
 			> $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 		grep -v "^Not a sign-off" $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# held input and comparator threshold from the top plates over a sine, and the model's sndr over
+# its sampling instant on short records, outside ci
+residue: all $(VENV)/ready
+	signoff sim studies/sar10_studies.toml residue --corner tt,ss_hot -j 2
+	signoff sim signoff/sar10.toml model --corner ss_hot
+	$(VENV)/bin/python -m model.record_length $(BUILD)/signoff/sar10.sim.model/spec/model/ss_hot --temperature 125
 
 # the logic through the OpenROAD flow, figures as the logic_flow testbench prints them
 flow:
