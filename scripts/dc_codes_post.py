@@ -1,4 +1,4 @@
-"""Codes of the DC inputs against the endpoint line through the lowest and highest."""
+"""Codes of the DC inputs against the endpoint line through the lowest and highest, or against the ideal codes."""
 
 import argparse
 import os
@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from sar_codes import WaveformError, endpoint_errors, read_codes, read_table
+from sar_codes import WaveformError, endpoint_errors, ideal_errors, read_codes, read_table
 
 
 def code_names(ideal):
@@ -23,8 +23,9 @@ def code_names(ideal):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default="dc_codes.txt")
-    parser.add_argument("--ideal", required=True, help="comma-separated codes whose centres are applied, in order")
+    parser.add_argument("--ideal", required=True, help="comma-separated ideal codes of the inputs, in order")
     parser.add_argument("--skip", type=int, default=0, help="conversions left out at the start")
+    parser.add_argument("--against", choices=["endpoint", "ideal"], default="endpoint")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
 
@@ -41,7 +42,7 @@ def main(argv=None):
         if len(codes) < len(ideal):
             raise WaveformError(f"{len(codes)} conversions, {len(ideal)} expected")
         codes = codes[: len(ideal)]
-        errors = endpoint_errors(ideal, codes)
+        errors = (endpoint_errors if args.against == "endpoint" else ideal_errors)(ideal, codes)
     except (WaveformError, ValueError) as error:
         print(f"dc_codes_post: {error}", file=sys.stderr)
         return 1

@@ -105,3 +105,12 @@ def endpoint_errors(ideal, measured):
         raise WaveformError("codes do not rise with the input")
     line = measured[low] + slope * (ideal - ideal[low])
     return measured - line
+
+
+def ideal_errors(ideal, measured):
+    """Errors of measured codes against the ideal codes themselves, with no line fitted."""
+    ideal = np.asarray(ideal, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if len(ideal) != len(measured) or len(ideal) == 0:
+        raise WaveformError(f"{len(measured)} codes for {len(ideal)} inputs")
+    return measured - ideal

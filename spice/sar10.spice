@@ -124,6 +124,10 @@ cwsbb_n sbb_n vss 20f
 cwst st vss 20f
 cwstb stb vss 20f
 cwlclk lclk vss 10f
+* mode lines, static
+cwpd pd vss 20f
+cwfast_a fast_a vss 10f
+cwfast_b fast_b vss 10f
 * bottom-plate routes from the input switches to the core
 cwbp9 bp9 vss 5f
 cwbp8 bp8 vss 5f
