@@ -4,16 +4,17 @@ Logic flow
 rtl/sar_logic.sv is placed and routed on sky130hd by the stock OpenROAD-flow-scripts Makefile at
 ``$FLOW_HOME``. flow/config.mk is the design configuration and flow/constraint.sdc the
 constraints. flow/run.sh runs the flow through detailed routing, with ``WORK_HOME`` in the run
-folder (``$SIGNOFF_DIR``, or build/flow outside signoff) and two threads. It then opens one
-OpenROAD session for each corner (flow/slack.tcl), which reads the routed database with that
-corner's Liberty alone, extracts the parasitics of the routed layout with the platform's OpenRCX
-rules and reads the constraints with the clock tree built. scripts/flow_figures.py takes the
-worse of the two corners and the violations left by the detailed router, and prints the figures
-of the logic_flow testbench. ``make flow`` runs the same script outside signoff.
+folder (``$SIGNOFF_DIR``, or build/flow outside signoff) and two threads. It then opens four
+OpenROAD sessions (flow/slack.tcl), one for each corner at 14 MHz and at 28 MHz. Each reads the
+routed database with that corner's Liberty alone, extracts the parasitics of the routed layout
+with the platform's OpenRCX rules and reads the constraints with the clock tree built.
+scripts/flow_figures.py takes the worst of the four sessions and the violations left by the
+detailed router, and prints the figures of the logic_flow testbench. ``make flow`` runs the same
+script outside signoff.
 
 The script exits non-zero when a flow step fails, when a timing session fails, and when a slack,
-the router's violation count or its DRC report is missing or cannot be read. The router's final
-count and the DRC report must agree.
+a transition count, the router's violation count or its DRC report is missing or cannot be read.
+The router's final count and the DRC report must agree.
 
 Flow settings
 -------------
@@ -36,6 +37,9 @@ Flow settings
    * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
      - 0.1 ns, 0.05 ns
      - margin against the difference between the flow's parasitics and extraction
+   * - ``CTS_ARGS``
+     - the stock arguments and ``-no_insertion_delay``
+     - one clock tree for the registers and the latch_clk gate, two buffers deep (see below)
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, flow/post_cts.tcl
      - timing is repaired after the constraints are read again with the tree built
@@ -50,9 +54,19 @@ Flow settings
      - flops with a set input are slow, and dfrtn has one weak size only (see below)
 
 flow/post_cts.tcl sets ``::clock_tree_built``, reads the constraints from ``SAR_LOGIC_SDC``
-(``SDC_FILE`` is unset in that step), estimates placement parasitics, repairs timing and
-legalises the placement. The constraints turn on propagated clocks only when
-``::clock_tree_built`` is set.
+(``SDC_FILE`` is unset in that step), estimates placement parasitics, repairs timing, sizes up the
+drivers of slow output ports and legalises the placement. The constraints turn on propagated
+clocks only when ``::clock_tree_built`` is set.
+
+The clock reaches the latch_clk gate as well as the registers. With insertion delays on, the
+clock tree synthesis gives the registers a tree of their own under an extra root buffer, three
+clkbuf_16 deep, which put the registers 0.82 ns after the rising edge of the clk port at the slow
+corner and 1.0 ns after the falling edge. With ``-no_insertion_delay`` every sink shares one
+tree two buffers deep, and those figures become 0.62 and 0.79 ns.
+
+repair_design sizes no flop, and most outputs come straight from a flop. A flop driving a port
+with a transition above the 0.3 ns of the port rule (below) is therefore taken to its next size
+in flow/post_cts.tcl, which gave a dfrtp_2 on sample_bottom_b and on nine driver gates.
 
 At the slow corner a dfstp_1 takes 1.2 ns from clock to output with a 3 fF load, a dfrtp_1
 0.72 ns. The flops of the logic that reset to one are therefore mapped as reset flops between
@@ -89,16 +103,27 @@ constraints, so the flow repairs with it too.
 Constraints
 -----------
 
-The clock is 14 MHz (71.43 ns). No jitter or duty cycle is given for it, so setup takes 0.1 ns
-of uncertainty between like edges and 0.35 ns between opposite edges, where a duty-cycle error
-of up to 0.25 ns counts. Hold takes 0.05 ns.
+The clock is 14 MHz (71.43 ns) in the normal mode. No jitter or duty cycle is given for it, so
+setup takes 0.1 ns of uncertainty between like edges and 0.35 ns between opposite edges, where a
+duty-cycle error of up to 0.25 ns counts. Hold takes 0.05 ns.
+
+The fast mode runs the same logic at 28 MHz. The flow repairs at 14 MHz, and the timing sessions
+read the constraints a second time with ``SAR_LOGIC_CLOCK_MHZ=28``. The port rule below is fixed
+in time after each edge, so only the paths between registers and the comparator decision depend
+on the period. Paths between registers take under 3 ns against a half cycle of 17.9 ns or more,
+and comp has 12 ns for the latch at 28 MHz against 30 ns at 14 MHz, which leaves the logic 2.86
+ns after comp at 28 MHz and 2.71 ns at 14 MHz. The normal mode therefore sets every slack, and
+the fast sessions confirm it.
 
 Every output that reaches the analog blocks must be valid there within 3 ns of the clock edge
 that launches it: the rising edge for the driver gates and sample_top, the falling edge for
 sample_bottom, and each edge of clk for the edge of latch_clk that it causes. Each output passes
 one buffer of spice/sar10.spice, whose delay at the slow corner is taken off the 3 ns, and each
 port is loaded with that buffer's input capacitance. The loads below are estimates from the gate
-areas of the blocks and the wire loads of sar10.spice, with a 0.3 ns transition into the buffer.
+areas of the blocks and the wire loads of sar10.spice, with a 0.3 ns transition into the buffer,
+and every output port carries a maximum transition of 0.3 ns so that the buffer delays hold.
+The slew_violations figure counts the pins above their transition limit, and a goal in
+signoff/sar10.toml holds it at zero.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +174,9 @@ faster there. data[9:0] and valid go to the read-out, which takes them a cycle l
 the 3 ns rule at the port with no buffer.
 
 comp is driven by its buf_1 (the driving cell in the constraints). It settles at most 30 ns
-after latch_clk reaches the StrongARM, and latch_clk gets there within its 3 ns budget, so comp
-has an input delay of 33 ns after the falling edge and is captured at the next rising edge.
+after latch_clk reaches the StrongARM (12 ns at 28 MHz), and latch_clk gets there within its 3 ns
+budget, so comp has an input delay of 33 ns after the falling edge (15 ns at 28 MHz) and is
+captured at the next rising edge.
 The rising edge of latch_clk cannot follow enable, because enable changes while clk is high and
 holds latch_clk low, and that transition is a false path.
 
@@ -158,11 +184,16 @@ rst_n is taken as released from a register of the read-out on the rising edge, w
 recovery and removal are timed. A chip that releases it asynchronously must synchronize it
 first.
 
+pd is asynchronous to clk and driven like rst_n by a buf_4. It sets the two-stage synchroniser
+and the wake-up flag of the logic without a clock, and its release reaches the rest of the logic
+only through the synchroniser, so every path from pd is false. The release of the hold by the
+wake-up flag, a register on clk, is timed as recovery and removal at every flop of the sequence.
+
 Results
 -------
 
-Figures of ``signoff sim signoff/sar10.toml logic_flow`` on this revision, which took 69 s of
-wall time on two threads.
+Figures of ``signoff sim signoff/sar10.toml logic_flow`` on this revision, which took 88 s of
+wall time on two threads. The sessions at 28 MHz gave the same slack as those at 14 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -171,11 +202,11 @@ wall time on two threads.
      - slow (ss_n40C_1v60)
      - fast (ff_n40C_1v95)
    * - worst setup slack
-     - 0.043 ns (sample_bottom_b)
-     - 1.41 ns
+     - 0.34 ns (sample_bottom_b)
+     - 1.49 ns (sample_top_b)
    * - worst hold slack
-     - 0.46 ns (latch_clk)
-     - 0.14 ns (latch_clk)
+     - 0.31 ns (removal at valid)
+     - 0.13 ns (removal at valid)
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +214,26 @@ wall time on two threads.
    * - Figure
      - Value
    * - setup_slack_ns
-     - 0.043 ns (limit at least 0)
+     - 0.339 ns (limit at least 0)
    * - hold_slack_ns
-     - 0.14 ns (limit at least 0)
+     - 0.126 ns (limit at least 0)
    * - route_violations
      - 0
+   * - slew_violations
+     - 0 (goal 0)
    * - cells after routing, without fill and taps
-     - 184
+     - 244
+   * - standard-cell area
+     - 2,848 um2
    * - core area
-     - 6,756 um2, in a die of 93 x 93 um
+     - 7,727 um2, in a die of 99 x 99 um
 
-The sampling phases set the setup slack. The clock tree (three clkbuf_16 stages) puts the
-registers 0.82 ns after the rising edge of the clk port at the slow corner and 1.0 ns after the
-falling edge, and a flop takes 0.8 to 1.0 ns more, so the buffer of sample_bottom_b has about
-1.2 ns left. The first run of the flow drove sample_bottom_b from one buf_8 (2.05 ns into
-0.74 pF) and sample_top_b from a buf_4 (1.45 ns into 0.28 pF), which missed the rule by 1.08 and
-0.19 ns (doc/failures.rst).
+The sampling phases set the setup slack. The clock tree puts the registers 0.62 ns after the
+rising edge of the clk port at the slow corner and 0.79 ns after the falling edge, and a flop
+takes 0.8 to 1.0 ns more, so the buffer of sample_bottom_b has about 1.5 ns left. The first run
+of the flow drove sample_bottom_b from one buf_8 (2.05 ns into 0.74 pF) and sample_top_b from a
+buf_4 (1.45 ns into 0.28 pF), which missed the rule by 1.08 and 0.19 ns (doc/failures.rst).
+
+The hold slack at the fast corner is set by the end of the wake-up hold: the wake-up flag releases
+the reset of every flop of the sequence 0.63 ns after the rising edge, against a removal time
+that asks for 0.50 ns.

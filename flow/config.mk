@@ -26,6 +26,11 @@ export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
+# The clock tree builds the registers a tree of their own under an extra root buffer when the
+# clock also reaches a gate (latch_clk), and that buffer cost the falling-edge outputs 0.31 ns at
+# the slow corner. Without insertion delays every sink shares one tree two buffers deep.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
 # The stock repair after the clock tree runs without the port constraints on the built tree, so it
 # is replaced by the step in post_cts.tcl, which reads the constraints again first.
 export SKIP_CTS_REPAIR_TIMING = 1

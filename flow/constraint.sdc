@@ -1,7 +1,13 @@
 current_design sar_logic
 
 # clock
-set period [expr {1000.0 / 14}]
+# 14 MHz in the normal mode. The timing sessions of flow/run.sh also read these constraints at
+# 28 MHz, the fast mode, through SAR_LOGIC_CLOCK_MHZ.
+set clock_mhz 14
+if {[info exists ::env(SAR_LOGIC_CLOCK_MHZ)]} {
+  set clock_mhz $::env(SAR_LOGIC_CLOCK_MHZ)
+}
+set period [expr {1000.0 / $clock_mhz}]
 create_clock -name clk -period $period [get_ports clk]
 
 # No jitter or duty cycle is given for the 14 MHz clock. 0.1 ns is taken for jitter, and 0.25 ns
@@ -25,9 +31,9 @@ set_timing_derate -late 1.05 -net_delay
 
 # input drivers
 # comp comes from its own buf_1 in sar10.spice, so that buffer's delay is timed here at the real load.
-# clk and rst_n come from the chip, taken as a buf_4 each.
+# clk, rst_n and pd come from the chip, taken as a buf_4 each.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports comp]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n pd}]
 
 # port rule
 # Every output that reaches the analog blocks must be valid there within 3 ns of the clock edge
@@ -43,6 +49,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n}]
 #   two buf_16 on sample_bottom_b, 10 PMOS input switch gates each, 370 fF: 0.8 ns
 #   buf_4 on the StrongARM clock, 25 fF: 0.5 ns
 set budget 3.0
+
+# the buffer delays hold for a transition of at most 0.3 ns at their input
+set port_transition 0.3
+set_max_transition $port_transition [all_outputs]
 
 proc port_rule {ports buffer_delay load args} {
   upvar 1 period period budget budget
@@ -84,10 +94,12 @@ set_output_delay -min 0.0 -clock clk -fall -add_delay [get_ports latch_clk]
 set_false_path -rise_from [get_clocks clk] -rise_to [get_ports latch_clk]
 
 # comparator decision
-# comp settles at most 30 ns after latch_clk reaches the StrongARM, and latch_clk gets there
-# within the 3 ns budget above, so comp is late by at most 33 ns after the falling edge. Its input
-# buffer is the driving cell. It can change no earlier than the falling edge.
-set_input_delay -max [expr {$budget + 30.0}] -clock clk -clock_fall [get_ports comp]
+# comp settles at most 30 ns after latch_clk reaches the StrongARM (12 ns at 28 MHz), and
+# latch_clk gets there within the 3 ns budget above, so comp is late by at most 33 ns after the
+# falling edge (15 ns at 28 MHz). Its input buffer is the driving cell. It can change no earlier
+# than the falling edge.
+set latch_delay [dict get {14 30.0 28 12.0} $clock_mhz]
+set_input_delay -max [expr {$budget + $latch_delay}] -clock clk -clock_fall [get_ports comp]
 set_input_delay -min 0.0 -clock clk -clock_fall [get_ports comp]
 
 # read-out
@@ -101,3 +113,9 @@ port_rule [get_ports {data[*] valid}] 0.0 0.0023
 # synchronise it first.
 set_input_delay -max $budget -clock clk [get_ports rst_n]
 set_input_delay -min 0.0 -clock clk [get_ports rst_n]
+
+# power-down
+# pd is asynchronous to clk. It sets the synchroniser and the wake-up flag without a clock, and
+# its release reaches the logic only through the two synchroniser stages, so no path from pd is
+# timed. The release of the hold from the wake-up flag is timed as recovery and removal.
+set_false_path -from [get_ports pd]

@@ -28,20 +28,24 @@ logs=$work/logs/sky130hd/sar_logic/base
 reports=$work/reports/sky130hd/sar_logic/base
 platform=$FLOW_HOME/platforms/sky130hd
 
-# one session for each corner
+# one session for each corner, at 14 MHz and at 28 MHz (the fast mode)
 slack_logs=()
 for corner in slow fast; do
   variable=${corner^^}_LIB_FILES
   liberty=$("${flow[@]}" --no-print-directory "print-$variable" | sed -n "s/^$variable: //p")
   [ -f "$liberty" ] || { echo "no Liberty for the $corner corner: '$liberty'" >&2; exit 1; }
-  if ! CORNER_LIB=$liberty ROUTED_ODB=$results/5_route.odb SAR_LOGIC_SDC=$root/flow/constraint.sdc \
-      RCX_RULES=$platform/rcx_patterns.rules \
-      openroad -exit -no_init -no_splash "$root/flow/slack.tcl" > "$run/slack_$corner.log" 2>&1; then
-    tail -n 20 "$run/slack_$corner.log" >&2
-    echo "timing session failed at the $corner corner" >&2
-    exit 1
-  fi
-  slack_logs+=("$corner=$run/slack_$corner.log")
+  for mhz in 14 28; do
+    name=$corner
+    [ "$mhz" = 14 ] || name=${corner}_${mhz}mhz
+    if ! CORNER_LIB=$liberty ROUTED_ODB=$results/5_route.odb SAR_LOGIC_SDC=$root/flow/constraint.sdc \
+        SAR_LOGIC_CLOCK_MHZ=$mhz RCX_RULES=$platform/rcx_patterns.rules \
+        openroad -exit -no_init -no_splash "$root/flow/slack.tcl" > "$run/slack_$name.log" 2>&1; then
+      tail -n 20 "$run/slack_$name.log" >&2
+      echo "timing session failed at the $corner corner, $mhz MHz" >&2
+      exit 1
+    fi
+    slack_logs+=("$name=$run/slack_$name.log")
+  done
 done
 
 python3 "$root/scripts/flow_figures.py" --slack "${slack_logs[@]}" \

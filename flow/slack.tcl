@@ -30,5 +30,6 @@ set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
 
 puts "setup_slack_ns [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9}]]"
 puts "hold_slack_ns [format %.4f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
+puts "slew_violations [sta::max_slew_violation_count]"
 puts "cells $cells"
 puts "core_area_um2 [format %.1f [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]]"

@@ -29,6 +29,20 @@ module sar_logic (
     localparam logic [3:0] LAST_CYCLE = 4'd13;
     localparam logic [3:0] FIRST_TRIAL = 4'd4;
 
+    // Rising edges from pd falling to the first sample. 48 edges at 28 MHz are 1.7 us, past the
+    // bias restart of up to 1.2 us, and at 14 MHz the first valid comes 4.2 us after pd falls.
+    localparam int WAKE_CYCLES = 48;
+
+    // The synchroniser, the release of the hold and three tracking cycles take six of those
+    // edges, so the counter is loaded with the rest.
+    localparam logic [5:0] WAKE_LOAD = 6'(WAKE_CYCLES - 6);
+
+    logic [1:0] pd_sync;
+    logic       pd_held;
+    logic [5:0] wake_count;
+    logic       waking;
+    logic       sequence_rst_n;
+
     logic [3:0] cycle;
     logic [9:0] code;
     logic [9:0] code_b;
@@ -40,6 +54,39 @@ module sar_logic (
     logic [9:0] trial;
     logic [9:0] decided;
     logic [9:0] next_code;
+
+    // power-down synchroniser
+    // pd sets both stages without a clock. When it falls, the second stage and the flag below
+    // still take a one, so only the first stage can go metastable.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
+            pd_sync <= 2'b11;
+        else
+            pd_sync <= {pd_sync[0], 1'b0};
+    end
+
+    assign pd_held = pd_sync[1];
+
+    // wake-up count
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wake_count <= '0;
+        else if (pd_held)
+            wake_count <= WAKE_LOAD;
+        else if (wake_count != '0)
+            wake_count <= wake_count - 6'd1;
+    end
+
+    // The flag is set by pd alone and cleared on clk, so the hold below takes effect without a
+    // clock and ends on a clock edge. rst_n clears it, because a reset needs no count.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
+            waking <= 1'b1;
+        else
+            waking <= waking & rst_n & (pd_held | wake_count != '0);
+    end
+
+    assign sequence_rst_n = rst_n & ~waking;
 
     // sequence
     assign next_cycle  = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
@@ -64,8 +111,8 @@ module sar_logic (
             next_code = decided | (trial >> 1);
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge sequence_rst_n) begin
+        if (!sequence_rst_n) begin
             cycle    <= '0;
             code     <= '0;
             code_b   <= '1;
@@ -81,8 +128,8 @@ module sar_logic (
     end
 
     // MSB driver gates, each from its own register
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge sequence_rst_n) begin
+        if (!sequence_rst_n) begin
             p_ng <= '0;
             n_pg <= '1;
         end else begin
@@ -104,8 +151,8 @@ module sar_logic (
     assign n_ngt = 1'b0;
 
     // sampling phases
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge sequence_rst_n) begin
+        if (!sequence_rst_n) begin
             sample_top   <= 1'b1;
             sample_top_b <= 1'b0;
         end else begin
@@ -118,8 +165,8 @@ module sar_logic (
     logic clk_b;
     assign clk_b = ~clk;
 
-    always_ff @(posedge clk_b or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_b or negedge sequence_rst_n) begin
+        if (!sequence_rst_n) begin
             sample_bottom   <= 1'b1;
             sample_bottom_b <= 1'b0;
         end else begin
@@ -132,8 +179,8 @@ module sar_logic (
     assign latch_clk = ~clk & enable;
 
     // result
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge sequence_rst_n) begin
+        if (!sequence_rst_n) begin
             data  <= '0;
             valid <= 1'b0;
         end else begin

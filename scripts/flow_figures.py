@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 SLACK_NAMES = ("setup_slack_ns", "hold_slack_ns")
+COUNT_NAMES = ("slew_violations",)
 SIZE_NAMES = ("cells", "core_area_um2")
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
@@ -26,17 +27,19 @@ def read_text(path, what):
 
 
 def read_slack(path):
-    """Setup and hold slack in ns, cell count and core area of one corner's timing session."""
+    """Setup and hold slack in ns, slew violations, cell count and core area of one corner's timing session."""
     text = read_text(path, "timing log")
     if re.search(r"^\[ERROR", text, re.MULTILINE):
         raise FlowReportError(f"{path}: the timing session reported an error")
     values = {}
-    for name in SLACK_NAMES + SIZE_NAMES:
+    for name in SLACK_NAMES + COUNT_NAMES + SIZE_NAMES:
         found = re.findall(rf"^{name} (\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise FlowReportError(f"{path}: expected one '{name}' line, found {len(found)}")
         if not re.fullmatch(NUMBER, found[0]):
             raise FlowReportError(f"{path}: '{name} {found[0]}' is not a number")
+        if name in COUNT_NAMES and not found[0].isdigit():
+            raise FlowReportError(f"{path}: '{name} {found[0]}' is not a count")
         value = float(found[0])
         if not math.isfinite(value) or (name in SLACK_NAMES and abs(value) > LARGEST_SLACK_NS):
             raise FlowReportError(f"{path}: {name} = {found[0]} means nothing was timed")
@@ -83,6 +86,8 @@ def figures(slack_logs, route_log, drc_report):
     for corner, values in slack.items():
         for name in SLACK_NAMES:
             result[name.replace("_slack_", f"_slack_{corner}_")] = values[name]
+    for name in COUNT_NAMES:
+        result[name] = max(values[name] for values in slack.values())
     result["route_violations"] = route_violations(route_log, drc_report)
 
     # size does not depend on the corner, so every session must give the same
@@ -106,7 +111,7 @@ def main(argv=None):
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        if name in ("route_violations", "cells"):
+        if name in ("route_violations", "cells") + COUNT_NAMES:
             print(f"{name} = {int(value)}")
         else:
             print(f"{name} = {value:.4f}")

@@ -2,12 +2,17 @@
 
 module sar_logic_bench;
 
-    localparam real PERIOD = 1000.0 / 14.0;
-    localparam real COMP_DELAY = 20.0;
     localparam real CHECK_DELAY = 1.0;
     localparam real INPUT_STEP_DELAY = 5.0;
     localparam int LAST_CYCLE = 13;
     localparam int REPORTED = 40;
+
+    // wake-up
+    localparam int WAKE_CYCLES = 48;
+    localparam int SAMPLE_TO_VALID = 11;
+    localparam real WAKE_LIMIT = 5000.0;
+    localparam real BIAS_RESTART = 1200.0;
+    localparam int EDGE_LIMIT = 200;
 
     localparam int FLOATING = 0;
     localparam int TO_VREFN = 1;
@@ -34,13 +39,36 @@ module sar_logic_bench;
 
     int   failures = 0;
     int   results = 0;
-    int   sampled = 0;
+    int   abandoned = 0;
     int   cycle = 0;
     int   latches = 0;
     bit   running = 0;
     real  live_input;
     real  held_input;
+    int   live_index = 0;
+    int   held_index = 0;
+    bit   converting = 0;
     logic [9:0] last_data;
+
+    // reference state of the hold and the wake-up count
+    bit   holding = 1;
+    bit   waking = 0;
+    int   wake_edges = 0;
+
+    // wake-up measurement, from pd falling to the first sample and the first valid
+    bit   measuring = 0;
+    bit   sample_pending = 0;
+    bit   timed = 0;
+    int   since_pd = 0;
+    real  pd_fell = 0.0;
+    real  bias_ready = 0.0;
+    int   wakes = 0;
+
+    // clock
+    int   clock_mhz;
+    real  half_period;
+    real  comp_delay;
+    bit   clock_on = 0;
 
     int plate_p [0:10];
     int plate_n [0:10];
@@ -126,7 +154,7 @@ module sar_logic_bench;
 
     // plate checks shared by both clock phases
     task automatic check_plates;
-        bit tracking = cycle < 4;
+        bit tracking = holding || cycle < 4;
         logic [9:0] trial = code_p();
 
         for (int plate = 0; plate <= TERMINATION; plate++) begin
@@ -159,58 +187,142 @@ module sar_logic_bench;
             fail("sample_bottom_b is not the complement of sample_bottom");
     endtask
 
+    // reset state, under pd, in the wake-up count and under rst_n
+    task automatic check_held;
+        if (valid !== 1'b0)
+            fail($sformatf("valid is %b while held", valid));
+        if (data !== 10'd0)
+            fail($sformatf("data is %0d while held", data));
+        if (sample_top !== 1'b1)
+            fail($sformatf("sample_top is %b while held", sample_top));
+        if (sample_bottom !== 1'b1)
+            fail($sformatf("sample_bottom is %b while held", sample_bottom));
+        if (latch_clk !== 1'b0)
+            fail("latch_clk is high while held");
+        last_data = data;
+    endtask
+
+    task automatic check_now;
+        decode();
+        check_plates();
+        check_held();
+    endtask
+
+    task automatic first_sample;
+        sample_pending = 0;
+        if (since_pd != WAKE_CYCLES)
+            fail($sformatf("first sample on rising edge %0d after pd fell, expected %0d", since_pd, WAKE_CYCLES));
+        if (timed)
+            $display("wake-up %0d at %0d MHz: first sample on rising edge %0d after pd falls, %0.3f us",
+                     wakes, clock_mhz, since_pd, ($realtime - pd_fell) / 1000.0);
+        else
+            $display("wake-up %0d at %0d MHz: first sample on rising edge %0d after the clock restarts",
+                     wakes, clock_mhz, since_pd);
+    endtask
+
+    task automatic first_valid;
+        real wake_time = $realtime - pd_fell;
+
+        measuring = 0;
+        if (since_pd != WAKE_CYCLES + SAMPLE_TO_VALID)
+            fail($sformatf("first valid on rising edge %0d after pd fell, expected %0d",
+                           since_pd, WAKE_CYCLES + SAMPLE_TO_VALID));
+        if (timed && clock_mhz == 14 && wake_time > WAKE_LIMIT)
+            fail($sformatf("first valid %0.1f ns after pd fell", wake_time));
+        if (timed)
+            $display("wake-up %0d at %0d MHz: first valid on rising edge %0d after pd falls, %0.3f us",
+                     wakes, clock_mhz, since_pd, wake_time / 1000.0);
+        else
+            $display("wake-up %0d at %0d MHz: first valid on rising edge %0d after the clock restarts",
+                     wakes, clock_mhz, since_pd);
+    endtask
+
     task automatic check_after_rise;
         decode();
         check_plates();
 
-        if (valid !== (cycle == 0))
-            fail($sformatf("valid is %b", valid));
+        if (holding) begin
+            check_held();
+        end else begin
+            if (valid !== (cycle == 0))
+                fail($sformatf("valid is %b", valid));
 
-        if (valid === 1'b1) begin
-            if (results >= STIMULI) begin
-                fail("more results than conversions");
-            end else begin
-                if (data !== expected[results])
-                    fail($sformatf("conversion %0d of input %0.4f LSB gave %0d, expected %0d",
-                                   results, stimulus[results], data, expected[results]));
-                results++;
+            if (valid === 1'b1) begin
+                if (!converting) begin
+                    fail("valid without a sampled input");
+                end else begin
+                    if (data !== expected[held_index])
+                        fail($sformatf("conversion %0d of input %0.4f LSB gave %0d, expected %0d",
+                                       results, stimulus[held_index], data, expected[held_index]));
+                    results++;
+                    converting = 0;
+                    if (measuring)
+                        first_valid();
+                end
+                if (latches != 10)
+                    fail($sformatf("latch_clk pulsed %0d times in the conversion", latches));
+                latches = 0;
+            end else if (data !== last_data) begin
+                fail($sformatf("data changed from %0d to %0d without valid", last_data, data));
             end
-            if (latches != 10)
-                fail($sformatf("latch_clk pulsed %0d times in the conversion", latches));
-            latches = 0;
-        end else if (data !== last_data) begin
-            fail($sformatf("data changed from %0d to %0d without valid", last_data, data));
-        end
-        last_data = data;
+            last_data = data;
 
-        if (sample_top !== (cycle < 3))
-            fail($sformatf("sample_top is %b", sample_top));
-        if (sample_bottom !== (cycle >= 1 && cycle <= 3))
-            fail($sformatf("sample_bottom is %b after the rising edge", sample_bottom));
-        if (latch_clk !== 1'b0)
-            fail("latch_clk is high while clk is high");
+            if (sample_top !== (cycle < 3))
+                fail($sformatf("sample_top is %b", sample_top));
+            if (sample_bottom !== (cycle >= 1 && cycle <= 3))
+                fail($sformatf("sample_bottom is %b after the rising edge", sample_bottom));
+            if (latch_clk !== 1'b0)
+                fail("latch_clk is high while clk is high");
+        end
     endtask
 
     task automatic check_after_fall;
         decode();
         check_plates();
 
-        if (valid !== (cycle == 0))
-            fail($sformatf("valid is %b in the low half", valid));
-        if (data !== last_data)
-            fail("data changed at the falling edge");
-        if (sample_bottom !== (cycle < 3))
-            fail($sformatf("sample_bottom is %b after the falling edge", sample_bottom));
-        if (latch_clk !== (cycle >= 4))
-            fail($sformatf("latch_clk is %b in the low half", latch_clk));
+        if (holding) begin
+            check_held();
+        end else begin
+            if (valid !== (cycle == 0))
+                fail($sformatf("valid is %b in the low half", valid));
+            if (data !== last_data)
+                fail("data changed at the falling edge");
+            if (sample_bottom !== (cycle < 3))
+                fail($sformatf("sample_bottom is %b after the falling edge", sample_bottom));
+            if (latch_clk !== (cycle >= 4))
+                fail($sformatf("latch_clk is %b in the low half", latch_clk));
+        end
     endtask
 
-    // clock
-    always #(PERIOD / 2.0) clk = ~clk;
+    // clock, stopped low between periods when clock_on falls
+    always begin
+        wait (clock_on);
+        #(half_period) clk = 1'b1;
+        #(half_period) clk = 1'b0;
+    end
 
     // reference sequence and checks
     always @(posedge clk) if (running) begin
-        cycle = cycle == LAST_CYCLE ? 0 : cycle + 1;
+        if (measuring)
+            since_pd++;
+
+        if (!rst_n || pd) begin
+            holding = 1;
+            waking = 0;
+        end else if (waking) begin
+            wake_edges++;
+            if (wake_edges == WAKE_CYCLES - 2) begin
+                waking = 0;
+                holding = 0;
+                cycle = 1;
+            end
+        end else if (holding) begin
+            holding = 0;
+            cycle = 1;
+        end else begin
+            cycle = cycle == LAST_CYCLE ? 0 : cycle + 1;
+        end
+
         #(CHECK_DELAY) check_after_rise();
     end
 
@@ -218,24 +330,72 @@ module sar_logic_bench;
         #(CHECK_DELAY) check_after_fall();
     end
 
-    // no msb or termination driver may be on while the input switches are closed
+    // power-down and reset abandon the conversion at once, with or without a clock
+    always @(posedge pd) if (running) begin
+        holding = 1;
+        waking = 0;
+        measuring = 0;
+        if (converting)
+            abandoned++;
+        converting = 0;
+        latches = 0;
+        #(CHECK_DELAY) check_now();
+    end
+
+    always @(negedge pd) if (running) begin
+        waking = rst_n;
+        wake_edges = 0;
+        measuring = rst_n;
+        sample_pending = rst_n;
+        timed = clock_on;
+        since_pd = 0;
+        pd_fell = $realtime;
+        bias_ready = $realtime + BIAS_RESTART;
+        wakes++;
+    end
+
+    always @(negedge rst_n) if (running) begin
+        holding = 1;
+        waking = 0;
+        measuring = 0;
+        if (converting)
+            abandoned++;
+        converting = 0;
+        latches = 0;
+        #(CHECK_DELAY) check_now();
+    end
+
+    always @(posedge valid) if (running && holding)
+        fail("valid rose while held");
+
+    always @(data) if (running && holding && data !== 10'd0)
+        fail($sformatf("data took %0d while held", data));
+
+    // No msb or termination driver may be on while the input switches are closed. pd and rst_n
+    // move both in one time step, so the check waits 1 ps for the pair to settle.
     wire driver_on = ~&p_pg | |p_ng | ~&n_pg | |n_ng | ~p_pgt | p_ngt | ~n_pgt | n_ngt;
 
-    always @(sample_bottom or driver_on) if (running && sample_bottom !== 1'b0 && driver_on !== 1'b0)
-        fail("an msb driver is on while sample_bottom is asserted");
+    always @(sample_bottom or driver_on) if (running && sample_bottom !== 1'b0 && driver_on !== 1'b0) begin
+        #0.001;
+        if (sample_bottom !== 1'b0 && driver_on !== 1'b0)
+            fail("an msb driver is on while sample_bottom is asserted");
+    end
 
     // input held at the sampling instant, moved once the input switches have opened
     always @(negedge sample_top) if (running) begin
-        if (sampled < STIMULI) begin
-            held_input = live_input;
-            sampled++;
-        end
+        if (converting)
+            fail("sampled again before the result");
+        held_input = live_input;
+        held_index = live_index;
+        converting = 1;
+        if (measuring && sample_pending)
+            first_sample();
     end
 
     always @(negedge sample_bottom) if (running) begin
         #(INPUT_STEP_DELAY);
-        if (sampled < STIMULI)
-            live_input = stimulus[sampled];
+        live_index = (live_index + 1) % STIMULI;
+        live_input = stimulus[live_index];
     end
 
     // comparator from the weights of the code that the gates present
@@ -244,16 +404,71 @@ module sar_logic_bench;
 
         decode();
         latches++;
+        if (holding)
+            fail("latch_clk rose while held");
         if (code_n() !== code_p())
             fail($sformatf("p side code %010b and n side code %010b differ at the latch", code_p(), code_n()));
         decision = dac_level(code_p(), code_n()) > held_input;
-        comp <= #(COMP_DELAY) decision;
+
+        // The preamplifier has no gain until the bias has restarted. Every decision is taken
+        // wrong until then, so that a conversion started too early reads a wrong code.
+        if ($realtime < bias_ready)
+            decision = !decision;
+        comp <= #(comp_delay) decision;
     end
+
+    task automatic set_rate(input int mhz);
+        clock_mhz = mhz;
+        half_period = 500.0 / mhz;
+        comp_delay = mhz == 14 ? 20.0 : 10.0;
+    endtask
+
+    task automatic stop_clock;
+        clock_on = 0;
+        @(negedge clk);
+    endtask
+
+    // bounded in clock edges, the wake-up count included
+    task automatic convert(input int count);
+        int target = results + count;
+        int edges = 0;
+
+        while (results < target && edges < count * (LAST_CYCLE + 1) + 2 * WAKE_CYCLES) begin
+            @(posedge clk);
+            edges++;
+        end
+        #(CHECK_DELAY * 2);
+        if (results < target)
+            fail($sformatf("%0d of %0d conversions gave no result", target - results, count));
+    endtask
+
+    // returns just after the rising edge that starts the given cycle of a conversion
+    task automatic wait_cycle(input int which);
+        int edges = 0;
+
+        do begin
+            @(posedge clk);
+            #(CHECK_DELAY / 2.0);
+            edges++;
+        end while ((holding || cycle != which) && edges < EDGE_LIMIT);
+        if (holding || cycle != which)
+            fail($sformatf("cycle %0d never came", which));
+    endtask
+
+    // pd raised a delay after the rising edge of a cycle and held for a time with the clock running
+    task automatic power_down(input int in_cycle, input real delay, input real held);
+        wait_cycle(in_cycle);
+        #(delay - CHECK_DELAY / 2.0) pd = 1'b1;
+        #(held) pd = 1'b0;
+        convert(2);
+    endtask
 
     initial begin
         load_tables();
+        set_rate(14);
         live_input = stimulus[0];
         held_input = 0.0;
+        clock_on = 1;
 
         repeat (3) @(negedge clk);
         #(CHECK_DELAY);
@@ -261,15 +476,63 @@ module sar_logic_bench;
         last_data = data;
         running = 1;
 
-        repeat ((STIMULI + 2) * (LAST_CYCLE + 1)) begin
-            @(posedge clk);
-            if (results == STIMULI) break;
-        end
-        #(CHECK_DELAY + 0.5);
+        // every input once at 14 MHz
+        convert(STIMULI);
 
-        if (results < STIMULI)
-            fail($sformatf("%0d of %0d conversions gave no result", STIMULI - results, STIMULI));
+        // pd in mid-conversion, in the high and low half, and shorter than a cycle
+        power_down(8, 10.0, 700.0);
+        power_down(13, 50.0, 300.0);
+        power_down(3, 45.0, 1000.0);
+        power_down(0, 40.0, 500.0);
+        power_down(6, 20.0, 20.0);
+
+        // pd again in the wake-up count
+        wait_cycle(10);
+        #(12.0) pd = 1'b1;
+        #(400.0) pd = 1'b0;
+        repeat (20) @(posedge clk);
+        #(30.0) pd = 1'b1;
+        #(30.0) pd = 1'b0;
+        convert(2);
+
+        // the clock stopped in power-down, pd released before it restarts
+        wait_cycle(9);
+        #(15.0) pd = 1'b1;
+        #(100.0) stop_clock();
+        #(300.0) check_now();
+        pd = 1'b0;
+        #(500.0) check_now();
+        clock_on = 1;
+        convert(2);
+
+        // rst_n in the wake-up count ends it
+        wait_cycle(5);
+        #(10.0) pd = 1'b1;
+        #(200.0) pd = 1'b0;
+        repeat (30) @(posedge clk);
+        #(10.0) rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #(2.0) rst_n = 1'b1;
+        convert(2);
+
+        // to 28 MHz in power-down, with the clock stopped
+        wait_cycle(5);
+        #(10.0) pd = 1'b1;
+        #(200.0) stop_clock();
+        set_rate(28);
+        #(300.0) clock_on = 1;
+        repeat (10) @(posedge clk);
+        #(7.0) pd = 1'b0;
+        convert(STIMULI + 1);
+
+        power_down(8, 5.0, 500.0);
+        power_down(13, 12.0, 100.0);
+        power_down(4, 3.0, 8.0);
+
+        #(CHECK_DELAY);
         $display("conversions = %0d", results);
+        $display("abandoned = %0d", abandoned);
+        $display("wake_ups = %0d", wakes);
         $display("failures = %0d", failures);
         $finish(0);
     end

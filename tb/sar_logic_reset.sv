@@ -7,13 +7,14 @@ module sar_logic_reset;
     localparam real COMP_DELAY = 20.0;
     localparam real COMP_HOLD = 1.0;
     localparam int CONVERSION = 14;
+    localparam int WAKE_CYCLES = 48;
     localparam int REPORTED = 40;
 
     // every input is unknown until the test drives it
     logic clk = 1'bx;
     logic rst_n = 1'bx;
     logic comp = 1'bx;
-    logic pd = 1'b0;
+    logic pd = 1'bx;
 
     logic [9:5] p_pg, p_ng, n_pg, n_ng;
     logic       p_pgt, p_ngt, n_pgt, n_ngt;
@@ -74,6 +75,7 @@ module sar_logic_reset;
         clk = 1'b0;
         clock_running = 1;
         repeat (3) @(negedge clk);
+        pd = 1'b0;
         #1.0 rst_n = 1'b1;
         phase = "after power-up reset";
         repeat (2 * CONVERSION + 8) @(posedge clk);
@@ -94,6 +96,50 @@ module sar_logic_reset;
         #1.0 rst_n = 1'b1;
         phase = "after mid-conversion reset";
         repeat (2 * CONVERSION + 2) @(posedge clk);
+
+        // power-down in the high half of the fifth cycle
+        repeat (4) @(posedge clk);
+        #10.0 pd = 1'b1;
+        phase = "power-down in mid-conversion";
+        repeat (2) @(posedge clk);
+
+        // the clock goes unknown, then stops low, and pd falls before it restarts
+        #1.0 clock_running = 0;
+        clk = 1'bx;
+        phase = "power-down, clock unknown";
+        #(2 * PERIOD) clk = 1'b0;
+        phase = "power-down, clock stopped";
+        #(2 * PERIOD) pd = 1'b0;
+        phase = "pd released, clock stopped";
+        #(2 * PERIOD) clock_running = 1;
+        phase = "wake-up count";
+        repeat (WAKE_CYCLES) @(posedge clk);
+        phase = "after power-down";
+        repeat (2 * CONVERSION + 2) @(posedge clk);
+
+        // pd for 20 ns in the low half of the tenth cycle
+        repeat (9) @(posedge clk);
+        #(PERIOD / 2.0 + 10.0) pd = 1'b1;
+        phase = "short power-down";
+        #20.0 pd = 1'b0;
+        phase = "wake-up count after a short power-down";
+        repeat (WAKE_CYCLES) @(posedge clk);
+        phase = "after a short power-down";
+        repeat (CONVERSION + 2) @(posedge clk);
+
+        // pd and rst_n together, rst_n released first
+        #10.0 pd = 1'b1;
+        #5.0 rst_n = 1'b0;
+        phase = "power-down and reset";
+        repeat (2) @(negedge clk);
+        #1.0 rst_n = 1'b1;
+        phase = "power-down after reset";
+        repeat (2) @(negedge clk);
+        #5.0 pd = 1'b0;
+        phase = "wake-up count after reset";
+        repeat (WAKE_CYCLES) @(posedge clk);
+        phase = "after power-down and reset";
+        repeat (CONVERSION + 2) @(posedge clk);
 
         #(PERIOD / 2.0) checking = 0;
         $display("checks = %0d", checks);

@@ -7,11 +7,13 @@ SLOW = """read_sdc /work/flow/constraint.sdc
 Design area 2836 um^2 44% utilization.
 setup_slack_ns -1.0791
 hold_slack_ns 0.4573
+slew_violations 0
 cells 182
 core_area_um2 6756.5
 """
 FAST = """setup_slack_ns 0.2440
 hold_slack_ns 0.1366
+slew_violations 2
 cells 182
 core_area_um2 6756.5
 """
@@ -44,7 +46,13 @@ def files(tmp_path):
 
 def test_slack_of_one_corner(files):
     values = read_slack(files("slow.log", SLOW))
-    assert values == {"setup_slack_ns": -1.0791, "hold_slack_ns": 0.4573, "cells": 182, "core_area_um2": 6756.5}
+    assert values == {
+        "setup_slack_ns": -1.0791,
+        "hold_slack_ns": 0.4573,
+        "slew_violations": 0,
+        "cells": 182,
+        "core_area_um2": 6756.5,
+    }
 
 
 def test_worst_corner_in_both_orders(files):
@@ -56,7 +64,21 @@ def test_worst_corner_in_both_orders(files):
         assert result["hold_slack_ns"] == 0.1366
         assert result["setup_slack_slow_ns"] == -1.0791
         assert result["hold_slack_fast_ns"] == 0.1366
+        assert result["slew_violations"] == 2
         assert result["route_violations"] == 3
+
+
+def test_sessions_at_both_clock_rates(files):
+    slow_28 = files("slow_28.log", SLOW.replace("-1.0791", "-0.5000").replace("slew_violations 0", "slew_violations 1"))
+    fast_28 = files("fast_28.log", FAST.replace("0.1366", "0.0500"))
+    sessions = [f"slow={files('slow.log', SLOW)}", f"slow_28mhz={slow_28}", f"fast={files('fast.log', FAST)}",
+                f"fast_28mhz={fast_28}"]
+    result = figures(sessions, files("route.log", ROUTE_LOG), files("drc.rpt", DRC))
+    assert result["setup_slack_ns"] == -1.0791
+    assert result["hold_slack_ns"] == 0.05
+    assert result["setup_slack_slow_28mhz_ns"] == -0.5
+    assert result["hold_slack_fast_28mhz_ns"] == 0.05
+    assert result["slew_violations"] == 2
 
 
 def test_sign_is_kept(files):
@@ -98,12 +120,16 @@ def test_route_faults_fail(files, tmp_path, log, report):
         "",
         SLOW.replace("hold_slack_ns 0.4573\n", ""),
         SLOW.replace("-1.0791", "-1.07.91"),
+        SLOW.replace("slew_violations 0\n", ""),
+        SLOW.replace("slew_violations 0", "slew_violations 1.5"),
+        SLOW.replace("slew_violations 0", "slew_violations -1"),
         SLOW.replace("-1.0791", "nan"),
         SLOW.replace("-1.0791", "1e+30"),
         SLOW + "setup_slack_ns 0.5\n",
         SLOW + "[ERROR STA-0337] port 'comp' not found.\n",
     ],
-    ids=["empty", "no_hold", "garbled", "nan", "unconstrained", "twice", "error"],
+    ids=["empty", "no_hold", "garbled", "no_slew_count", "fractional_count", "negative_count", "nan", "unconstrained",
+         "twice", "error"],
 )
 def test_bad_slack_log_fails(files, text):
     with pytest.raises(FlowReportError):
@@ -130,5 +156,6 @@ def test_command_prints_figures_and_fails_on_error(files, tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert printed[:2] == ["setup_slack_ns = -1.0791", "hold_slack_ns = 0.1366"]
     assert "route_violations = 3" in printed
+    assert "slew_violations = 2" in printed
     missing = str(tmp_path / "none.rpt")
     assert flow_figures.main(["--slack", f"slow={slow}", "--route-log", route, "--drc-report", missing]) == 1

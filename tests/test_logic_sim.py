@@ -7,13 +7,17 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-FAULT = ROOT / "tests" / "faults" / "logic_result_before_decision.patch"
+FAULTS = ROOT / "tests" / "faults"
 
 
 def copy_tree(destination):
     for part in ("tb", "rtl", "model", "scripts"):
         shutil.copytree(ROOT / part, destination / part, ignore=shutil.ignore_patterns("__pycache__"))
     return destination
+
+
+def plant(tree, fault):
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{fault}.patch")], cwd=tree, check=True, capture_output=True)
 
 
 def run(tree, bench, path=None):
@@ -35,16 +39,36 @@ def test_bench_passes_on_the_logic(tmp_path):
     result = run(copy_tree(tmp_path), "bench")
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") == 0
-    assert figure(result.stdout, "conversions") == 52
+    assert figure(result.stdout, "conversions") == 128
+    assert figure(result.stdout, "abandoned") == 11
+    assert figure(result.stdout, "wake_ups") == 13
 
 
-def test_bench_catches_the_planted_fault(tmp_path):
+def test_bench_gives_the_wake_up_at_both_rates(tmp_path):
+    result = run(copy_tree(tmp_path), "bench")
+    samples = re.findall(r"^wake-up \d+ at (\d+) MHz: first sample on rising edge (\d+) after pd falls", result.stdout, re.M)
+    valids = re.findall(r"^wake-up \d+ at (\d+) MHz: first valid on rising edge (\d+) after pd falls", result.stdout, re.M)
+    assert {rate for rate, _ in samples} == {"14", "28"}
+    assert {edge for _, edge in samples} == {"48"}
+    assert {edge for _, edge in valids} == {"59"}
+
+
+def test_bench_catches_the_result_fault(tmp_path):
     tree = copy_tree(tmp_path)
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tree, check=True, capture_output=True)
+    plant(tree, "logic_result_before_decision")
     result = run(tree, "bench")
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") > 0
     assert "expected 1020" in result.stdout
+
+
+def test_bench_catches_the_skipped_wake_count(tmp_path):
+    tree = copy_tree(tmp_path)
+    plant(tree, "logic_skip_wake_count")
+    result = run(tree, "bench")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 0
+    assert "first sample on rising edge 6 after pd fell, expected 48" in result.stdout
 
 
 def test_reset_passes_on_the_logic(tmp_path):
