@@ -1,18 +1,19 @@
-bias start-up from an all-zero state
+bias start-up after a supply ramp from an all-zero state and after power-down
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* preamp tails on vbn, ten 4/1 units
+* supply ramp at 0, power-down from 14 us to 18 us, end at 32 us
+.param pd_on=14u pd_off=18u
+
+* the preamp in normal mode as the tail load on vbn, inputs at the top plates' common mode
 .subckt tail_load vbn vdd vss
-xl1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl10 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rtail vdd tail 4k
+vcm_in cm vss 0.9
+rinp cm inp 143
+rinn cm inn 143
+vfast_src fast_src vss 0
+rfast fast_src fast_pin 50
+xfastbuf fast_pin vss vss vdd vdd fast sky130_fd_sc_hd__buf_1
+xfastinv fast_pin vss vss vdd vdd fast_b sky130_fd_sc_hd__inv_1
+xpre inp inn outp outn vbn fast fast_b vdd vss preamp
 * estimated wire load
 cvbn vbn vss 0.1p
 .ends tail_load
@@ -26,11 +27,15 @@ rrp refp vrefp 10
 vrn refn 0 pwl(0 0 1u {vrefn})
 rrn refn vrefn 10
 
-xdut vddb 0 vrefp vrefn vbn vcm 0 bias
+* power-down pin
+vpd pd_src 0 pwl(0 0 {pd_on} 0 {pd_on+1n} {vdd} {pd_off} {vdd} {pd_off+1n} 0)
+rpd pd_src pd 50
+
+xdut vddb 0 vrefp vrefn vbn vcm pd bias
 
 xload vbn vdd 0 tail_load
 
-* top-plate charge, 0.1 pc a conversion
+* top-plate charge, 0.1 pc a conversion; the pulses run on through power-down, more than the array draws there
 ivcm vcm 0 pulse(0 1u 10u 1n 1n 99n 1u)
 
 * reference copy, supplies up and core set to its running state
@@ -45,14 +50,14 @@ xcopy vddc 0 vrefpc vrefnc vbnc vcmc 0 bias
 
 xloadc vbnc vddc 0 tail_load
 
-.ic v(xcopy.nb)=0.7 v(xcopy.pg)={vdd-0.8} v(xcopy.ns)=0.07 v(vbnc)=0.7 v(xcopy.st)=0
-.ic v(vcmc)={(vrefp+vrefn)/2} v(xloadc.tail)={vdd-0.4}
+.ic v(xcopy.nb)=0.65 v(xcopy.pg)={vdd-0.65} v(xcopy.ns)=0.06 v(vbnc)=0.65 v(xcopy.st)=0 v(xcopy.pd_b)={vdd}
+.ic v(vcmc)={(vrefp+vrefn)/2}
 
 .control
 save time v(vcm) i(vidd)
 save @m.xdut.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.msky130_fd_pr__nfet_01v8[id]
 save @m.xcopy.xref.msky130_fd_pr__nfet_01v8[id]
-tran 10n 30u 0 10n uic
+tran 10n 32u 0 10n uic
 
 let bias = @m.xdut.xref.msky130_fd_pr__nfet_01v8[id]
 let startup = abs(@m.xdut.xstart.msky130_fd_pr__nfet_01v8[id])
@@ -62,27 +67,51 @@ let bias_end = bias[last]
 let startup_end = startup[last]
 let reference_end = reference[last]
 
+* running state before power-down, off state at its end
+meas tran bias_run find bias at=13.9u
+meas tran startup_run find startup at=13.9u
+meas tran reference_run find reference at=13.9u
+meas tran bias_off find bias at=17.9u
+
 let bias_ua = bias_end * 1e6
 let startup_na = startup_end * 1e9
 let reference_ua = reference_end * 1e6
 let supply_ua = i(vidd)[last] * 1e6
+meas tran pd_supply avg i(vidd) from=17u to=17.9u
+let pd_supply_na = pd_supply * 1e9
 meas tran vcm_idle_v avg v(vcm) from=9u to=10u
-meas tran vcm_v avg v(vcm) from=29u to=30u
+meas tran vcm_pd_v avg v(vcm) from=17u to=18u
+meas tran vcm_v avg v(vcm) from=31u to=32u
 echo "bias_ua = $&bias_ua"
 echo "startup_na = $&startup_na"
 echo "reference_ua = $&reference_ua"
 echo "supply_ua = $&supply_ua"
+echo "pd_supply_na = $&pd_supply_na"
 
-* a core stuck at zero current also settles at once, so the figure needs the running copy and a released start-up
-let outside = abs(bias - bias_end) gt 0.05 * abs(bias_end)
-let settle_us = vecmax(time * outside) * 1e6
-let started = abs(bias_end - reference_end) lt 0.05 * reference_end
-let running = reference_end gt 1e-6
-let released = startup_end lt 0.01 * bias_end
-if started and running and released
+* settling of each case: the last time outside 5 % of the value that it reaches
+let ramp_window = time lt 14u
+let outside_ramp = ramp_window * (abs(bias - bias_run) gt 0.05 * abs(bias_run))
+let settle_ramp_us = vecmax(time * outside_ramp) * 1e6
+let restart_window = time gt 18u
+let outside_restart = restart_window * (abs(bias - bias_end) gt 0.05 * abs(bias_end))
+let settle_pd_us = (vecmax(time * outside_restart) - 18u) * 1e6
+echo "settle_ramp_us = $&settle_ramp_us"
+echo "settle_pd_us = $&settle_pd_us"
+
+* a core stuck at zero current also settles at once, so the figure needs the running copy, a released
+* start-up at the end of each case and a bias that power-down really turned off
+let started = (abs(bias_run - reference_run) lt 0.05 * reference_run) * (abs(bias_end - reference_end) lt 0.05 * reference_end)
+let running = (reference_run gt 1e-6) * (reference_end gt 1e-6)
+let released = (startup_run lt 0.01 * bias_run) * (startup_end lt 0.01 * bias_end)
+let stopped = abs(bias_off) lt 0.01 * abs(bias_end)
+if started and running and released and stopped
+  let settle_us = settle_ramp_us
+  if settle_pd_us > settle_us
+    let settle_us = settle_pd_us
+  end
   echo "settle_us = $&settle_us"
 else
-  echo "no settling figure: started $&started running $&running released $&released"
+  echo "no settling figure: started $&started running $&running released $&released stopped $&stopped"
 end
 .endc
 

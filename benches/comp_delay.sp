@@ -11,15 +11,24 @@ vrefp_src refp_src 0 {vrefp}
 rrefp refp_src vrefp 10
 vrefn_src refn_src 0 {vrefn}
 rrefn refn_src vrefn 10
-xbias vdd 0 vrefp vrefn vbn vcm_bias 0 bias
+xbias vdd 0 vrefp vrefn vbn vcm_bias pd bias
+
+* mode pins as at the top level, normal mode
+vpd_src pd_src 0 0
+rpd pd_src pd 50
+vfast_src fast_src 0 0
+rfast fast_src fast_pin 50
+xfastbuf fast_pin 0 0 vdd vdd fast sky130_fd_sc_hd__buf_1
+xfastinv fast_pin 0 0 vdd vdd fast_b sky130_fd_sc_hd__inv_1
 
 * dac-like source, full scale the wrong way then 0.9 mV the right way
-* 75 ohm brings x within 0.25 lsb 3.3 ns after a full-scale edge, as the array does in 3.0 to
-* 4.4 ns at ss on the schematic and 4.5 to 5.7 ns with the extracted core (dac_settling)
-vinp inp_src 0 pwl(0 {0.9-pol*full} 71.4n {0.9-pol*full} 72.4n {0.9+pol*fine})
-vinn inn_src 0 pwl(0 {0.9+pol*full} 71.4n {0.9+pol*full} 72.4n {0.9-pol*fine})
-rinp inp_src inp 75
-rinn inn_src inn 75
+* the step starts 3 ns after the system clock rises (the latch clock falls), for the logic path, and
+* 143 ohm on the top plate settles it to 0.25 lsb in 5.7 ns at ss, the extracted core's slowest
+* settling (dac_settling), so the preamp has the 27 ns that the converter leaves it
+vinp inp_src 0 pwl(0 {0.9-pol*full} 74.4n {0.9-pol*full} 74.7n {0.9+pol*fine})
+vinn inn_src 0 pwl(0 {0.9+pol*full} 74.4n {0.9+pol*full} 74.7n {0.9-pol*fine})
+rinp inp_src inp 143
+rinn inn_src inn 143
 * dac top plate: one mim of the area of 33 units (32 sampling units and the bridge path), so that
 * it follows the cap corner, and 90 ff of switch junctions and wiring, 4.5 pf a side at tt and
 * 5.1 pf at ss
@@ -33,7 +42,7 @@ vclk clk_src 0 pulse(0 {vdd} 35.2n 1n 1n 34.7n 71.4n)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
-xpre inp inn prep pren vbn 0 vdd vdd 0 preamp
+xpre inp inn prep pren vbn fast fast_b vdd 0 preamp
 xlatch prep pren clk outp outn vdd 0 strongarm
 xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
 
@@ -41,10 +50,11 @@ xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
 .option reltol=1e-4
 
 .control
-save v(clk) v(outp) v(vdd_src) v(xlatch.latchp) v(xlatch.latchn)
+save v(clk) v(outp) v(vdd_src) v(xlatch.latchp) v(xlatch.latchn) v(inp) v(inn)
 let correct = 1
 let worst = 0
 let worst_reset = 0
+let worst_settle = 0
 foreach sign 1 -1
   alterparam pol = $sign
   reset
@@ -85,6 +95,17 @@ foreach sign 1 -1
     let correct = 0
   end
   let delay = out_edge - clk_edge
+
+  * dac-like step within 0.25 lsb of its final value
+  let step_error = abs(v(inp) - v(inn) - $sign*0.9e-3)
+  let settled = -1
+  meas tran settled when step_error=0.488e-3 fall=1 td=74.4n
+  if settled < 0
+    let correct = 0
+  end
+  if settled - 74.4n > worst_settle
+    let worst_settle = settled - 74.4n
+  end
   if delay > worst
     let worst = delay
   end
@@ -116,6 +137,8 @@ if correct > 0
   let reset_ns = worst_reset*1e9
   echo "decision_ns = $&decision_ns"
   echo "reset_ns = $&reset_ns"
+  let step_settle_ns = worst_settle*1e9
+  echo "step_settle_ns = $&step_settle_ns"
 end
 .endc
 .end

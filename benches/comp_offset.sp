@@ -12,15 +12,21 @@ vrefp_src refp_src 0 {vrefp}
 rrefp refp_src vrefp 10
 vrefn_src refn_src 0 {vrefn}
 rrefn refn_src vrefn 10
-xbias vdd 0 vrefp vrefn vbn vcm_bias 0 bias
+xbias vdd 0 vrefp vrefn vbn vcm_bias pd bias
 
-* dac-like source
-* 75 ohm brings x within 0.25 lsb 3.3 ns after a full-scale edge, as the array does in 3.0 to
-* 4.4 ns at ss on the schematic and 4.5 to 5.7 ns with the extracted core (dac_settling)
+* mode pins as at the top level, normal mode
+vpd_src pd_src 0 0
+rpd pd_src pd 50
+vfast_src fast_src 0 0
+rfast fast_src fast_pin 50
+xfastbuf fast_pin 0 0 vdd vdd fast sky130_fd_sc_hd__buf_1
+xfastinv fast_pin 0 0 vdd vdd fast_b sky130_fd_sc_hd__inv_1
+
+* dac-like source, 143 ohm on the top plate as in comp_delay
 vinp inp_src 0 pwl(0 {0.9-span/2} {start} {0.9-span/2} {start+ramp} {0.9+span/2} {start+2*ramp} {0.9-span/2})
 vinn inn_src 0 pwl(0 {0.9+span/2} {start} {0.9+span/2} {start+ramp} {0.9-span/2} {start+2*ramp} {0.9+span/2})
-rinp inp_src inp 75
-rinn inn_src inn 75
+rinp inp_src inp 143
+rinn inn_src inn 143
 * dac top plate: one mim of the area of 33 units (32 sampling units and the bridge path), so that
 * it follows the cap corner, and 90 ff of switch junctions and wiring, 4.5 pf a side at tt and
 * 5.1 pf at ss
@@ -34,7 +40,7 @@ vclk clk_src 0 pulse(0 {vdd} 35.2n 1n 1n 34.7n {period})
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
-xpre inp inn prep pren vbn 0 vdd vdd 0 preamp
+xpre inp inn prep pren vbn fast fast_b vdd 0 preamp
 xlatch prep pren clk outp outn vdd 0 strongarm
 xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
 
