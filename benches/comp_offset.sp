@@ -1,9 +1,8 @@
-comparator offset from slow ramps up and down
+comparator offset by bisection of a dc input
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 0.1 mV a clock period, from -15.5 mV to +15.5 mV and back
-.param span=31m period=71.4n
-.param start=200n ramp={span/0.1m*period}
+* differential dc input, set by the search between -31 mV and +31 mV
+.param level=0 span=31m period=71.4n
 
 * supply and bias
 vsup vdd_src 0 {vdd}
@@ -23,8 +22,8 @@ xfastbuf fast_pin 0 0 vdd vdd fast sky130_fd_sc_hd__buf_1
 xfastinv fast_pin 0 0 vdd vdd fast_b sky130_fd_sc_hd__inv_1
 
 * dac-like source, 143 ohm on the top plate as in comp_delay
-vinp inp_src 0 pwl(0 {0.9-span/2} {start} {0.9-span/2} {start+ramp} {0.9+span/2} {start+2*ramp} {0.9-span/2})
-vinn inn_src 0 pwl(0 {0.9+span/2} {start} {0.9+span/2} {start+ramp} {0.9-span/2} {start+2*ramp} {0.9+span/2})
+vinp inp_src 0 {0.9+level/2}
+vinn inn_src 0 {0.9-level/2}
 rinp inp_src inp 143
 rinn inn_src inn 143
 * dac top plate: one mim of the area of 33 units (32 sampling units and the bridge path), so that
@@ -48,39 +47,49 @@ xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
 .option reltol=1e-4
 
 .control
-save v(inp) v(inn) v(inp_src) v(outp) v(vdd_src)
-tran 1n 44.6u
-let vmid = 0.5*v(vdd_src)[0]
-let vin = v(inp)-v(inn)
+save v(outp) v(vdd_src)
 
-* first flip on each ramp
-let top = -1
-let flip_up = -1
-let flip_down = -1
-meas tran top max_at v(inp_src)
-meas tran flip_up when v(outp)=$&vmid rise=1 td=300n
-meas tran flip_down when v(outp)=$&vmid fall=1 td=$&top
-let found = 1
-if top < 0
-  let found = 0
+* the decision of the third latch clock edge, high when inp is above inn; the search state is kept
+* in shell variables, because every transient opens a plot of its own
+set decide_at = 208n
+set low = -31m
+set high = 31m
+set found = 1
+
+* ends of the range first, so that a comparator that never flips gives no figure
+alterparam level = -31m
+reset
+tran 1n $decide_at
+meas tran decision find v(outp) at=$decide_at
+if decision > 0.5*v(vdd_src)[0]
+  set found = 0
 end
-if flip_up < 0
-  let found = 0
-end
-if flip_up > top
-  let found = 0
-end
-if flip_down < top
-  let found = 0
+alterparam level = 31m
+reset
+tran 1n $decide_at
+meas tran decision find v(outp) at=$decide_at
+if decision < 0.5*v(vdd_src)[0]
+  set found = 0
 end
 
-if found > 0
-  meas tran trip_up find vin at=$&flip_up
-  meas tran trip_down find vin at=$&flip_down
-  let offset_mv = 500*(trip_up+trip_down)
-  let hysteresis_mv = 1000*(trip_up-trip_down)
+* ten halvings of 62 mV leave 0.06 mV
+repeat 10
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam level = $middle
+  reset
+  tran 1n $decide_at
+  meas tran decision find v(outp) at=$decide_at
+  if decision > 0.5*v(vdd_src)[0]
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+
+if $found > 0
+  let offset_mv = 500*($low + $high)
   echo "offset_mv = $&offset_mv"
-  echo "hysteresis_mv = $&hysteresis_mv"
 end
 .endc
 .end

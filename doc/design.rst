@@ -156,23 +156,92 @@ converted exactly. The wells are at VDD all the same, so that no junction on X i
 Comparator and bias
 -------------------
 
-The preamplifier has two resistively loaded stages. The first has a 32/0.5 um nfet_01v8 input
-pair and 1.41 x 68 um res_high_po loads, the second an 8/0.5 um pair with the same loads. Each
-tail is four nfet_01v8 4/1 um units mirrored from vbn, 80 uA in all at the nominal 10 uA a unit. The StrongARM
-latch drives one equal inverter from each of its nodes, and those set a NOR SR latch that holds
-the decision while latch_clk is low.
+The preamplifier has two resistively loaded stages with NMOS input pairs, 32/0.5 um in the first
+stage and 8/0.5 um in the second. Each tail is four nfet_01v8 units of 11/1 um (eleven fingers),
+mirrored from vbn at about 10 uA each. Each load is a string of four equal res_high_po segments,
+0.69 x 15.5 um (7.8 kohm) in the first stage and 0.35 x 26.5 um (27.4 kohm) in the second. The
+second stage takes most of the drop, because the first stage's output carries the second pair's
+Miller capacitance and sets the time constant. The StrongARM latch drives one equal inverter
+from each of its nodes, and those set a NOR SR latch that holds the decision while latch_clk is
+low.
 
-The bias is a beta multiplier (K = 4) on a res_high_po_1p41 resistor with low-Vt PMOS mirrors. A
-weak pull-up and a sense device form the start-up branch, which carries only leakage once the
-core runs. Two mirror units feed a diode-connected nfet_01v8 4/1 um at 10 uA, whose gate is vbn.
-VCM comes from 500 kohm of res_high_po_0p35 between the references, decoupled by 8 pF of MIM.
+The bias is a beta multiplier (K = 4) on a res_high_po_1p41 resistor of 140 um with low-Vt PMOS
+mirrors of 1 uA units. Each core branch carries about 1.9 uA, and three mirror units feed a
+diode-connected nfet_01v8 of three 1 um fingers at 2.8 uA, whose gate is vbn. A tail unit of
+eleven fingers copies it up to about 10 uA. A weak pull-up and a sense device form the start-up
+branch, which carries only leakage once the core runs. VCM comes from 500 kohm of
+res_high_po_0p35 between the references, decoupled by 8 pF of MIM. The bias draws 6.7 uA from
+vdd at tt (comp_noise testbench's operating point).
+
+Modes
+-----
+
+Two static pins select the mode. They change only while the converter is in power-down or in
+reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd
+     - fast
+     - Mode
+     - Clock
+     - Preamplifier
+   * - 0
+     - 0
+     - normal, 1 MS/s
+     - 14 MHz
+     - one tail unit a stage (20.4 uA), four load segments
+   * - 0
+     - 1
+     - fast, 2 MS/s
+     - 28 MHz
+     - four tail units a stage (80.6 uA), one load segment
+   * - 1
+     - x
+     - power-down
+     - may stop
+     - off
+
+A resistively loaded stage has a gain of (gm/Id) Id R, which the drop across the load sets, while
+its time constant R C grows as the current falls. The normal mode therefore runs one tail unit a
+stage on four load segments in series, and the fast mode switches in the other three units and
+shorts the three outer segments with a pfet_01v8 4/0.15 um at their supply end (about 1 kohm at
+ss). Both modes keep the same drop and about the same output common mode. The three fast-mode
+units take their gates from vbn through an nfet_01v8_lvt pass device on fast, and a pull-down
+on fast_b holds them off in the normal mode. fast reaches the preamplifier through a buf_1 and
+fast_b from an inv_1 in spice/sar10.spice.
+
+The worst bit cycle asks a stage to recover from one side's limit to a fraction of an LSB the
+other way, about seven time constants, in the 27 ns that the logic's 3 ns and the DAC's 6 ns
+leave of a 14 MHz half cycle. A normal-mode stage may therefore have a time constant of at most
+2.6 ns. The segments' own capacitance (about 0.106 fF/um2 of res_high_po) and the load switch's
+drain count, so each stage's time constant is measured from its own nodes in an .ac run of the
+comp_noise testbench. The recovery_codes testbench converts the cases that need the recovery.
+
+In power-down the bias turns off. The mirror gate is pulled to vdd, vbn and the core's NMOS gate
+to vss, and a series NMOS on pd_b breaks the start-up branch. The start-up node stays high, so
+the start-up fires as soon as pd falls and the bias restarts in 61 to 69 ns (bias_startup). With
+vbn at vss the preamplifier's tails carry no current, and the logic holds latch_clk low, so the
+StrongARM stays precharged. The VCM divider runs from the references and stays on, so VCM is
+valid at wake-up.
+
+The logic holds its reset state while pd is high: the drivers at their zero state, the input
+and top-plate switches closed so that the array keeps tracking, and latch_clk low. pd sets the
+hold without a clock, and a conversion in progress is abandoned. valid stays low and data[9:0] is
+cleared, so the read-out must take the last code before it raises pd. The release goes through a
+two-stage synchroniser, and a counter then delays the first sample to the 48th rising clock edge
+after pd falls. The first valid code follows on the 59th edge, 4.2 us after pd falls at 14 MHz
+and 2.1 us at 28 MHz. At 28 MHz the 48 edges are 1.7 us, well past the restart of the bias. A
+reset by rst_n needs no count, and rst_n during a count ends it.
 
 Logic
 -----
 
-rtl/sar_logic.sv holds a 4-bit cycle counter, the 10-bit code register and output registers.
-Every output that reaches the analog blocks comes straight from a register, except latch_clk,
-which is one gate after clk. The synthesised netlist has 147 sky130_fd_sc_hd cells. Each logic
+rtl/sar_logic.sv holds a 4-bit cycle counter, the 10-bit code register, output registers, the
+power-down synchroniser and the 6-bit wake-up counter. Every output that reaches the analog
+blocks comes straight from a register, except latch_clk, which is one gate after clk. The
+synthesised netlist has 175 sky130_fd_sc_hd cells. Each logic
 output reaches the analog blocks through a sky130_fd_sc_hd buffer, and comp enters the logic
 through one. The code testbenches run the logic in d_cosim (Verilator), and the power testbench
 runs the synthesised kit cells as transistors.
@@ -184,7 +253,7 @@ captured at the next rising edge, buffer delays included.
 Logic testbenches
 ~~~~~~~~~~~~~~~~~
 
-Two Icarus Verilog testbenches check rtl/sar_logic.sv at 14 MHz. scripts/logic_sim.sh compiles
+Two Icarus Verilog testbenches check rtl/sar_logic.sv at 14 and 28 MHz. scripts/logic_sim.sh compiles
 and runs either of them, and it is the command of the logic_bench and logic_reset benches in
 signoff/sar10.toml (``make logic-bench`` and ``make logic-reset`` run them outside signoff). The
 script exits non-zero when iverilog or vvp is missing, the compile fails or the simulation prints
@@ -219,16 +288,28 @@ conversion, MSB and termination plates floating while tracking and driven during
 conversion, the termination unit and the LSB plates at their zero state, no plate shorted or
 unknown, and each N-side plate at the complement of its P-side plate. A separate monitor
 flags any MSB or termination driver that is on (pg low or ng high) while sample_bottom is
-asserted. The testbench prints a line for each of the first 40 failures and ``failures = N``.
+asserted.
 
-The reset testbench (tb/sar_logic_reset.sv) starts with clk, rst_n and comp unknown and asserts
-rst_n while clk and comp are still unknown. The clock then starts under reset, reset is released
-for 36 cycles, asserted again in the high half of cycle 8 and held for about six cycles, two of
-them with clk unknown, and released for 30 more cycles. comp is driven from a fixed
-pseudo-random sequence and is unknown except from 20 ns after each latch_clk edge to 1 ns after
-the next rising edge, so any use of comp outside its decision shows as X. Every 5 ns from the
-first assertion to the end, all 50 output bits are checked, and the number of bits found X or Z,
-summed over the checks, is printed as ``unknown_outputs = N``.
+After the inputs at 14 MHz the testbench raises pd in cycles 8, 13, 3, 0 and 6, in both halves
+of the clock and once for 20 ns only. It raises pd again during a wake-up count, stops the clock
+in power-down and releases pd before the clock restarts, and asserts rst_n during a count. It
+then changes to 28 MHz in power-down, converts every input again and raises pd three more
+times. While pd is high, and while a count runs, every output must show the reset state, valid
+must stay low and data must not change except to its cleared value. The first sample must come
+on the 48th rising edge after pd falls and the first valid on the 59th, within 5 us at 14 MHz.
+Its comparator decides the wrong way for 1.2 us after pd falls, so a conversion started before
+the bias could have restarted reads a wrong code. The testbench prints a line for each of the
+first 40 failures and ``failures = N``.
+
+The reset testbench (tb/sar_logic_reset.sv) starts with clk, rst_n, comp and pd unknown and
+asserts rst_n while clk and comp are still unknown. The clock then starts under reset, reset is
+released, asserted again in mid-conversion with clk unknown for two cycles, and released again.
+It then covers power-down in mid-conversion, the clock unknown and then stopped under pd, pd
+released with the clock stopped, the wake-up count, a short pd, and pd together with rst_n. comp
+is driven from a fixed pseudo-random sequence and is unknown except from 20 ns after each
+latch_clk edge to 1 ns after the next rising edge, so any use of comp outside its decision shows
+as X. Every 5 ns from the first assertion to the end, all 50 output bits are checked, and the
+number of bits found X or Z, summed over the checks, is printed as ``unknown_outputs = N``.
 
 .. list-table::
    :header-rows: 1
@@ -238,18 +319,22 @@ summed over the checks, is printed as ``unknown_outputs = N``.
      - Figure
      - Limit
    * - ``signoff sim signoff/sar10.toml logic_bench``
-     - failures = 0 (52 conversions)
+     - failures = 0 (128 conversions, 11 abandoned, 13 wake-ups)
      - 0
    * - ``signoff sim signoff/sar10.toml logic_reset``
-     - unknown_outputs = 0 (1,084 checks)
+     - unknown_outputs = 0 (4,363 checks)
      - 0
    * - logic_bench on a copy patched with tests/faults/logic_result_before_decision.patch
-     - failures = 31
+     - failures = 75
+     - more than 0
+   * - logic_bench on a copy patched with tests/faults/logic_skip_wake_count.patch
+     - failures = 7,657
      - more than 0
 
-Both rows come from RTL simulation in Icarus Verilog 13. The planted fault stores the code
-register in place of the decided code, so bit 0 of every result reads one and the 31 inputs with
-an even expected code fail.
+All rows come from RTL simulation in Icarus Verilog 13. The first planted fault stores the code
+register in place of the decided code, so bit 0 of a result reads one where the expected code is
+even. The second clears the wake-up flag as soon as the synchroniser releases, without the
+count, so the first sample comes on the sixth edge after pd falls.
 
 Simulation notes
 ----------------

@@ -120,3 +120,66 @@ buf_16 (0.8 ns), and sample_top_b has a buf_8 (0.93 ns). The falling-edge flop o
 sample_bottom_b was the one size of dfrtn, whose output took 1.16 ns into the two buf_16 inputs,
 so the flow keeps dfrtn out, and the flop became a dfrtp_2 behind a clock inverter (0.97 ns).
 The setup slack at the slow corner is then 0.043 ns.
+
+Normal-mode first stage too slow with equal drops
+-------------------------------------------------
+The first normal-mode preamplifier gave each stage about 0.3 V of drop on 0.69 um load segments,
+and the first stage's own time constant came to 3.0 ns at tt and 3.3 ns at ss_cold, against
+2.6 ns. The first stage's output carries about 54 fF (the first pair's drains and the second
+pair's Miller capacitance) against about 12 fF on the second stage's output. An estimate taken
+from the overall bandwidth, which treats both stages as equal, hid the difference. The first
+stage now takes a small drop on 7.8 kohm segments and the second most of it on 27.4 kohm
+segments of 0.35 um, and comp_noise measures each stage's time constant from its own nodes.
+
+Second stage out of headroom at ss_hot
+--------------------------------------
+A trial with 32 um second-stage segments put the output common mode at 0.78 V at ss_hot, where
+the second stage's gain fell to 2.4. The segments are 26.5 um long, which leaves the output near
+0.92 V and 0.13 V of saturation margin in the StrongARM's input pair.
+
+Normal-mode tail current low
+----------------------------
+With ten-finger tail units the normal mode drew 18.6 uA at tt instead of about 20 uA. The tails
+sit at about 0.3 V of drain voltage against the diode-connected reference's gate voltage, so
+they copy less than their width ratio. The units have eleven fingers and draw 20.4 uA.
+
+Two-pole fit of the preamplifier with complex roots
+---------------------------------------------------
+The first comp_noise fitted two equal poles to the overall response of both stages, and in the
+fast mode at ss_cold the fit gave complex roots, because the response carries more phase than
+two poles. Each stage's corner is now taken from its own output (xpre.mid1p and xpre.mid1n for
+the first stage).
+
+Slow bias restart after power-down
+----------------------------------
+The first power-down scheme gated the start-up's pull-up chain with pd and clamped its node.
+The bias then took 0.9 us to restart at ss_cold, and the chain's falling gates pushed the
+start-up node below ground. The start-up node now stays high through power-down and a series
+NMOS on pd_b breaks the start-up branch instead, so the start-up fires as soon as pd falls. The
+restart takes 61 to 69 ns.
+
+Setup slack lost to a deeper clock tree
+---------------------------------------
+With pd added the setup slack at the slow corner fell to 0.019 ns. The clock also reaches the
+latch_clk gate, and clock tree synthesis gave the registers their own tree under an extra
+clkbuf_16 root, three buffers deep (0.82 to 1.0 ns of latency). ``CTS_ARGS`` now carries
+``-no_insertion_delay``, which builds one tree two buffers deep (0.62 to 0.79 ns), and the setup
+slack is 0.339 ns. Cluster size, diameter and ``set_max_fanout`` changed nothing.
+
+Output ports slower than the port rule assumes
+----------------------------------------------
+Once setup pressure eased, sample_bottom_b was left on a dfrtp_1 with a 0.44 to 0.46 ns
+transition, and nine driver-gate ports had 0.32 to 0.39 ns, while the port rule takes each
+buffer's delay at a 0.3 ns input transition. repair_design does not size flops. The SDC now
+sets a 0.3 ns maximum transition on every output, flow/post_cts.tcl sizes up the flops that
+drive a slow port, and the flow prints ``slew_violations``, which a goal of signoff/sar10.toml
+holds at 0.
+
+Second transient of a deck with d_cosim
+---------------------------------------
+The first recovery_codes deck ran both clock rates in one deck with ``alterparam`` and
+``reset``, and the second run read 447 for 383 and 894 for 895, codes that a run of its own
+converts exactly. The shim that ``ngspice vlnggen`` compiles keeps the last outputs in a table
+that a reset never clears, so outputs that equal the end of the first run are never passed on
+and stay at zero (sample_top stayed low and X was never reset). Every deck with d_cosim now runs
+one transient, and the two modes are two runs of the deck under the row's ``at`` conditions.

@@ -11,7 +11,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import numpy as np
 
 from model import bench, capacitors, spice
-from model.converter import convert
+from model.comparator import Comparator
+from model.converter import Parameters, convert
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -58,6 +59,24 @@ def centres(codes, lsb):
     return (np.asarray(codes, dtype=float) + 0.5 - capacitors.CODES // 2) * lsb
 
 
+def dc_parameters(array, offset, vrefp, vrefn):
+    """The model's blocks for DC codes without noise or tracking: weights and the systematic offset.
+
+    The noise, kT/C and tracking parts are left empty, because the DC comparison switches them
+    off and so needs neither the comparator noise nor the sampling testbench.
+    """
+    return Parameters(
+        array=array,
+        cap_corner=capacitors.cap_corner(array),
+        attenuation=array.sampled / array.x_total,
+        comparator=Comparator(noise=None, offset=offset),
+        ktc_noise=None,
+        tracking=None,
+        common_mode=(vrefp + vrefn) / 2,
+        lsb=2 * (vrefp - vrefn) / capacitors.CODES,
+    )
+
+
 def model_codes(parameters, differential):
     """Codes of the model at the corner for DC inputs in V.
 
@@ -81,21 +100,20 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
         vrefp, vrefn = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"])
         text = dc_deck(header, netlist, spice.kit_cells())
 
         # the converter on transistors, then the model's block decks
         (folder / DC_TABLE).unlink(missing_ok=True)
         spice.run(folder, "dc_codes", text)
-        charges, comparator, tracking = bench.simulate_blocks(folder, header, netlist)
+        charges = bench.simulate_weights(folder, header, netlist)
+        offset = bench.simulate_offset(folder, header, netlist)
 
         _, transistor = read_codes(read_table(folder / DC_TABLE), vdd)
         if len(transistor) < len(INPUT_CODES):
             raise AgreementError(f"{len(transistor)} conversions, {len(INPUT_CODES)} expected")
         transistor = transistor[: len(INPUT_CODES)]
-        array = capacitors.SplitArray.from_charges(charges)
-        parameters = bench.block_parameters(array, comparator, tracking, temperature, vrefp, vrefn)
+        parameters = dc_parameters(capacitors.SplitArray.from_charges(charges), offset, vrefp, vrefn)
         model = model_codes(parameters, centres(INPUT_CODES, parameters.lsb))
         difference = differences(transistor, model)
     except KeyError as error:

@@ -76,6 +76,12 @@ def simulate_weights(folder, header, netlist):
     return simulate(folder, write_deck(folder, header, netlist))
 
 
+def simulate_offset(folder, header, netlist):
+    """Systematic comparator offset in V at the run's corner."""
+    log = spice.run(folder, "comp_offset", spice.bench_deck("comp_offset", header, netlist))
+    return spice.read_figures(log, OFFSET_NAMES, "comp_offset.log")["offset_mv"] * 1e-3
+
+
 def simulate_comparator(folder, header, netlist):
     noise = spice.run(folder, "comp_noise", spice.bench_deck("comp_noise", header, netlist))
     offset = spice.run(folder, "comp_offset", spice.bench_deck("comp_offset", header, netlist))
