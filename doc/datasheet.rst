@@ -7,8 +7,10 @@ memory in 240 us, well inside the 1 ms read-out window. The DAC is a capacitive-
 each side holds two 5-bit binary sub-arrays of 8 x 8 um cap_mim_m3_1 units joined by a bridge
 capacitor, and only the MSB sub-array samples the input. A two-stage resistively loaded
 preamplifier and a StrongARM latch compare the two top plates, and the SAR logic
-(SystemVerilog on sky130_fd_sc_hd) runs ten decisions from a 14 MHz clock. The converter runs
-from one supply of 1.62 to 1.98 V over -40 to 125 C on 1.8 V devices only.
+(SystemVerilog on sky130_fd_sc_hd) runs ten decisions from a 14 MHz clock. A fast mode converts
+at 2 MS/s from a 28 MHz clock, and a power-down mode draws almost nothing between read-out
+bursts. The converter runs from one supply of 1.62 to 1.98 V over -40 to 125 C on 1.8 V devices
+only.
 
 Operating conditions
 --------------------
@@ -29,7 +31,7 @@ Operating conditions
    * - Input common mode
      - 0.8 to 1.0 V
    * - Clock
-     - 14 MHz, 14 cycles a conversion (28 MHz for 2 MS/s)
+     - 14 MHz in the normal mode, 28 MHz in the fast mode, 14 cycles a conversion
    * - Source impedance the testbenches assume
      - 200 ohm a side at the input, 10 ohm at each reference, 50 ohm with 1 ns edges at the clock
 
@@ -57,12 +59,78 @@ Pins
    * - rst_n
      - in
      - asynchronous reset, active low; the converter tracks while it is asserted
+   * - pd
+     - in
+     - power-down, active high, asynchronous; the converter tracks and its bias is off while it
+       is asserted
+   * - fast
+     - in
+     - fast mode (2 MS/s at 28 MHz) when high, normal mode (1 MS/s at 14 MHz) when low; static
    * - data[9:0]
      - out
      - code, updated at the rising edge that starts cycle 0
    * - valid
      - out
      - high for cycle 0 after each conversion
+
+Modes
+-----
+
+pd and fast change only while the converter is in power-down or in reset. Power is the supply
+power with the logic as kit-cell transistors, extracted core, tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd
+     - fast
+     - Mode
+     - Clock
+     - Supply at tt
+     - Testbench
+   * - 0
+     - 0
+     - normal, 1 MS/s
+     - 14 MHz
+     - 75.8 uW
+     - power
+   * - 0
+     - 1
+     - fast, 2 MS/s
+     - 28 MHz
+     - 211.8 uW
+     - power_fast
+   * - 1
+     - x
+     - power-down
+     - may stop
+     - 0.008 uA (0.036 uA at ss_hot)
+     - pd_current
+
+pd takes effect without a clock. A conversion in progress is abandoned, valid stays low and
+data[9:0] is cleared, so the read-out must take the last code before it raises pd. While pd is
+high the bias is off, the preamplifier's tails carry no current, the latch is held in reset and
+the array tracks the input. The VCM divider stays on, so 2 uA still flow between the references
+(pd_current). After pd falls the logic waits 48 rising clock edges before its first sample, long
+enough for the bias to restart (61 to 69 ns at every corner, bias_startup). The first valid code
+comes on the 59th edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd falling to
+     - 14 MHz
+     - 28 MHz
+   * - first sample
+     - 3.4 us
+     - 1.7 us
+   * - first valid code
+     - 4.20 us
+     - 2.10 us
+
+The first valid time is from the pd_wake testbench at every corner. Every valid code after pd
+falls equals the code of its input at every corner in both modes, and valid does not pulse
+while pd is high (pd_wake).
 
 Timing
 ------
@@ -86,9 +154,10 @@ times. Each decision is taken at the next rising edge, and the tenth at the risi
 starts the next conversion, where data[9:0] and valid are updated. Tracking lasts 2.5 cycles
 (178 ns). At 28 MHz the same sequence runs with every interval halved.
 
-Logic ports follow two rules, which the routed logic meets at its slow and fast corners with a 5 %
-derate (doc/flow.rst): every output that reaches the analog blocks is valid within 3 ns of the
-rising edge, buffer included, and comp may arrive 30 ns after latch_clk rises.
+Logic ports follow two rules, which the routed logic meets at its slow and fast corners at 14 and
+28 MHz with a 5 % derate (doc/flow.rst): every output that reaches the analog blocks is valid
+within 3 ns of the rising edge, buffer included, and comp may arrive 30 ns after latch_clk
+rises.
 
 Performance
 -----------
@@ -97,9 +166,11 @@ Every figure below comes from ``signoff sim`` runs of this revision, one testben
 at a time, and ``.ci/run`` repeats them in ``signoff run``. "Extracted" means that the cdac is
 the drawn core's extracted netlist (capacitance only, both sides) while every other analog block
 is its schematic with junction areas and estimated wire loads. The code testbenches run the SAR
-logic in d_cosim (Verilator), and the power testbench runs the synthesised logic as kit-cell
-transistors. The model takes its parameters from block simulations at the same corner
-(doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
+logic in d_cosim (Verilator), and the power, power_fast and pd_current testbenches run the
+synthesised logic as kit-cell transistors. Every testbench runs in the normal mode with pd low,
+except fast_codes and power_fast (fast mode at 28 MHz) and the runs of pd_wake and
+recovery_codes in the fast mode. The model takes its parameters from block simulations at the
+same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
 -40 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at ss and low at ff.
 
 .. list-table::
@@ -132,43 +203,115 @@ transistors. The model takes its parameters from block simulations at the same c
      - cm_codes
    * - fast_codes (stretch, 2 MS/s)
      - at most 1 LSB
-     - 0 LSB, all eight codes exact
+     - 0 LSB, all eight codes exact in the fast mode
      - all four
      - extracted
      - fast_codes
+   * - recovery_codes (project's own)
+     - at most 1 LSB
+     - 0 LSB, codes 383, 767 and 895 exact in both modes
+     - all four
+     - extracted
+     - recovery_codes
+   * - recovery_codes_exact (printed)
+     - 0 LSB
+     - 0 LSB
+     - all four
+     - extracted
+     - recovery_codes
    * - power
      - at most 400 uW
-     - 201.0 uW
+     - 75.8 uW in the normal mode
      - tt
      - extracted, logic as transistors
      - power
+   * - normal-mode power (project's goal)
+     - at most 80 uW
+     - 75.8 uW
+     - tt
+     - extracted, logic as transistors
+     - power
+   * - power_fast (reported)
+     - none
+     - 211.8 uW in the fast mode at 2 MS/s
+     - tt
+     - extracted, logic as transistors
+     - power_fast
    * - reference_charge (reported)
      - none
-     - 14.1 pC a conversion from VREFP (14.3 pC into VREFN)
+     - 14.1 pC a conversion from VREFP (14.2 pC into VREFN), 13.1 pC in the fast mode
      - tt
      - extracted
-     - power
+     - power, power_fast
+   * - pd_supply (project's own)
+     - at most 1 uA
+     - 0.008 uA
+     - tt
+     - extracted, logic as transistors
+     - pd_current
+   * - pd_supply_hot (reported)
+     - none
+     - 0.036 uA
+     - ss_hot
+     - extracted, logic as transistors
+     - pd_current
+   * - wake_codes (project's own)
+     - at most 1 LSB
+     - 0 LSB in both modes
+     - all four
+     - extracted
+     - pd_wake
+   * - wake_time (project's own)
+     - at most 5 us
+     - 4.20 us at 14 MHz
+     - all four
+     - extracted
+     - pd_wake
+   * - valid_during_pd (project's own)
+     - 0
+     - 0 in both modes
+     - all four
+     - extracted
+     - pd_wake
    * - bias_startup
      - at most 10 us
-     - 1.2 to 1.8 us (ss_cold)
+     - 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls
      - all four
      - schematic
      - bias_startup
    * - comp_delay
      - at most 30 ns at 0.9 mV
-     - 0.36 ns
+     - 0.42 ns (ss_cold) and 0.64 ns (ss_hot)
      - ss_hot, ss_cold
      - schematic
      - comp_delay
    * - comp_offset
      - within 10 mV at mean plus and minus 3 sigma
-     - -5.15 to +4.57 mV (sigma 1.62 mV)
+     - -4.41 to +4.66 mV (sigma 1.51 mV)
      - tt, 30 samples
      - schematic
      - comp_offset
    * - comp_noise
      - at most 400 uV rms
-     - 185 to 250 uV rms (ss_hot), an estimate from .noise
+     - 201 to 273 uV rms (ss_hot), an estimate from .noise
+     - all four
+     - schematic
+     - comp_noise
+   * - stage_tau (project's own)
+     - at most 2.6 ns
+     - 1.72 to 2.47 ns (ss_hot), first stage, normal mode
+     - all four
+     - schematic
+     - comp_noise
+   * - preamp_gain (project's own)
+     - 20 to 60
+     - 29.8 (ss_cold) to 38.1 (ff_cold), normal mode
+     - all four
+     - schematic
+     - comp_noise
+   * - preamp_gain_fast (project's own)
+     - 20 to 40
+     - 24.6 (ss_cold) to 29.2 (ff_cold), fast mode
      - all four
      - schematic
      - comp_noise
@@ -192,7 +335,7 @@ transistors. The model takes its parameters from block simulations at the same c
      - model
    * - sndr
      - at least 56 dB
-     - 59.9 dB (ss_hot) to 60.3 dB (ff_cold), worst of 32 draws
+     - 59.76 dB (ss_hot) to 60.19 dB (ff_cold), worst of 32 draws
      - all four
      - model
      - model
@@ -204,25 +347,25 @@ transistors. The model takes its parameters from block simulations at the same c
      - agreement
    * - logic_bench
      - 0 failures
-     - 0 failures in 52 conversions
+     - 0 failures in 128 conversions, 11 abandoned by pd, 13 wake-ups, 14 and 28 MHz
      - none (RTL)
      - Icarus Verilog
      - logic_bench
    * - logic_reset
      - 0 unknown outputs
-     - 0 in 1,084 checks
+     - 0 in 4,363 checks
      - none (RTL)
      - Icarus Verilog
      - logic_reset
    * - setup_slack
      - at least 0 ns
-     - 0.043 ns (slow, sample_bottom_b)
+     - 0.339 ns (slow, sample_bottom_b)
      - ss_n40C_1v60, ff_n40C_1v95
      - routed logic
      - logic_flow
    * - hold_slack
      - at least 0 ns
-     - 0.14 ns (fast, latch_clk)
+     - 0.126 ns (fast)
      - ss_n40C_1v60, ff_n40C_1v95
      - routed logic
      - logic_flow
@@ -230,6 +373,12 @@ transistors. The model takes its parameters from block simulations at the same c
      - 0
      - 0
      - one routing
+     - routed logic
+     - logic_flow
+   * - slew_violations (project's goal)
+     - 0
+     - 0
+     - ss_n40C_1v60, ff_n40C_1v95
      - routed logic
      - logic_flow
    * - core_dnl (cdac)
@@ -240,16 +389,26 @@ transistors. The model takes its parameters from block simulations at the same c
      - cdac_weights
 
 The drawn core passes DRC in KLayout and Magic and LVS against spice/cdac.spice
-(``signoff run signoff/cdac.toml``). Four planted faults are caught: a unit of bit 8 wired to
-bit 7 in the layout (LVS), an open start-up branch in the bias (bias_startup), a PMOS of the
-transmission gate typed 1 um wide (sndr falls to 53.8 dB at ss_cold) and a result register that
-stores the code before the last decision (logic_bench).
+(``signoff run signoff/cdac.toml``). Six planted faults are caught: a unit of bit 8 wired to
+bit 7 in the layout (LVS), an open start-up branch in the bias and a start-up sense device on the
+wrong node, which keeps the bias off after power-down (both bias_startup), a PMOS of the
+transmission gate typed 1 um wide (the model's sndr), a result register that stores the code
+before the last decision and a wake-up without its count (both logic_bench).
 
 The model's SNDR is set by quantization. At the worst draw of each corner, leaving out the
-comparator and kT/C noise raises it by 0.6 to 1.0 dB, and leaving out the mismatch, the random
-offset or the tracking error by at most 0.2 dB each. The comparator's input noise is 185 to
-250 uV rms and kT/C on the top plates 34 to 45 uV rms. The third harmonic is at most -74.5 dBc
-(ss_cold, where the tracking time constant spreads most).
+comparator and kT/C noise raises it by 0.7 to 1.1 dB, and leaving out the mismatch, the random
+offset or the tracking error by at most 0.25 dB each. The comparator's input noise is 201 to
+273 uV rms in the normal mode and kT/C on the top plates 35 to 45 uV rms. The third harmonic is
+at most -75.3 dBc (ss_cold, where the tracking time constant spreads most).
+
+The model leaves out one difference from the transistors, the sampling instant. The model
+samples at the clock edge, and the transistors about 0.4 to 0.5 ns later, when the top-plate
+switches have opened behind their buffers. On the residue study's 24 conversions of a sine
+(``make residue``, extracted core), the input that each conversion held lies within 0.016 LSB rms
+(tt) and 0.027 LSB rms (ss_hot) of the source once that constant delay, an offset and a gain are
+fitted. The delay changes the SNDR of the model's 4,096-sample record by at most 0.02 dB, but on
+a record of a few hundred samples it can move the SNDR by up to 1 dB, and a code here and there by
+one LSB, without any error between them (doc/model.rst).
 
 .. image:: plots/model_spectrum.png
    :width: 60 %
@@ -284,7 +443,7 @@ Area and reference charge
    :width: 45 %
 
 The drawn core of one side is 112.8 x 154.5 um (0.0175 mm2), so both sides take 0.035 mm2. The
-routed SAR logic has 184 cells in a core of 6,756 um2 (die 93 x 93 um). The switches, the
+routed SAR logic has 244 cells in a core of 7,727 um2 (die 98.9 x 98.9 um). The switches, the
 preamplifier, the latch and the bias are not drawn yet, so the converter's area is not known.
 Its budget is about 0.06 mm2.
 

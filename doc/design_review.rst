@@ -3,7 +3,8 @@ Design review
 
 The plan of the converter was reviewed before any design work by reviewers who had only the
 specification and the plan. A second reading of the plan later added S1 to S3, and a reading of
-the first-cut converter against the revised plan added R11 to R17. The table keeps each finding
+the first-cut converter against the revised plan added R11 to R17. A reading of the plan's
+third revision, which adds the normal, fast and power-down modes, added R18 to R22. The table keeps each finding
 that held, the fix as built and the testbench or run that covers it. Figures name their run.
 "Schematic" means the transistor netlists of spice/ with estimated wire loads, "extracted" the
 drawn cdac core from signoff's extraction with the rest as schematic, and "model" the Python
@@ -169,3 +170,48 @@ model.
      - Cb's top plate (capm) is on X and its met3 plate on Y.
      - LVS of the drawn core against spice/cdac.spice (signoff run signoff/cdac.toml);
        cdac_weights (core_dnl).
+   * - R18
+     - serious
+     - With the preamplifier at a quarter of its current but the bias as built (20 uA), the normal
+       mode draws about 97 uW at tt against the 80 uW goal.
+     - The bias is rescaled to 6.7 uA from vdd (core branches of 1.9 uA, a vbn leg of 2.8 uA that
+       the tail units copy up to about 10 uA), with power-down switches.
+     - power in the normal mode at tt: 75.8 uW (goal at most 80 uW), logic as transistors;
+       bias_startup at every corner (1.21 to 1.81 us after a supply ramp, 61 to 69 ns after pd
+       falls); pd_wake at every corner. All schematic with the extracted core.
+   * - R19
+     - serious
+     - Four 1.41 x 68 um load segments at a quarter of the current give a stage time constant of
+       about 3.7 ns at ss_cold, because each segment carries 6.2 fF at each end, so a kept bit
+       followed by a trial just above the input does not recover in the 27 ns left. comp_delay's
+       step left the preamplifier 31 ns and would not show it.
+     - Narrow segments (0.69 x 15.5 um in the first stage, 0.35 x 26.5 um in the second) with the
+       drop mostly in the second stage; comp_delay's step moves 3 ns after the rising edge and
+       settles in 5.7 ns; a recovery_codes testbench.
+     - stage_tau (comp_noise, each stage from its own nodes) at most 2.47 ns (ss_hot, first
+       stage) against 2.6 ns; recovery_codes exact at every corner in both modes; comp_delay
+       0.42 and 0.64 ns at ss_cold and ss_hot with the step settled in 5.66 and 5.71 ns;
+       dc_codes and fast_codes exact at every corner.
+   * - R20
+     - serious
+     - With the older model set's MIM figure (2.8 %·um) a bridge trim alone lowers the largest
+       DNL from 1.06 to about 1.05 LSB, because the MSB units' mid-scale step dominates.
+     - No calibration is built. The datasheet states the DNL at both figures and that only a
+       calibration of the MSB weights or a unit of about 14.5 um covers the older figure.
+     - model at every corner: dnl_older_models_lsb 1.06 to 1.07 LSB; datasheet note on unit
+       mismatch.
+   * - R21
+     - minor
+     - In the normal mode the pairs move toward weak inversion, so the gain rises above the fast
+       mode's 20 to 40.
+     - Gain of 20 to 60 in the normal mode and 20 to 40 in the fast mode, measured in both.
+     - preamp_gain 29.8 to 38.1 and preamp_gain_fast 24.6 to 29.2 (comp_noise, every corner,
+       schematic), both rows of the project's own.
+   * - R22
+     - minor
+     - With pd high and the clock stopped from time zero, the operating point leaves the NOR SR
+       latch metastable and drawing about 47 uA, so the power-down current reads tens of uA.
+     - pd_current converts twice, then raises pd and stops the clock, and takes the currents from
+       the same transient after the bias has turned off.
+     - pd_current: 0.008 uA at tt (pd_supply, at most 1 uA) and 0.036 uA at ss_hot, logic as
+       kit-cell transistors, schematic.

@@ -122,13 +122,13 @@ of the run moves to one of the other two cap corners.
 Block parameters
 ----------------
 
-The bench runs three groups of decks in three threads, so that at most three ngspice processes
-run at once: benches/cdac_weights.sp, then benches/comp_noise.sp followed by
-benches/comp_offset.sp, and benches/sampling.sp. The last three are run as they stand, with
-the run's header and netlist, the kit's sky130_fd_sc_hd cells and spice/sar10.spice included by
-absolute paths, because signoff resolves those for decks but not for a command. Their figures
-agree with those of ``signoff sim`` on the same benches (tt, 214.11 uV and every tau to the
-printed digit). The bench takes about 80 s a corner.
+The bench runs its decks one after another, so that it keeps one ngspice process like every
+other signoff worker: benches/cdac_weights.sp, benches/comp_noise.sp, benches/comp_offset.sp and
+benches/sampling.sp. The last three are run as they stand, with the run's header and netlist,
+the kit's sky130_fd_sc_hd cells and spice/sar10.spice included by absolute paths, because signoff
+resolves those for decks but not for a command. The comparator testbenches run the
+preamplifier in the normal mode, so the model's noise and offset are the normal mode's. The
+bench takes about 170 s a corner, of which the sampling testbench takes about 110 s.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +143,11 @@ printed digit). The bench takes about 80 s a corner.
      - comp_noise, .noise on the preamp with the latch in reset
      - input_noise_uv
    * - systematic offset
-     - comp_offset, slow ramps at the corner without mismatch
+     - comp_offset, bisection of a DC input to 0.06 mV at the corner without mismatch
      - offset_mv
    * - offset sigma
      - comp_offset, 30 samples at tt on the schematic, typed in as OFFSET_SIGMA
-     - 1.62 mV
+     - 1.51 mV
    * - tracking time constant
      - sampling, extracted cdac
      - tau_045_ns to tau_135_ns
@@ -421,10 +421,11 @@ At the older models' 2.8 %·um the same array reads about 1.07 LSB with one miss
 mean plus three sigma, six times the mismatch part of the combined models' figure. The
 combined models are the ones that every run simulates.
 
-The SNDR figures below come from the same runs, made one corner after the other with the
-project's venv on PATH. They are the model's, on the extracted core's weights and the
-schematics of the other blocks. Each took 78 to 90 s. sndr_db is the worst of 32 draws, and
-the parts are the worst draw's SNDR with one part switched off.
+The SNDR figures below come from ``signoff sim signoff/sar10.toml model`` at each corner, with
+the project's venv on PATH. They are the model's, on the extracted core's weights and the
+schematics of the other blocks, with the comparator in the normal mode. Each run took 165 to
+175 s. sndr_db is the worst of 32 draws, and the parts are the worst draw's SNDR with one part
+switched off.
 
 .. list-table::
    :header-rows: 1
@@ -440,49 +441,75 @@ the parts are the worst draw's SNDR with one part switched off.
      - ktc_noise_uv
      - tau_spread_ns
    * - tt
-     - 60.15
-     - 60.24
-     - -90.2
-     - 9.70
-     - 60.93
-     - 60.22
-     - 214
+     - 60.01
+     - 60.12
+     - -88.3
+     - 9.68
+     - 60.92
+     - 60.03
+     - 234
      - 41.6
      - 0.28
    * - ss_hot
-     - 59.91
-     - 60.01
-     - -83.7
-     - 9.66
-     - 60.91
-     - 60.05
-     - 250
+     - 59.76
+     - 59.86
+     - -83.2
+     - 9.63
+     - 60.86
+     - 59.81
+     - 273
      - 45.1
      - 0.71
    * - ss_cold
-     - 60.16
-     - 60.26
-     - -74.5
-     - 9.70
-     - 60.78
-     - 60.35
-     - 190
+     - 60.04
+     - 60.13
+     - -75.3
+     - 9.68
+     - 60.79
+     - 60.29
+     - 214
      - 34.5
      - 1.94
    * - ff_cold
+     - 60.19
+     - 60.31
+     - -86.1
+     - 9.71
+     - 60.92
      - 60.30
-     - 60.39
-     - -85.7
-     - 9.73
-     - 60.94
-     - 60.43
-     - 185
+     - 201
      - 39.1
      - 0.05
 
-Quantisation (60.96 dB alone) dominates at every corner. Comparator noise costs 0.6 to 1.0 dB,
-and mismatch, offset and tracking cost at most 0.2 dB each. The tracking error makes the
-largest third harmonic at ss_cold, where tau spreads most, and it stays below -74 dBc. The
-code-density test of the worst draw reads a DNL of -0.08 (tt), -0.09 (ss_hot), -0.13 (ss_cold)
-and +0.16 LSB (ff_cold), and an INL within 0.09 LSB.
+Quantisation (60.96 dB alone) dominates at every corner. Noise (comparator and kT/C) costs 0.7 to 1.1 dB,
+and mismatch, offset and tracking cost at most 0.25 dB each. The tracking error makes the
+largest third harmonic at ss_cold, where tau spreads most, and it stays below -75 dBc. The
+code-density test of the worst draw reads a DNL of -0.08 (tt), +0.11 (ss_hot), -0.10 (ss_cold)
+and +0.16 LSB (ff_cold), and an INL within 0.11 LSB.
+
+Model against transistors on a sine
+-----------------------------------
+
+The model samples at the clock edge and lags the input by its tracking time constant, while the
+transistors sample when the top-plate switches have opened behind their buffers. The residue
+study (``make residue``: benches/residue.sp and scripts/residue.py, outside CI) converts 24
+samples of a -1 dBFS 100 kHz sine on transistors with the extracted core and reads the
+top-plate difference at the last four decisions of each conversion. With the attenuation fitted
+to those decisions, they give the input that each conversion held. Against the source at the
+clock edge, the held input lags by 1.40 ns at tt and 2.24 ns at ss_hot, where the model's
+tracking time constant at mid-scale is 1.81 and 2.76 ns. After an offset, a gain and that
+constant delay are fitted, 0.016 LSB rms (0.038 LSB at most) is left at tt and 0.027 LSB rms
+(0.057 LSB at most) at ss_hot. Every decision agrees with a comparator threshold between
+-0.17 and +0.20 mV at the top plates at tt, and between -0.18 and +0.26 mV at ss_hot.
+
+A constant delay moves no figure of a long record, but it moves every sample by the delay times
+the slope, and on a short coherent record that changes the quantisation error of each sample.
+model/record_length.py converts coherent records without noise or mismatch at ss_hot with the
+sampling instant shifted over plus and minus 1 ns (blocks of the model run at ss_hot above). The
+SNDR spreads over 1.06 dB for 64 samples, 0.81 dB for 128, 1.03 dB for 256, 0.32 dB for 1,024
+and 0.02 dB for the 4,096 samples of the sndr row.
+A transistor record of a few hundred samples can therefore read an SNDR up to about 1 dB away
+from the model's, with codes one LSB apart where the slope is steep, without any error source
+between them. The model leaves out the sampling delay and the 0.03 LSB rms that the residue
+study finds at ss_hot. Neither changes its SNDR by more than 0.05 dB.
 

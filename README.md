@@ -6,6 +6,8 @@ memory in 240 us. The DAC is a capacitive-only split array: each side holds two 
 sub-arrays of cap_mim_m3_1 units joined by a bridge capacitor. The converter runs from one
 1.62 to 1.98 V supply over -40 to 125 C on 1.8 V devices, with external references of 0.4 and
 1.4 V (2 V differential full scale, 1 LSB = 1.953 mV) and a 14 MHz clock (14 cycles a conversion).
+A fast mode converts at 2 MS/s from 28 MHz, and a power-down mode draws 0.008 uA from the supply
+at tt between read-out bursts.
 
 ```
  vinp ──[tgate x10]── MSB bottom plates ┐               ┌─[tgate x2]── vcm, X_p to X_n [tgate x4]
@@ -13,8 +15,8 @@ sub-arrays of cap_mim_m3_1 units joined by a bridge capacitor. The converter run
  vrefp, vrefn ──► drivers ◄── gates     │  Y_p ─[nfet]── vrefn
                       cdac (N) ── X_n ──┘  Y_n ─[pfet]── vrefp
  vinn ──[tgate x10]── MSB bottom plates     X_p, X_n ── preamp ── strongarm ── comp ──┐
- bias (beta multiplier, start-up, vcm divider) ── vbn ── preamp                        │
- clk, rst_n ──► sar_logic (SystemVerilog, sky130_fd_sc_hd) ◄───────────────────────────┘
+ bias (beta multiplier, start-up, vcm divider, pd) ── vbn ── preamp (fast)            │
+ clk, rst_n, pd ──► sar_logic (SystemVerilog, sky130_fd_sc_hd) ◄───────────────────────┘
                 └──► sky130_fd_sc_hd buffers ──► driver gates, switch phases, latch clock
 ```
 
@@ -24,39 +26,54 @@ The table is the datasheet's (doc/datasheet.rst). Every figure comes from `signo
 this revision, one testbench at one corner at a time, and `make test` runs every row again at
 every corner. "Extracted" means that the cdac is the drawn core's extracted netlist
 (capacitance only) and every other analog block its schematic with estimated wire loads; the
-code testbenches run the logic in d_cosim, and the power testbench runs it as kit-cell
-transistors. The model takes its parameters from block simulations at the same corner.
+code testbenches run the logic in d_cosim, and the power, power_fast and pd_current testbenches
+run it as kit-cell transistors. Every testbench runs in the normal mode with pd low, except the
+fast-mode runs. The model takes its parameters from block simulations at the same corner.
 
 | Row | Limit | Figure | Corners | From | Testbench |
 |---|---|---|---|---|---|
-| convert | at most 1 LSB | 0.32 LSB | tt | extracted | convert |
-| dc_codes | at most 1 LSB | 0 LSB (all eight codes exact) | all four | extracted | dc_codes |
-| cm_codes (own row) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | all four | extracted | cm_codes |
-| fast_codes (stretch) | at most 1 LSB | 0 LSB (all eight codes exact) | all four | extracted | fast_codes |
-| power | at most 400 uW | 201.0 uW | tt | extracted, logic as transistors | power |
-| reference_charge (reported) | none | 14.1 pC a conversion from VREFP (14.3 pC into VREFN) | tt | extracted | power |
-| bias_startup | at most 10 us | 1.2 to 1.8 us | all four | schematic | bias_startup |
-| comp_delay | at most 30 ns | 0.36 ns | ss_hot, ss_cold | schematic | comp_delay |
-| comp_offset | mean plus and minus 3 sigma within 10 mV | -5.15 to +4.57 mV (sigma 1.62 mV) | tt, 30 samples | schematic | comp_offset |
-| comp_noise | at most 400 uV rms | 185 to 250 uV rms, an estimate from .noise | all four | schematic | comp_noise |
-| dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma (3,000 draws) | all four | model | model |
+| convert | at most 1 LSB | 0.32 LSB, largest code error against the fitted sine | tt | extracted | convert |
+| dc_codes | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted | dc_codes |
+| cm_codes (project's own) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | all four | extracted | cm_codes |
+| fast_codes (stretch, 2 MS/s) | at most 1 LSB | 0 LSB, all eight codes exact in the fast mode | all four | extracted | fast_codes |
+| recovery_codes (project's own) | at most 1 LSB | 0 LSB, codes 383, 767 and 895 exact in both modes | all four | extracted | recovery_codes |
+| recovery_codes_exact (printed) | 0 LSB | 0 LSB | all four | extracted | recovery_codes |
+| power | at most 400 uW | 75.8 uW in the normal mode | tt | extracted, logic as transistors | power |
+| normal-mode power (project's goal) | at most 80 uW | 75.8 uW | tt | extracted, logic as transistors | power |
+| power_fast (reported) | none | 211.8 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
+| reference_charge (reported) | none | 14.1 pC a conversion from VREFP (14.2 pC into VREFN), 13.1 pC in the fast mode | tt | extracted | power, power_fast |
+| pd_supply (project's own) | at most 1 uA | 0.008 uA | tt | extracted, logic as transistors | pd_current |
+| pd_supply_hot (reported) | none | 0.036 uA | ss_hot | extracted, logic as transistors | pd_current |
+| wake_codes (project's own) | at most 1 LSB | 0 LSB in both modes | all four | extracted | pd_wake |
+| wake_time (project's own) | at most 5 us | 4.20 us at 14 MHz | all four | extracted | pd_wake |
+| valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
+| bias_startup | at most 10 us | 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls | all four | schematic | bias_startup |
+| comp_delay | at most 30 ns at 0.9 mV | 0.42 ns (ss_cold) and 0.64 ns (ss_hot) | ss_hot, ss_cold | schematic | comp_delay |
+| comp_offset | within 10 mV at mean plus and minus 3 sigma | -4.41 to +4.66 mV (sigma 1.51 mV) | tt, 30 samples | schematic | comp_offset |
+| comp_noise | at most 400 uV rms | 201 to 273 uV rms (ss_hot), an estimate from .noise | all four | schematic | comp_noise |
+| stage_tau (project's own) | at most 2.6 ns | 1.72 to 2.47 ns (ss_hot), first stage, normal mode | all four | schematic | comp_noise |
+| preamp_gain (project's own) | 20 to 60 | 29.8 (ss_cold) to 38.1 (ff_cold), normal mode | all four | schematic | comp_noise |
+| preamp_gain_fast (project's own) | 20 to 40 | 24.6 (ss_cold) to 29.2 (ff_cold), fast mode | all four | schematic | comp_noise |
+| dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma, 3,000 draws | all four | model | model |
 | dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | all four | model | model |
 | missing_codes | 0 | 0 | all four | model | model |
-| sndr | at least 56 dB | 59.9 dB (ss_hot) to 60.3 dB (ff_cold), worst of 32 draws | all four | model | model |
-| agreement | at most 1 LSB | 0 LSB | all four | model against extracted | agreement |
-| logic_bench | 0 | 0 failures in 52 conversions | none (RTL) | Icarus Verilog | logic_bench |
-| logic_reset | 0 | 0 unknown outputs in 1,084 checks | none (RTL) | Icarus Verilog | logic_reset |
-| setup_slack | at least 0 ns | 0.043 ns (slow, sample_bottom_b) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
-| hold_slack | at least 0 ns | 0.14 ns (fast, latch_clk) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
+| sndr | at least 56 dB | 59.76 dB (ss_hot) to 60.19 dB (ff_cold), worst of 32 draws | all four | model | model |
+| agreement | at most 1 LSB | 0 LSB, the eight DC codes alike | all four | model against extracted | agreement |
+| logic_bench | 0 failures | 0 failures in 128 conversions, 11 abandoned by pd, 13 wake-ups, 14 and 28 MHz | none (RTL) | Icarus Verilog | logic_bench |
+| logic_reset | 0 unknown outputs | 0 in 4,363 checks | none (RTL) | Icarus Verilog | logic_reset |
+| setup_slack | at least 0 ns | 0.339 ns (slow, sample_bottom_b) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
+| hold_slack | at least 0 ns | 0.126 ns (fast) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | route_violations | 0 | 0 | one routing | routed logic | logic_flow |
+| slew_violations (project's goal) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted | cdac_weights |
 
 The drawn core (signoff/cdac.toml) passes DRC in KLayout and Magic and LVS against
 spice/cdac.spice. It is 112.8 x 154.5 um (0.0175 mm2) a side, with 39.6 fF on Y and 200 fF from
-X to ground. Four planted faults in tests/faults/ must be caught: a unit of bit 8 wired to bit
-7 (LVS), an open bias start-up branch (bias_startup), a transmission-gate PMOS typed 1 um wide
-(the model's sndr) and a result register that stores the code before the last decision
-(logic_bench).
+X to ground. Six planted faults in tests/faults/ must be caught: a unit of bit 8 wired to bit 7
+(LVS), an open bias start-up branch and a start-up sense device on the wrong node that keeps the
+bias off after power-down (both bias_startup), a transmission-gate PMOS typed 1 um wide (the
+model's sndr), a result register that stores the code before the last decision and a wake-up
+without its count (both logic_bench).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
 ![model spectrum at the worst corner](doc/plots/model_spectrum.png)
@@ -78,12 +95,14 @@ tools listed below on the image) and run:
 | `make convert` | builds the logic, then runs the convert testbench at the typical corner and prints the codes |
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`.ci/run` installs the Debian packages that these need and then calls `make test`. The power
-testbench is the longest run, about 6 minutes of one core for two whole conversions, because
-the synthesised logic runs as 2,000 kit-cell transistors. The convert testbench takes under 3
-minutes. The model and agreement testbenches take about 2 minutes a corner, and the logic flow
-(`make flow`) about 70 s. `make crossings` runs each block's shortest testbench at the crossings of the
-specification's ranges (doc/crossings.rst), outside CI.
+`.ci/run` installs the Debian packages that these need and then calls `make test`. The
+power_fast testbench is the longest run, about 10 minutes of one core, because the synthesised
+logic runs as 2,000 kit-cell transistors, and the power and pd_current testbenches take about 6
+and 5 minutes. The convert testbench takes under 4 minutes, pd_wake 2.5 to 4 minutes for each
+mode, the model about 3 minutes a corner and agreement about 2.5, and the logic flow
+(`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
+crossings of the specification's ranges (doc/crossings.rst), and `make residue` the study of the
+held input behind the model's one known shortfall (doc/model.rst), both outside CI.
 
 Required tools: signoff (the project's sign-off), ngspice 45 with XSPICE and `vlnggen`,
 Verilator, Icarus Verilog 13 (iverilog and vvp), Yosys with read_slang, OpenROAD with
@@ -99,8 +118,10 @@ means that everything that failed is listed in signoff/pending, with its reason.
 | vinp, vinn | in | differential input, 2 V full scale differential, common mode 0.8 to 1.0 V |
 | vrefp, vrefn | in | references, 1.4 V and 0.4 V |
 | vdd, vss | supply | 1.62 to 1.98 V |
-| clk | in | 14 MHz conversion clock (28 MHz for 2 MS/s) |
+| clk | in | 14 MHz conversion clock in the normal mode, 28 MHz in the fast mode |
 | rst_n | in | asynchronous reset, active low; the converter tracks while it is asserted |
+| pd | in | power-down, active high, asynchronous; the bias is off and the converter tracks while it is asserted, and the first valid code comes 59 clock edges after it falls |
+| fast | in | fast mode (2 MS/s at 28 MHz) when high, normal mode (1 MS/s at 14 MHz) when low; changed only in power-down or reset |
 | data[9:0] | out | code, updated at the rising edge that starts cycle 0 |
 | valid | out | high for cycle 0 after each conversion |
 
