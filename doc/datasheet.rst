@@ -418,7 +418,7 @@ one LSB, without any error between them (doc/model.rst).
 
 The model's spectrum and its DNL and INL are those of the worst draw at ss_hot, the corner of the
 lowest SNDR. The DNL and INL come from the code-density test on 2^20 samples of the same draw
-without noise, and stay within 0.1 LSB.
+without noise, and stay within 0.11 LSB.
 
 .. image:: plots/convert_tt.png
    :width: 60 %
