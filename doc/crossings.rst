@@ -41,7 +41,7 @@ Running
 -------
 
 ``make crossings`` builds the logic and then runs every testbench at every crossing, one
-simulation at a time, in about 9 minutes of one core. Each run writes
+simulation at a time, in about 16 minutes of one core. Each run writes
 build/crossings/BENCH.CROSSING.log. One run is repeated with::
 
    signoff sim crossings/sar10_crossings.toml BENCH --corner CROSSING -j 1
@@ -53,8 +53,9 @@ Results
 -------
 
 Every figure below comes from the schematic (the cdac schematic without wire loads, the other
-blocks with their estimated wire loads), run by ``make crossings``. No block stopped working and
-no row was missed at any crossing.
+blocks with their estimated wire loads), run by ``make crossings`` on this revision, with the
+preamplifier in its normal mode and the bias with its power-down switches. No block stopped
+working and no row was missed at any crossing.
 
 .. list-table::
    :header-rows: 1
@@ -68,19 +69,26 @@ no row was missed at any crossing.
      - ss_cold_rc_low
      - ff_cold_rc_high
    * - bias
-     - settle_us (bias_startup)
+     - settle_us (bias_startup), after a supply ramp
      - 10 us
-     - 1.44
-     - 1.68
-     - 1.78
+     - 1.34
+     - 1.69
+     - 1.80
      - 1.21
    * - bias
-     - bias_ua (bias_startup)
+     - settle_pd_us (bias_startup), after pd falls
      -
-     - 14.95
-     - 15.02
-     - 9.92
-     - 7.31
+     - 0.061
+     - 0.052
+     - 0.054
+     - 0.073
+   * - bias
+     - bias_ua (bias_startup), vbn leg
+     -
+     - 4.11
+     - 4.03
+     - 2.69
+     - 2.16
    * - tgate
      - tau_090_ns (sampling)
      - 7 ns
@@ -98,26 +106,40 @@ no row was missed at any crossing.
    * - preamp, strongarm
      - decision_ns (comp_delay)
      - 30 ns
-     - 0.26
-     - 0.36
-     - 0.36
-     - 0.17
+     - 0.45
+     - 0.67
+     - 0.42
+     - 0.18
    * - preamp, strongarm
-     - input_noise_uv (comp_noise)
+     - input_noise_uv (comp_noise), normal mode
      - 400 uV
-     - 255
-     - 259
-     - 195
-     - 179
+     - 271
+     - 278
+     - 217
+     - 198
    * - preamp
-     - preamp_gain (comp_noise)
-     -
-     - 30.7
-     - 28.9
-     - 25.0
-     - 29.6
+     - stage_tau_ns (comp_noise), normal mode
+     - 2.6 ns
+     - 2.08
+     - 1.84
+     - 1.58
+     - 2.31
+   * - preamp
+     - preamp_gain (comp_noise), normal mode
+     - 20 to 60
+     - 27.2
+     - 32.0
+     - 30.0
+     - 38.4
+   * - preamp
+     - preamp_gain_fast (comp_noise)
+     - 20 to 40
+     - 23.0
+     - 24.8
+     - 24.6
+     - 30.1
    * - converter
-     - max_error_lsb (dc_codes)
+     - max_error_lsb (dc_codes), normal mode
      - 1 LSB
      - 0
      - 0
@@ -125,5 +147,5 @@ no row was missed at any crossing.
      - 0
 
 In dc_codes all eight codes (4, 1020, 161, 862, 302, 701, 509 and 514) were exact at every
-crossing. The start-up branch of the bias ended below 0.03 nA in every bias_startup run. The
+crossing. The start-up branch of the bias ended below 0.001 nA in every bias_startup run. The
 comp_noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
