@@ -34,7 +34,7 @@ let index = 0
 foreach lv $levels
   alterparam level = $lv
   reset
-  tran 0.02n 160n
+  tran 0.1n 160n
   let held = v(xdut.bp9) - v(xdut.xp) - v(xdut.bn9) + v(xdut.xn)
   meas tran held0 find held at=49n
   meas tran held1 find held at=159n

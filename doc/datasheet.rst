@@ -98,7 +98,7 @@ power with the logic as kit-cell transistors, extracted core, tt.
      - 1
      - fast, 2 MS/s
      - 28 MHz
-     - 211.8 uW
+     - 211.5 uW
      - power_fast
    * - 1
      - x
@@ -233,7 +233,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - power
    * - power_fast (reported)
      - none
-     - 211.8 uW in the fast mode at 2 MS/s
+     - 211.5 uW in the fast mode at 2 MS/s
      - tt
      - extracted, logic as transistors
      - power_fast
@@ -375,7 +375,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - one routing
      - routed logic
      - logic_flow
-   * - slew_violations (project's goal)
+   * - slew_violations (project's own)
      - 0
      - 0
      - ss_n40C_1v60, ff_n40C_1v95

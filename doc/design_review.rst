@@ -39,9 +39,11 @@ model.
    * - R3
      - serious
      - With sigma 2.5 mV and 2 mV of systematic offset, about 30 % of 30-sample runs miss 10 mV.
-     - Preamplifier input pair 32/0.5 um, res_high_po loads 1.41 um wide, latch offset divided by
-       a preamplifier gain of 24 to 30.
-     - comp_offset, 30 samples at tt; comp_delay at ss_hot and ss_cold.
+     - Preamplifier input pair 32/0.5 um, latch offset divided by a preamplifier gain of 30 to 38
+       in the normal mode. The loads became 0.69 and 0.35 um wide segments with the modes (R19),
+       against the 1.41 um of the plan's offset budget, and the offset run still holds 10 mV.
+     - comp_offset, 30 samples at tt in the normal mode (-4.41 to +4.66 mV, sigma 1.51 mV);
+       comp_delay at ss_hot and ss_cold.
    * - R4
      - serious
      - Sampling on both sub-arrays drives Y to -0.07 V and 1.84 V at a full-scale input.
@@ -101,8 +103,8 @@ model.
      - Port constraints for the logic flow: driver gates valid within 3 ns of the rising edge,
        comp arriving 30 ns after latch_clk, which is launched by the falling edge, buffer delays
        included.
-     - logic_flow (flow/constraint.sdc): routed, setup slack 0.043 ns at ss_n40C_1v60 and hold
-       slack 0.14 ns at ff_n40C_1v95 with a 5 % derate. power runs the synthesised logic on
+     - logic_flow (flow/constraint.sdc): routed, setup slack 0.339 ns at ss_n40C_1v60 and hold
+       slack 0.126 ns at ff_n40C_1v95 with a 5 % derate, at 14 and 28 MHz. power runs the synthesised logic on
        transistors at tt and checks its codes.
    * - S3
      - serious
@@ -142,9 +144,10 @@ model.
      - minor
      - The comparator testbenches drove 2.4 pF through 1 kohm, the first cut's top plate.
      - The DAC-like source is a MIM of 33 units' area plus 90 fF of junctions and wiring (4.5 pF
-       at tt, 5.1 pF at ss) behind 75 ohm, which settles like the array (3.3 ns to 0.25 LSB).
-     - comp_delay at ss_hot and ss_cold (0.36 ns), comp_noise at every corner (185 to 250 uV),
-       comp_offset at tt with 30 samples (-5.15 to +4.57 mV), schematic.
+       at tt, 5.1 pF at ss) behind 143 ohm, which settles like the extracted array at its slowest
+       (5.7 ns to 0.25 LSB, R19).
+     - comp_delay at ss_hot and ss_cold (0.42 to 0.64 ns), comp_noise at every corner (201 to
+       273 uV), comp_offset at tt with 30 samples (-4.41 to +4.66 mV), schematic, normal mode.
    * - R15
      - serious
      - Drivers between the array and the preamplifier and bottom-plate routes under X straps add

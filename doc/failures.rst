@@ -172,7 +172,7 @@ Once setup pressure eased, sample_bottom_b was left on a dfrtp_1 with a 0.44 to 
 transition, and nine driver-gate ports had 0.32 to 0.39 ns, while the port rule takes each
 buffer's delay at a 0.3 ns input transition. repair_design does not size flops. The SDC now
 sets a 0.3 ns maximum transition on every output, flow/post_cts.tcl sizes up the flops that
-drive a slow port, and the flow prints ``slew_violations``, which a goal of signoff/sar10.toml
+drive a slow port, and the flow prints ``slew_violations``, which a row of signoff/sar10.toml
 holds at 0.
 
 Second transient of a deck with d_cosim

@@ -122,7 +122,7 @@ one buffer of spice/sar10.spice, whose delay at the slow corner is taken off the
 port is loaded with that buffer's input capacitance. The loads below are estimates from the gate
 areas of the blocks and the wire loads of sar10.spice, with a 0.3 ns transition into the buffer,
 and every output port carries a maximum transition of 0.3 ns so that the buffer delays hold.
-The slew_violations figure counts the pins above their transition limit, and a goal in
+The slew_violations figure counts the pins above their transition limit, and a row of
 signoff/sar10.toml holds it at zero.
 
 .. list-table::
@@ -220,7 +220,7 @@ wall time on two threads. The sessions at 28 MHz gave the same slack as those at
    * - route_violations
      - 0
    * - slew_violations
-     - 0 (goal 0)
+     - 0 (limit 0)
    * - cells after routing, without fill and taps
      - 244
    * - standard-cell area

@@ -128,7 +128,8 @@ benches/sampling.sp. The last three are run as they stand, with the run's header
 the kit's sky130_fd_sc_hd cells and spice/sar10.spice included by absolute paths, because signoff
 resolves those for decks but not for a command. The comparator testbenches run the
 preamplifier in the normal mode, so the model's noise and offset are the normal mode's. The
-bench takes about 170 s a corner, of which the sampling testbench takes about 110 s.
+bench takes about 95 s a corner, of which cdac_weights takes about 50 s and the sampling
+testbench about 25 s.
 
 .. list-table::
    :header-rows: 1
@@ -423,9 +424,10 @@ combined models are the ones that every run simulates.
 
 The SNDR figures below come from ``signoff sim signoff/sar10.toml model`` at each corner, with
 the project's venv on PATH. They are the model's, on the extracted core's weights and the
-schematics of the other blocks, with the comparator in the normal mode. Each run took 165 to
-175 s. sndr_db is the worst of 32 draws, and the parts are the worst draw's SNDR with one part
-switched off.
+schematics of the other blocks, with the comparator in the normal mode. These runs stepped the
+sampling testbench at 0.02 ns. It now steps at 0.1 ns, which moves no time constant by more than
+0.001 ns, and a rerun at tt read the same sndr_db. sndr_db is the worst of 32 draws, and the
+parts are the worst draw's SNDR with one part switched off.
 
 .. list-table::
    :header-rows: 1

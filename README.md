@@ -40,7 +40,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | recovery_codes_exact (printed) | 0 LSB | 0 LSB | all four | extracted | recovery_codes |
 | power | at most 400 uW | 75.8 uW in the normal mode | tt | extracted, logic as transistors | power |
 | normal-mode power (project's goal) | at most 80 uW | 75.8 uW | tt | extracted, logic as transistors | power |
-| power_fast (reported) | none | 211.8 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
+| power_fast (reported) | none | 211.5 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
 | reference_charge (reported) | none | 14.1 pC a conversion from VREFP (14.2 pC into VREFN), 13.1 pC in the fast mode | tt | extracted | power, power_fast |
 | pd_supply (project's own) | at most 1 uA | 0.008 uA | tt | extracted, logic as transistors | pd_current |
 | pd_supply_hot (reported) | none | 0.036 uA | ss_hot | extracted, logic as transistors | pd_current |
@@ -64,7 +64,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | setup_slack | at least 0 ns | 0.339 ns (slow, sample_bottom_b) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | hold_slack | at least 0 ns | 0.126 ns (fast) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | route_violations | 0 | 0 | one routing | routed logic | logic_flow |
-| slew_violations (project's goal) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
+| slew_violations (project's own) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted | cdac_weights |
 
 The drawn core (signoff/cdac.toml) passes DRC in KLayout and Magic and LVS against
@@ -96,10 +96,10 @@ tools listed below on the image) and run:
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 `.ci/run` installs the Debian packages that these need and then calls `make test`. The
-power_fast testbench is the longest run, about 10 minutes of one core, because the synthesised
-logic runs as 2,000 kit-cell transistors, and the power and pd_current testbenches take about 6
-and 5 minutes. The convert testbench takes under 4 minutes, pd_wake 2.5 to 4 minutes for each
-mode, the model about 3 minutes a corner and agreement about 2.5, and the logic flow
+power and power_fast testbenches are the longest runs, about 10 and 7 minutes of one core,
+because the synthesised logic runs as 2,000 kit-cell transistors, and pd_current takes about 5
+minutes. The convert testbench takes under 4 minutes, pd_wake 2.5 to 4 minutes for each
+mode, the model about 1.5 minutes a corner and agreement about 2.5, and the logic flow
 (`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
 crossings of the specification's ranges (doc/crossings.rst), and `make residue` the study of the
 held input behind the model's one known shortfall (doc/model.rst), both outside CI.
