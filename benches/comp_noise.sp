@@ -37,7 +37,9 @@ vclk clk_src 0 0
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
-xpre inp inn prep pren vbn fast fast_b vdd 0 preamp
+* the preamp's own supply current through a zero-volt source
+vpre_supply vdd vdd_pre 0
+xpre inp inn prep pren vbn fast fast_b vdd_pre 0 preamp
 xlatch prep pren clk outp outn vdd 0 strongarm
 xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
 
@@ -54,6 +56,9 @@ setplot noise2
 let noise_uv = 1e6*onoise_total/noise1.gain
 echo "input_noise_uv = $&noise_uv"
 echo "preamp_gain = $&noise1.gain"
+op
+let preamp_ua = i(vpre_supply)*1e6
+echo "preamp_ua = $&preamp_ua"
 
 * bandwidth from the preamp's own input, so that the source pole drops out; each stage from its own input
 ac dec 100 1k 10g
@@ -88,6 +93,9 @@ setplot noise4
 let noise_uv = 1e6*onoise_total/noise3.gain
 echo "input_noise_fast_uv = $&noise_uv"
 echo "preamp_gain_fast = $&noise3.gain"
+op
+let preamp_fast_ua = i(vpre_supply)*1e6
+echo "preamp_fast_ua = $&preamp_fast_ua"
 
 ac dec 100 1k 10g
 let whole = mag(v(prep,pren)/v(inp,inn))

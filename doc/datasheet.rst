@@ -128,7 +128,8 @@ comes on the 59th edge.
      - 4.20 us
      - 2.10 us
 
-The first valid time is from the pd_wake testbench at every corner. Every valid code after pd
+The first-sample times come from the logic testbench (RTL in Icarus Verilog) and the first-valid
+times from the pd_wake testbench at every corner. Every valid code after pd
 falls equals the code of its input at every corner in both modes, and valid does not pulse
 while pd is high (pd_wake).
 

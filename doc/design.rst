@@ -171,7 +171,7 @@ diode-connected nfet_01v8 of three 1 um fingers at 2.8 uA, whose gate is vbn. A 
 eleven fingers copies it up to about 10 uA. A weak pull-up and a sense device form the start-up
 branch, which carries only leakage once the core runs. VCM comes from 500 kohm of
 res_high_po_0p35 between the references, decoupled by 8 pF of MIM. The bias draws 6.7 uA from
-vdd at tt (comp_noise testbench's operating point).
+vdd at tt (supply_ua of bias_startup).
 
 Modes
 -----
@@ -207,7 +207,9 @@ A resistively loaded stage has a gain of (gm/Id) Id R, which the drop across the
 its time constant R C grows as the current falls. The normal mode therefore runs one tail unit a
 stage on four load segments in series, and the fast mode switches in the other three units and
 shorts the three outer segments with a pfet_01v8 4/0.15 um at their supply end (about 1 kohm at
-ss). Both modes keep the same drop and about the same output common mode. The three fast-mode
+ss). Both modes keep the same drop and about the same output common mode. The preamplifier draws
+20.4 uA in the normal mode and 80.6 uA in the fast mode at tt, and 13.9 to 21.4 uA and 54.7 to
+84.3 uA over the corners (preamp_ua and preamp_fast_ua of comp_noise, schematic). The three fast-mode
 units take their gates from vbn through an nfet_01v8_lvt pass device on fast, and a pull-down
 on fast_b holds them off in the normal mode. fast reaches the preamplifier through a buf_1 and
 fast_b from an inv_1 in spice/sar10.spice.

@@ -183,3 +183,22 @@ converts exactly. The shim that ``ngspice vlnggen`` compiles keeps the last outp
 that a reset never clears, so outputs that equal the end of the first run are never passed on
 and stay at zero (sample_top stayed low and X was never reset). Every deck with d_cosim now runs
 one transient, and the two modes are two runs of the deck under the row's ``at`` conditions.
+
+Goal on a figure that no row prints
+-----------------------------------
+The first full run of this revision ended in SIGNOFF FAIL. A goal held logic_flow.slew_violations
+at zero, but a goal reads only the figures of rows, so the check could not find its figure.
+slew_violations is now a row of signoff/sar10.toml with the other logic_flow rows.
+
+Converter testbenches over the CI time
+--------------------------------------
+The same run took 35 minutes on 8 cores. signoff starts the runs in the order of their rows, so
+power_fast, the last of the project's rows, started after 13 minutes and ran alone for its last
+10. The planted tgate fault, which the model catches only at ss_cold, reran the model corner
+after corner for 11 minutes. The comparator offset's 30 samples of 44.6 us ramps took 35 minutes
+of one core in all. power_fast and pd_current are now the first of the project's rows. The
+offset is found by bisection of a DC input (-4.41 to +4.66 mV over 30 samples, against -4.41 to
++4.67 mV from the ramps), the sampling testbench steps at 0.1 ns (every time constant within
+0.001 ns of the 0.02 ns runs), and power_fast steps at 0.5 ns (211.47 against 211.84 uW). The
+run then took 21 minutes.
+
