@@ -22,8 +22,8 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots gds layout-plot crossings residue logic-bench logic-reset flow
-all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds
+.PHONY: all clean test convert pytest signoff plots gds lef layout-plot crossings residue logic-bench logic-reset flow
+all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds lef
 
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -73,21 +73,33 @@ plots: all $(VENV)/ready
 	$(PLOTS_VENV)/bin/python scripts/model_plots.py $(BUILD)/signoff/sar10.sim.model/spec/model/$(MODEL_PLOT_CORNER) \
 		--corner $(MODEL_PLOT_CORNER)
 
-# drawn cdac core: kit devices from Magic's generators, placed and wired by klayout.db
-gds: $(BUILD)/gds/cdac.gds
+# drawn blocks: kit devices from Magic's generators, placed and wired by klayout.db, and an
+# abstract of each written by Magic from its gds
+DRAWN := cdac
+MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
+lef: $(DRAWN:%=$(BUILD)/lef/%.lef)
+.SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds)
 
-$(BUILD)/devices/cdac_devices.gds: layout/devices.tcl
+$(BUILD)/devices/%_devices.gds: layout/%_devices.tcl
 	mkdir -p $(BUILD)/devices
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl \
-		> $(BUILD)/devices/magic.log 2>&1 </dev/null
+	$(MAGIC_BATCH) $< > $(BUILD)/devices/$*.log 2>&1 </dev/null
 	test -s $@
 
-$(BUILD)/gds/cdac.gds: layout/cdac.py $(BUILD)/devices/cdac_devices.gds
-	$(PYTHON_EXE) layout/cdac.py
+$(BUILD)/gds/%.gds: layout/%.py $(BUILD)/devices/%_devices.gds
+	$(PYTHON_EXE) $<
 
-# layout picture for the design notes
-layout-plot: $(BUILD)/gds/cdac.gds
-	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/cdac.gds doc/plots/cdac_layout.png
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
+	mkdir -p $(BUILD)/lef
+	rm -f $@
+	CELL=$* $(MAGIC_BATCH) layout/lef.tcl > $(BUILD)/lef/$*.log 2>&1 </dev/null
+	test -s $@
+
+# layout pictures for the design notes
+layout-plot: gds
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # each block's shortest testbench at the crossings of the specification's ranges, outside ci
 CROSSINGS := ff_hot_low ss_hot_rc_low ss_cold_rc_low ff_cold_rc_high
@@ -146,4 +158,4 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic_synth.json scripts/cells_to_spice.p
 
 clean:
 	rm -rf $(BUILD)/vlnggen $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.* $(BUILD)/sar_logic.spice \
-		$(BUILD)/devices $(BUILD)/gds
+		$(BUILD)/devices $(BUILD)/gds $(BUILD)/lef

@@ -7,7 +7,7 @@ Drawn cdac core
 The drawn core is one side of the split DAC: 31 MSB units, the termination unit, 31 LSB units,
 the bridge Cb, 46 grounded dummies and the 22 driver devices. Its GDS (top cell ``cdac``) is
 written by ``layout/cdac.py`` from kit devices that Magic's own generators draw in batch
-(``layout/devices.tcl``). ``make gds`` runs both, and ``make layout-plot`` redraws the picture
+(``layout/cdac_devices.tcl``). ``make gds`` runs both, and ``make layout-plot`` redraws the picture
 above from the GDS. The schematic in ``spice/cdac.spice`` holds the same devices, and LVS
 matches the two.
 

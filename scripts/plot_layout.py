@@ -1,12 +1,15 @@
 import argparse
+import os
 
 import klayout.db as db
 import klayout.lay as lay
 
 # layer, name, fill colour, dither pattern (0 solid, 1 hollow, 5 hatched)
 STYLE = [
+    ((64, 20), "nwell", 0xd5dbdb, 1),
     ((65, 20), "diff", 0x2e8b57, 0),
     ((66, 20), "poly", 0xc0392b, 0),
+    ((67, 20), "li1", 0xf1948a, 5),
     ((68, 20), "met1", 0x5dade2, 5),
     ((69, 20), "met2", 0xe67e22, 0),
     ((70, 20), "met3", 0x8e44ad, 5),
@@ -15,7 +18,7 @@ STYLE = [
     ((72, 20), "met5", 0x1abc9c, 5),
 ]
 
-parser = argparse.ArgumentParser(description="draw the cdac layout to a png")
+parser = argparse.ArgumentParser(description="draw a drawn block to a png; the top cell is named as the gds file")
 parser.add_argument("gds")
 parser.add_argument("png")
 parser.add_argument("--width", type=int, default=900)
@@ -23,8 +26,9 @@ arguments = parser.parse_args()
 
 layout = db.Layout()
 layout.read(arguments.gds)
-if layout.cell("cdac") is None:
-    raise SystemExit(f"{arguments.gds}: no cell cdac")
+name = os.path.splitext(os.path.basename(arguments.gds))[0]
+if layout.cell(name) is None:
+    raise SystemExit(f"{arguments.gds}: no cell {name}")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -43,6 +47,6 @@ for (number, datatype), name, colour, dither in STYLE:
     view.insert_layer(view.end_layers(), properties)
 view.zoom_fit()
 
-box = layout.cell("cdac").dbbox()
+box = layout.cell(name).dbbox()
 height = int(arguments.width * box.height() / box.width())
 view.save_image(arguments.png, arguments.width, height)
