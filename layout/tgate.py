@@ -1,0 +1,162 @@
+import os
+import sys
+
+import klayout.db as db
+
+DEVICES = "build/devices/tgate_devices.gds"
+OUTPUT = "build/gds/tgate.gds"
+
+NWELL = (64, 20)
+NSDM = (93, 44)
+POLY = (66, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+
+# the nwell and the rails run to both side edges, so units abut at this pitch and share them
+WIDTH = 4.9
+# pfet centre above the nfet's, leaving 0.3 um from the nwell to the substrate ring
+PFET_Y = 3.725
+RAIL = 0.26
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+layout = db.Layout()
+layout.read(DEVICES)
+layout.delete_cell(layout.cell("tgate_devices").cell_index())
+top = layout.create_cell("tgate")
+layer = {spec: layout.layer(*spec) for spec in
+         [NWELL, NSDM, POLY, LI, MCON, MET1, VIA1, MET2] + list(LABEL.values())}
+
+
+def box(spec, left, bottom, right, top_edge):
+    top.shapes(layer[spec]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top_edge)))
+
+
+def centred(spec, x, y, width, height):
+    box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(spec, text, x, y):
+    top.shapes(layer[LABEL[spec]]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def via1(x, y, pad=(0.26, 0.32)):
+    centred(VIA1, x, y, 0.15, 0.15)
+    centred(MET1, x, y, *pad)
+    centred(MET2, x, y, *pad)
+
+
+def cell_boxes(cell, spec):
+    return [shape.dbbox() for shape in cell.shapes(layout.layer(*spec)).each() if not shape.is_text()]
+
+
+def place(name, y):
+    cell = layout.cell(name)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, y))))
+    shift = db.DVector(0, y)
+    metal1 = [b.moved(shift) for b in cell_boxes(cell, MET1)]
+    ring = [b.moved(shift) for b in cell_boxes(cell, LI)]
+    poly = [b.moved(shift) for b in cell_boxes(cell, POLY)]
+    return {
+        "strips": sorted((b for b in metal1 if b.height() > b.width()), key=lambda b: b.center().x),
+        "upper_pads": [b for b in metal1 if b.height() <= b.width() and b.center().y > y],
+        "lower_pads": [b for b in metal1 if b.height() <= b.width() and b.center().y < y],
+        "lower_heads": [b for b in poly if b.width() > b.height() / 2 and b.center().y < y],
+        "ring_top": max(b.top for b in ring),
+        "ring_bottom": min(b.bottom for b in ring),
+        "inner": max(b.right for b in ring) - 0.17,
+    }
+
+
+def span(boxes):
+    total = db.DBox()
+    for b in boxes:
+        total += b
+    return total
+
+
+def rail(y, net):
+    box(MET1, -WIDTH / 2, y - RAIL / 2, WIDTH / 2, y + RAIL / 2)
+    label(MET1, net, 0, y)
+
+
+def ties(y, reach):
+    count = int((2 * reach - 0.17) / 0.4) + 1
+    start = -(count - 1) * 0.4 / 2
+    for index in range(count):
+        centred(MCON, start + index * 0.4, y, 0.17, 0.17)
+
+
+# devices
+nfet = place("tgate_nfet", 0)
+pfet = place("tgate_pfet", PFET_Y)
+well = layout.cell("tgate_pfet").dbbox().moved(db.DVector(0, PFET_Y))
+box(NWELL, -WIDTH / 2, well.bottom, WIDTH / 2, well.top)
+
+# the well ring's implant would leave a narrow gap to the next unit, so it is run to the edges
+implant = span(cell_boxes(layout.cell("tgate_pfet"), NSDM)).moved(db.DVector(0, PFET_Y))
+box(NSDM, implant.right - 0.42, implant.bottom, WIDTH / 2, implant.top)
+box(NSDM, -WIDTH / 2, implant.bottom, implant.left + 0.42, implant.top)
+
+# well and substrate ties on the rings
+vwell_y = pfet["ring_top"] - 0.085
+vss_y = nfet["ring_bottom"] + 0.085
+ties(vwell_y, pfet["inner"])
+ties(vss_y, nfet["inner"])
+rail(vwell_y, "vwell")
+rail(vss_y, "vss")
+
+# gates
+# the nmos fingers are too close for a contact on both ends, so the generator alternates them.
+# a poly bar under the device joins the three gates at their lower ends.
+heads = span(nfet["lower_heads"])
+box(POLY, heads.left, heads.bottom, heads.right, heads.top)
+rail(span(nfet["lower_pads"]).center().y, "en")
+rail(span(pfet["upper_pads"]).center().y, "en_b")
+
+# spare gate contacts, joined or widened to the least metal area
+pads = span(pfet["lower_pads"])
+box(MET1, pads.left, pads.bottom, pads.right, pads.top)
+for pad in nfet["upper_pads"]:
+    box(MET1, pad.left, pad.bottom, pad.right, pad.top + 0.1)
+
+# source and drain bars
+# a takes the even strips and b the odd ones on both devices, so the two ends load alike
+pfet_a_y = PFET_Y + 0.5
+pfet_b_y = PFET_Y - 0.5
+nfet_a_y = -0.2
+nfet_b_y = 0.2
+a_link = pfet["strips"][0].center().x
+b_link = nfet["strips"][-1].center().x
+
+for index, strip in enumerate(pfet["strips"]):
+    via1(strip.center().x, pfet_a_y if index % 2 == 0 else pfet_b_y)
+for index, strip in enumerate(nfet["strips"]):
+    via1(strip.center().x, nfet_a_y if index % 2 == 0 else nfet_b_y, pad=(0.32, 0.26))
+
+p_a = [s.center().x for s in pfet["strips"][0::2]]
+p_b = [s.center().x for s in pfet["strips"][1::2]]
+n_a = [s.center().x for s in nfet["strips"][0::2]]
+n_b = [s.center().x for s in nfet["strips"][1::2]]
+box(MET2, min(p_a) - 0.13, pfet_a_y - 0.13, max(p_a) + 0.16, pfet_a_y + 0.13)
+box(MET2, min(p_b) - 0.16, pfet_b_y - 0.13, max(p_b) + 0.13, pfet_b_y + 0.13)
+box(MET2, a_link - 0.13, nfet_a_y - 0.13, max(n_a) + 0.16, nfet_a_y + 0.13)
+box(MET2, min(n_b) - 0.16, nfet_b_y - 0.13, max(n_b) + 0.16, nfet_b_y + 0.13)
+
+# a runs down the left edge of the strips, b straight up between the devices
+box(MET2, a_link - 0.13, nfet_a_y - 0.13, a_link + 0.13, pfet_a_y + 0.13)
+box(MET2, b_link - 0.13, nfet_b_y - 0.13, b_link + 0.13, pfet_b_y + 0.13)
+label(MET2, "a", a_link, (nfet_a_y + pfet_a_y) / 2)
+label(MET2, "b", b_link, (nfet_b_y + pfet_b_y) / 2)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+bbox = top.dbbox()
+print(f"{OUTPUT}: {bbox.width():.2f} x {bbox.height():.2f} um", file=sys.stderr)
