@@ -1,5 +1,10 @@
 comparator decision time at 0.9 mV overdrive
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* blocks that the configuration does not list as cells come from their schematics; signoff drops
+* these copies of the listed ones and supplies its own netlists
+.include spice/bias.spice
+.include spice/preamp.spice
+.include spice/strongarm.spice
 
 .param pol=1
 .param full=0.475 fine=0.45m

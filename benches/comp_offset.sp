@@ -1,5 +1,10 @@
 comparator offset by bisection of a dc input
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* blocks that the configuration does not list as cells come from their schematics; signoff drops
+* these copies of the listed ones and supplies its own netlists
+.include spice/bias.spice
+.include spice/preamp.spice
+.include spice/strongarm.spice
 
 * differential dc input, set by the search between -31 mV and +31 mV
 .param level=0 span=31m period=71.4n

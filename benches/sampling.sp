@@ -1,5 +1,12 @@
 sar10 sampling time constant against input level
 .include spice/sar10.spice
+* blocks that the configuration does not list as cells come from their schematics; signoff drops
+* these copies of the listed ones and supplies its own netlists
+.include spice/bias.spice
+.include spice/tgate.spice
+.include spice/cdac.spice
+.include spice/preamp.spice
+.include spice/strongarm.spice
 
 .param level=0.9 step=5m
 

@@ -102,7 +102,7 @@ fits every budget. The table gives the figures with the extracted 8 x 8 um core
 Floorplan
 ---------
 
-The drawn core (doc/cdac_layout.rst) is 112.8 x 154.5 um, 0.0175 mm2 a side. X leaves on the
+The drawn core (doc/layout.rst) is 112.8 x 154.5 um, 0.0175 mm2 a side. X leaves on the
 edge that faces the preamplifier. Below it lie the MSB field with bit 9 on both diagonals, a
 fence of grounded dummies, the LSB group with Cb next to the fence, and along the far edge the
 bottom-plate bus and the drivers. A dummy ring closes the field. Bottom-plate tracks run on met2

@@ -415,7 +415,7 @@ layout key of cdac in signoff/sar10.toml), 3,000 draws with seed 1.
      - 0
      - 1.07
 
-Cxy is mostly the fringe of Cb's own cell (the drawn core's notes, doc/cdac_layout.rst), which
+Cxy is mostly the fringe of Cb's own cell (the drawn core's notes, doc/layout.rst), which
 the bridge size already allows for.
 
 At the older models' 2.8 %·um the same array reads about 1.07 LSB with one missing code at

@@ -26,9 +26,9 @@ arguments = parser.parse_args()
 
 layout = db.Layout()
 layout.read(arguments.gds)
-name = os.path.splitext(os.path.basename(arguments.gds))[0]
-if layout.cell(name) is None:
-    raise SystemExit(f"{arguments.gds}: no cell {name}")
+top_name = os.path.splitext(os.path.basename(arguments.gds))[0]
+if layout.cell(top_name) is None:
+    raise SystemExit(f"{arguments.gds}: no cell {top_name}")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -47,6 +47,6 @@ for (number, datatype), name, colour, dither in STYLE:
     view.insert_layer(view.end_layers(), properties)
 view.zoom_fit()
 
-box = layout.cell(name).dbbox()
+box = layout.cell(top_name).dbbox()
 height = int(arguments.width * box.height() / box.width())
 view.save_image(arguments.png, arguments.width, height)

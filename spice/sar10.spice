@@ -93,10 +93,11 @@ xsw_xp_vcm1 xp vcm st stb vdd vss tgate
 xsw_xn_vcm0 xn vcm st stb vdd vss tgate
 xsw_xn_vcm1 xn vcm st stb vdd vss tgate
 * top plate short, four units: half of it adds to the input time constant
+* two units are turned round, because the drawn unit's a and b differ by about 0.2 ff
 xsw_short0 xp xn st stb vdd vss tgate
-xsw_short1 xp xn st stb vdd vss tgate
+xsw_short1 xn xp st stb vdd vss tgate
 xsw_short2 xp xn st stb vdd vss tgate
-xsw_short3 xp xn st stb vdd vss tgate
+xsw_short3 xn xp st stb vdd vss tgate
 
 * lsb top plate reset to its zero state
 * 0.76 kohm (p) and 1.6 kohm (n) at ss_cold against about 4.9 pf,

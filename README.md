@@ -132,6 +132,6 @@ floating top plates beyond the switch wells. An analogue memory that feeds the c
 advance after that edge (the dc_codes testbench steps its input 5 ns after it).
 
 More detail is in doc/: the datasheet (doc/datasheet.rst), the design (doc/design.rst), the
-drawn core (doc/cdac_layout.rst), the converter model (doc/model.rst), the logic flow
+drawn core (doc/layout.rst), the converter model (doc/model.rst), the logic flow
 (doc/flow.rst), the crossings (doc/crossings.rst), the review of the plan
 (doc/design_review.rst) and the design failures met so far (doc/failures.rst).
