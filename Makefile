@@ -75,7 +75,7 @@ plots: all $(VENV)/ready
 
 # drawn blocks: kit devices from Magic's generators, placed and wired by klayout.db, and an
 # abstract of each written by Magic from its gds
-DRAWN := cdac
+DRAWN := cdac preamp
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
 lef: $(DRAWN:%=$(BUILD)/lef/%.lef)

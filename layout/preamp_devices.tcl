@@ -1,0 +1,39 @@
+proc device {name generator args} {
+    load $name -silent
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${generator}_defaults] $args]
+    sky130::${generator}_draw $parameters
+}
+
+# input pairs, one cell per cross-quad unit
+device preamp_in1 sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 2 guard 0
+device preamp_in1_dummy sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 1 guard 0
+device preamp_in2 sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 1 guard 0
+
+# tail units and the fast-mode gate switches
+device preamp_tail sky130_fd_pr__nfet_01v8 w 1 l 1 nf 11 guard 0
+device preamp_pass sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 nf 1 guard 1
+device preamp_off sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1
+
+# load segments and their fast-mode shorts
+device preamp_res1 sky130_fd_pr__res_high_po_0p69 w 0.69 l 15.5 guard 0
+device preamp_res2 sky130_fd_pr__res_high_po_0p35 w 0.35 l 26.5 guard 0
+device preamp_short sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 1
+
+# substrate tap piece, laid end to end along the rows
+load preamp_ptap -silent
+box values 0 0 2um 0.17um
+sky130::subconn_draw
+
+set names {preamp_in1 preamp_in1_dummy preamp_in2 preamp_tail preamp_pass
+    preamp_off preamp_res1 preamp_res2 preamp_short preamp_ptap}
+cellname create preamp_devices
+load preamp_devices
+select top cell
+edit
+box values 0 0 0 0
+foreach name $names { getcell $name }
+
+file mkdir build/devices
+gds write build/devices/preamp_devices.gds
+quit -noprompt
