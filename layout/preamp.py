@@ -15,6 +15,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # side lines on met4, distance from the axis
@@ -23,8 +25,8 @@ TAIL2_X = 10.0
 VSS_X = 11.0
 VDD_X = 12.0
 FAST_B_X = -13.0
-VBN_X = -8.4
-VBNF_X = -7.8
+VBN_X = -8.3
+VBNF_X = -7.65
 EDGE_X = 13.8
 
 SIGNAL = 0.2
@@ -40,7 +42,7 @@ layout.read(DEVICES)
 layout.delete_cell(layout.cell("preamp_devices").cell_index())
 top = layout.create_cell("preamp")
 layer = {spec: layout.layer(*spec) for spec in
-         [LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4] + list(LABEL.values())}
+         [LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, NSDM, PSDM] + list(LABEL.values())}
 
 
 def box(spec, left, bottom, right, top_edge):
@@ -48,6 +50,7 @@ def box(spec, left, bottom, right, top_edge):
 
 
 def centred(spec, x, y, width, height):
+    x, y = snap(x), snap(y)
     box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
@@ -67,7 +70,7 @@ def via1(x, y, across=False):
     width, height = (0.32, 0.26) if across else (0.26, 0.32)
     centred(VIA1, x, y, 0.15, 0.15)
     centred(MET1, x, y, width, height)
-    centred(MET2, x, y, width, height)
+    centred(MET2, x, y, 0.32, 0.32)
 
 
 def via2(x, y):
@@ -78,7 +81,7 @@ def via2(x, y):
 
 def via3(x, y):
     centred(VIA3, x, y, 0.2, 0.2)
-    centred(MET3, x, y, 0.38, 0.38)
+    centred(MET3, x, y, 0.5, 0.5)
     centred(MET4, x, y, 0.4, 0.4)
 
 
@@ -140,13 +143,13 @@ def tie_to_tap(device, side, tap_y):
 
 
 # substrate tap rows, tied to vss at both side lines
-TAP_PIECE = 2.0
+TAP_PIECE = 2.04
 
 
 def tap_row(y, half_width=9.0):
     cell = layout.cell("preamp_ptap")
     count = int(round(2 * half_width / TAP_PIECE))
-    x = -half_width
+    x = -count * TAP_PIECE / 2
     for _ in range(count):
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y - 0.085))))
         x += TAP_PIECE
@@ -165,11 +168,11 @@ TAIL_PITCH = 2.4
 TAIL_Y0 = 2.0
 tap_rows = [0.4, 25.3]
 SHORT1_Y = 29.4
-R1_Y = 45.4
-Q1_Y = R1_Y + 19.1
+R1_Y = 45.6
+Q1_Y = R1_Y + 19.7
 Q2_Y = Q1_Y + 9.9
-R2_Y = Q2_Y + 22.7
-SHORT2_Y = R2_Y + 21.9
+R2_Y = Q2_Y + 23.1
+SHORT2_Y = R2_Y + 21.8
 TOP_Y = SHORT2_Y + 3.4
 
 R1_PITCH = 1.17
@@ -218,6 +221,8 @@ FAST_B_Y = -4.3
 for name, x in (("preamp_pass", -4.5), ("preamp_off", 4.5)):
     device = Device(name, x, SWITCH_Y)
     source, drain = device.strips
+    for pad in device.pads:
+        centred(MET1, pad.center().x, pad.center().y, 0.6, pad.height())
     via1(drain.center().x, SWITCH_Y + 0.25)
     via2(drain.center().x, SWITCH_Y + 0.25)
     hline(MET3, SWITCH_Y + 0.25, drain.center().x, VBNF_X)
@@ -227,7 +232,7 @@ for name, x in (("preamp_pass", -4.5), ("preamp_off", 4.5)):
         centred(MCON, x + dx, ring.center().y, 0.17, 0.17)
     box(MET1, x - 0.55, ring.bottom - 0.03, x + 0.55, tap_rows[0])
     gate = device.gate_bar("bottom")
-    via1(gate.center().x, gate.center().y)
+    via1(gate.center().x, gate.center().y, across=True)
     vline(MET2, gate.center().x, gate.center().y, FAST_B_Y, 0.26)
     if name == "preamp_pass":
         # source to vbn on met2, under vbnf
@@ -261,6 +266,10 @@ def resistor_array(name, pitch, centre_y):
         x = (index - (len(ORDER) - 1) / 2) * pitch
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, centre_y))))
         stripes.append((role, x))
+    # one implant over the array, whose stripes sit closer than the implant spacing
+    implant = shapes_of(name, PSDM)[0]
+    span = (len(ORDER) - 1) / 2 * pitch
+    box(PSDM, -span + implant.left, centre_y + implant.bottom, span + implant.right, centre_y + implant.top)
     return stripes, upper.moved(db.DVector(0, centre_y)), lower.moved(db.DVector(0, centre_y))
 
 
@@ -283,10 +292,10 @@ for role, x in r1_stripes:
 
 Q1_TAP_LOW = Q1_Y - 4.4
 track = {
-    "mid1p": Q1_TAP_LOW - 0.7, "mid1n": Q1_TAP_LOW - 1.3,
-    "inp": Q1_TAP_LOW - 1.9, "inn": Q1_TAP_LOW - 2.5,
-    "k1n": Q1_TAP_LOW - 3.1, "k1p": Q1_TAP_LOW - 3.7, "vdd1": Q1_TAP_LOW - 4.3,
-    "j1p": R1_Y - 10.4, "j1n": R1_Y - 11.0, "l1p": R1_Y - 11.6, "l1n": R1_Y - 12.2,
+    "mid1p": Q1_TAP_LOW - 0.7, "mid1n": Q1_TAP_LOW - 1.4,
+    "inp": Q1_TAP_LOW - 2.1, "inn": Q1_TAP_LOW - 2.8,
+    "k1n": Q1_TAP_LOW - 3.5, "k1p": Q1_TAP_LOW - 4.2, "vdd1": Q1_TAP_LOW - 4.9,
+    "j1p": R1_Y - 10.5, "j1n": R1_Y - 11.2, "l1p": R1_Y - 11.9, "l1n": R1_Y - 12.6,
 }
 for side, other in (("p", "n"), ("n", "p")):
     # series order a-b-c-d: a top to mid1, a-b at the bottom (j), b-c at the top (k),
@@ -327,6 +336,8 @@ def short(x, y, j_track, j_reach, facing):
     vline(MET2, dx, y + facing * 1.5, j_track)
     via2(dx, j_track)
     j_reach.append(dx)
+    for pad in device.pads:
+        centred(MET1, pad.center().x, pad.center().y, 0.6, pad.height())
     gate = device.pads_at(gate_side)[0]
     via1(gate.center().x, gate.center().y, across=True)
     via2(gate.center().x, gate.center().y)
@@ -349,6 +360,10 @@ stack(FAST_B_X, gate_y, 3, 4)
 # input pair cross-quads
 # column L holds A over B, column R B over A (A is the p device), with a dummy at both ends
 def quad(unit, dummy, centre_y, column_x, row_y, dummy_y, tap_y):
+    # one implant over the quad, closing the gaps between its cells
+    reach = column_x + layout.cell(unit).dbbox().height() / 2
+    height = dummy_y + layout.cell(dummy).dbbox().width() / 2
+    box(NSDM, -reach, centre_y - height, reach, centre_y + height)
     devices = {}
     for column, sign in (("L", -1), ("R", 1)):
         x = sign * column_x
@@ -456,8 +471,8 @@ for sign in (-1, 1):
 # second-stage drains to the outputs
 Q2_TAP_HIGH = Q2_Y + 3.7
 track.update({
-    "outp": Q2_TAP_HIGH + 0.7, "outn": Q2_TAP_HIGH + 1.3,
-    "vdd2": Q2_TAP_HIGH + 1.9, "k2p": Q2_TAP_HIGH + 2.5, "k2n": Q2_TAP_HIGH + 3.1,
+    "outp": Q2_TAP_HIGH + 0.7, "outn": Q2_TAP_HIGH + 1.4,
+    "vdd2": Q2_TAP_HIGH + 2.1, "k2p": Q2_TAP_HIGH + 2.8, "k2n": Q2_TAP_HIGH + 3.5,
 })
 r2_stripes, r2_upper, r2_lower = resistor_array("preamp_res2", R2_PITCH, R2_Y)
 r2_x = {}
@@ -482,7 +497,7 @@ for net, lines in out_lines.items():
 
 # second-stage load, out heads at the bottom, shorts above
 R2_TOP = r2_upper.top
-track.update({"j2p": R2_TOP + 0.6, "j2n": R2_TOP + 1.2, "l2p": R2_TOP + 1.8, "l2n": R2_TOP + 2.4})
+track.update({"j2p": R2_TOP + 0.7, "j2n": R2_TOP + 1.4, "l2p": R2_TOP + 2.1, "l2n": R2_TOP + 2.8})
 for side in "pn":
     xa, xb, xc, xd = (r2_x[side + letter][0] for letter in "abcd")
     riser(xb, r2_lower, track["k2" + side], False)
