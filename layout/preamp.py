@@ -170,7 +170,7 @@ tap_rows = [0.4, 25.3]
 SHORT1_Y = 29.4
 R1_Y = 45.6
 Q1_Y = R1_Y + 19.7
-Q2_Y = Q1_Y + 9.9
+Q2_Y = Q1_Y + 11.0
 R2_Y = Q2_Y + 23.1
 SHORT2_Y = R2_Y + 21.8
 TOP_Y = SHORT2_Y + 3.4
@@ -256,25 +256,26 @@ label(MET3, "vbn", VBN_X, max(vbn_span))
 
 
 # load arrays
-def resistor_array(name, pitch, centre_y):
+def resistor_array(name, pitch, centre_y, shorter=None, shorter_roles=()):
     stripes = []
-    cell = layout.cell(name)
-    heads = [b for b in shapes_of(name, MET1)]
-    upper = max(heads, key=lambda b: b.center().y)
-    lower = min(heads, key=lambda b: b.center().y)
     for index, role in enumerate(ORDER):
         x = (index - (len(ORDER) - 1) / 2) * pitch
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, centre_y))))
-        stripes.append((role, x))
+        cell_name = shorter if role in shorter_roles else name
+        heads = shapes_of(cell_name, MET1)
+        upper = max(heads, key=lambda b: b.center().y).moved(db.DVector(x, centre_y))
+        lower = min(heads, key=lambda b: b.center().y).moved(db.DVector(x, centre_y))
+        top.insert(db.DCellInstArray(layout.cell(cell_name).cell_index(), db.DTrans(db.DVector(x, centre_y))))
+        stripes.append((role, x, upper, lower))
     # one implant over the array, whose stripes sit closer than the implant spacing
     implant = shapes_of(name, PSDM)[0]
     span = (len(ORDER) - 1) / 2 * pitch
     box(PSDM, -span + implant.left, centre_y + implant.bottom, span + implant.right, centre_y + implant.top)
-    return stripes, upper.moved(db.DVector(0, centre_y)), lower.moved(db.DVector(0, centre_y))
+    return stripes
 
 
 def riser(x, head, track_y, upward):
     # met1 from a stripe head to its track, then up to met3
+    head = head[x][0 if upward else 1]
     edge = head.top if upward else head.bottom
     vline(MET1, x, edge, track_y, 0.26)
     stack(x, track_y, 1, 3)
@@ -285,10 +286,16 @@ def dummy_stripe(x, upper, lower, tap_y, width):
 
 
 # first-stage load, mid1 heads at the top, shorts below
-r1_stripes, r1_upper, r1_lower = resistor_array("preamp_res1", R1_PITCH, R1_Y)
+# segments b to d are shorter than the fast-mode segment a, which sets the normal-mode
+# time constant on mid1 against the wiring there without moving the fast-mode gain
+r1_stripes = resistor_array("preamp_res1", R1_PITCH, R1_Y, "preamp_res1_short",
+                            ("pb", "pc", "pd", "nb", "nc", "nd"))
 r1_x = {}
-for role, x in r1_stripes:
+r1_heads = {}
+for role, x, upper, lower in r1_stripes:
     r1_x.setdefault(role, []).append(x)
+    r1_heads[x] = (upper, lower)
+r1_upper, r1_lower = r1_heads[r1_x["pa"][0]]
 
 Q1_TAP_LOW = Q1_Y - 4.4
 track = {
@@ -301,14 +308,14 @@ for side, other in (("p", "n"), ("n", "p")):
     # series order a-b-c-d: a top to mid1, a-b at the bottom (j), b-c at the top (k),
     # c-d at the bottom (l), d top to vdd
     xa, xb, xc, xd = (r1_x[side + letter][0] for letter in "abcd")
-    riser(xb, r1_upper, track["k1" + side], True)
-    riser(xc, r1_upper, track["k1" + side], True)
+    riser(xb, r1_heads, track["k1" + side], True)
+    riser(xc, r1_heads, track["k1" + side], True)
     hline(MET3, track["k1" + side], xb, xc)
-    riser(xd, r1_upper, track["vdd1"], True)
-    riser(xa, r1_lower, track["j1" + side], False)
-    riser(xb, r1_lower, track["j1" + side], False)
-    riser(xc, r1_lower, track["l1" + side], False)
-    riser(xd, r1_lower, track["l1" + side], False)
+    riser(xd, r1_heads, track["vdd1"], True)
+    riser(xa, r1_heads, track["j1" + side], False)
+    riser(xb, r1_heads, track["j1" + side], False)
+    riser(xc, r1_heads, track["l1" + side], False)
+    riser(xd, r1_heads, track["l1" + side], False)
     hline(MET3, track["l1" + side], xc, xd)
 hline(MET3, track["vdd1"], -VDD_X, VDD_X)
 for side in (-1, 1):
@@ -387,16 +394,16 @@ def sources_of(device):
 
 
 Q1_COLUMN = 4.61
-Q2_COLUMN = 3.2
-tap_rows += [Q1_Y - 4.4, Q1_Y + 4.4, Q2_Y - 3.7, Q2_Y + 3.7]
+Q2_COLUMN = 2.82
+tap_rows += [Q1_Y - 4.4, Q1_Y + 4.4, Q2_Y - 4.4, Q2_Y + 4.4]
 q1 = quad("preamp_in1", "preamp_in1_dummy", Q1_Y, Q1_COLUMN, 1.21, 3.235,
           {"top": Q1_Y + 4.4, "bottom": Q1_Y - 4.4})
-q2 = quad("preamp_in2", "preamp_in2", Q2_Y, Q2_COLUMN, 0.815, 2.445,
-          {"top": Q2_Y + 3.7, "bottom": Q2_Y - 3.7})
+q2 = quad("preamp_in2", "preamp_in2_dummy", Q2_Y, Q2_COLUMN, 1.21, 3.235,
+          {"top": Q2_Y + 4.4, "bottom": Q2_Y - 4.4})
 
 # second-stage gate pads: outer pads of the upper row, inner pads of the lower row
-gate_x_outer = Q2_COLUMN + 2.275
-gate_x_inner = Q2_COLUMN - 2.275
+gate_x_outer = Q2_COLUMN + 1.275
+gate_x_inner = Q2_COLUMN - 1.275
 mid1_lines = {
     # net: [(x, first-stage device, second-stage device, pad side)]
     "mid1p": [(-gate_x_outer, ("L", "B"), ("L", "A"), "left"), (gate_x_inner, ("R", "B"), ("R", "A"), "left")],
@@ -455,7 +462,7 @@ for sign in (-1, 1):
 
 # second-stage sources to tail2
 for sign in (-1, 1):
-    x = sign * 3.0
+    x = sign * Q2_COLUMN
     ys = []
     for (column, role), device in q2.items():
         if (column == "L") == (sign < 0):
@@ -469,17 +476,20 @@ for sign in (-1, 1):
     vline(MET4, sign * TAIL2_X, TAIL_Y0, tail2_y + 0.2, TRACK)
 
 # second-stage drains to the outputs
-Q2_TAP_HIGH = Q2_Y + 3.7
+Q2_TAP_HIGH = Q2_Y + 4.4
 track.update({
     "outp": Q2_TAP_HIGH + 0.7, "outn": Q2_TAP_HIGH + 1.4,
     "vdd2": Q2_TAP_HIGH + 2.1, "k2p": Q2_TAP_HIGH + 2.8, "k2n": Q2_TAP_HIGH + 3.5,
 })
-r2_stripes, r2_upper, r2_lower = resistor_array("preamp_res2", R2_PITCH, R2_Y)
+r2_stripes = resistor_array("preamp_res2", R2_PITCH, R2_Y)
 r2_x = {}
-for role, x in r2_stripes:
+r2_heads = {}
+for role, x, upper, lower in r2_stripes:
     r2_x.setdefault(role, []).append(x)
-out_lines = {"outp": [(-2.0, ("L", "B")), (4.0, ("R", "B"))],
-             "outn": [(-4.0, ("L", "A")), (2.0, ("R", "A"))]}
+    r2_heads[x] = (upper, lower)
+r2_upper, r2_lower = r2_heads[r2_x["pa"][0]]
+out_lines = {"outp": [(-2.22, ("L", "B")), (3.42, ("R", "B"))],
+             "outn": [(-3.42, ("L", "A")), (2.22, ("R", "A"))]}
 for net, lines in out_lines.items():
     xs = []
     for x, key in lines:
@@ -500,14 +510,14 @@ R2_TOP = r2_upper.top
 track.update({"j2p": R2_TOP + 0.7, "j2n": R2_TOP + 1.4, "l2p": R2_TOP + 2.1, "l2n": R2_TOP + 2.8})
 for side in "pn":
     xa, xb, xc, xd = (r2_x[side + letter][0] for letter in "abcd")
-    riser(xb, r2_lower, track["k2" + side], False)
-    riser(xc, r2_lower, track["k2" + side], False)
+    riser(xb, r2_heads, track["k2" + side], False)
+    riser(xc, r2_heads, track["k2" + side], False)
     hline(MET3, track["k2" + side], xb, xc)
-    riser(xd, r2_lower, track["vdd2"], False)
-    riser(xa, r2_upper, track["j2" + side], True)
-    riser(xb, r2_upper, track["j2" + side], True)
-    riser(xc, r2_upper, track["l2" + side], True)
-    riser(xd, r2_upper, track["l2" + side], True)
+    riser(xd, r2_heads, track["vdd2"], False)
+    riser(xa, r2_heads, track["j2" + side], True)
+    riser(xb, r2_heads, track["j2" + side], True)
+    riser(xc, r2_heads, track["l2" + side], True)
+    riser(xd, r2_heads, track["l2" + side], True)
     hline(MET3, track["l2" + side], xc, xd)
 hline(MET3, track["vdd2"], -VDD_X, VDD_X)
 for side in (-1, 1):

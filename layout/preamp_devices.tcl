@@ -8,7 +8,9 @@ proc device {name generator args} {
 # input pairs, one cell per cross-quad unit
 device preamp_in1 sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 2 guard 0
 device preamp_in1_dummy sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 1 guard 0
-device preamp_in2 sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 1 guard 0
+# second-stage units share one drain between two fingers, as the schematic's ad assumes
+device preamp_in2 sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 2 guard 0
+device preamp_in2_dummy sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 0
 
 # tail units and the fast-mode gate switches
 device preamp_tail sky130_fd_pr__nfet_01v8 w 1 l 1 nf 11 guard 0
@@ -17,6 +19,7 @@ device preamp_off sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1
 
 # load segments and their fast-mode shorts
 device preamp_res1 sky130_fd_pr__res_high_po_0p69 w 0.69 l 15.5 guard 0
+device preamp_res1_short sky130_fd_pr__res_high_po_0p69 w 0.69 l 11.5 guard 0
 device preamp_res2 sky130_fd_pr__res_high_po_0p35 w 0.35 l 26.5 guard 0
 device preamp_short sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 1
 
@@ -25,8 +28,8 @@ load preamp_ptap -silent
 box values 0 0 2um 0.17um
 sky130::subconn_draw
 
-set names {preamp_in1 preamp_in1_dummy preamp_in2 preamp_tail preamp_pass
-    preamp_off preamp_res1 preamp_res2 preamp_short preamp_ptap}
+set names {preamp_in1 preamp_in1_dummy preamp_in2 preamp_in2_dummy preamp_tail preamp_pass
+    preamp_off preamp_res1 preamp_res1_short preamp_res2 preamp_short preamp_ptap}
 cellname create preamp_devices
 load preamp_devices
 select top cell
