@@ -21,7 +21,7 @@ STYLE = [
 parser = argparse.ArgumentParser(description="draw a drawn block to a png; the top cell is named as the gds file")
 parser.add_argument("gds")
 parser.add_argument("png")
-parser.add_argument("--width", type=int, default=900)
+parser.add_argument("--width", type=int, default=600)
 arguments = parser.parse_args()
 
 layout = db.Layout()
