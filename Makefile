@@ -81,7 +81,7 @@ gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
 lef: $(DRAWN:%=$(BUILD)/lef/%.lef)
 .SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds)
 
-$(BUILD)/devices/%_devices.gds: layout/%_devices.tcl
+$(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 	mkdir -p $(BUILD)/devices
 	$(MAGIC_BATCH) $< > $(BUILD)/devices/$*.log 2>&1 </dev/null
 	test -s $@

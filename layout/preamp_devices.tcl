@@ -1,9 +1,4 @@
-proc device {name generator args} {
-    load $name -silent
-    box values 0 0 0 0
-    set parameters [dict merge [sky130::${generator}_defaults] $args]
-    sky130::${generator}_draw $parameters
-}
+source layout/devices.tcl
 
 # input pairs, one cell per cross-quad unit
 device preamp_in1 sky130_fd_pr__nfet_01v8 w 8 l 0.5 nf 2 guard 0
@@ -27,16 +22,7 @@ device preamp_short sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 1
 load preamp_ptap -silent
 box values 0 0 2um 0.17um
 sky130::subconn_draw
+lappend names preamp_ptap
 
-set names {preamp_in1 preamp_in1_dummy preamp_in2 preamp_in2_dummy preamp_tail preamp_pass
-    preamp_off preamp_res1 preamp_res1_short preamp_res2 preamp_short preamp_ptap}
-cellname create preamp_devices
-load preamp_devices
-select top cell
-edit
-box values 0 0 0 0
-foreach name $names { getcell $name }
-
-file mkdir build/devices
-gds write build/devices/preamp_devices.gds
+write_devices preamp
 quit -noprompt
