@@ -477,9 +477,11 @@ for sign in (-1, 1):
 
 # second-stage drains to the outputs
 Q2_TAP_HIGH = Q2_Y + 4.4
+# the vdd track between the output tracks keeps outp and outn from facing each other, because
+# coupling between them counts twice in the second stage's differential time constant
 track.update({
-    "outp": Q2_TAP_HIGH + 0.7, "outn": Q2_TAP_HIGH + 1.4,
-    "vdd2": Q2_TAP_HIGH + 2.1, "k2p": Q2_TAP_HIGH + 2.8, "k2n": Q2_TAP_HIGH + 3.5,
+    "outp": Q2_TAP_HIGH + 0.7, "vdd2": Q2_TAP_HIGH + 1.4,
+    "outn": Q2_TAP_HIGH + 2.1, "k2p": Q2_TAP_HIGH + 2.8, "k2n": Q2_TAP_HIGH + 3.5,
 })
 r2_stripes = resistor_array("preamp_res2", R2_PITCH, R2_Y)
 r2_x = {}
