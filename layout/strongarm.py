@@ -7,6 +7,9 @@ DEVICES = "build/devices/strongarm_devices.gds"
 OUTPUT = "build/gds/strongarm.gds"
 
 NWELL = (64, 20)
+DIFF = (65, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -16,20 +19,51 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
-LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
-PITCH = 2.8
-GATE_REACH = 1.475
-LANE_PITCH = 0.8
-TRACK_WIDTH = 0.4
-RISER_WIDTH = 0.34
-RAIL_WIDTH = 0.29
-CHANNEL_MARGIN = 0.6
-BRIDGE_GAP = 1.6
-SPINE_VSS = 15.4
-SPINE_VDD = 16.4
-SPINE_WIDTH = 0.4
-EDGE = 0.6
+# columns, distance of the device centre from the axis
+CORE = 1.6
+TAIL = 0.55
+BUFFER = 3.5
+NOR = 4.7
+STRIP = 0.22
+
+# vertical met2 lines on the left half; the right half carries the mirror image
+LATCH_P = -0.9
+LATCH_N = -0.45
+DIFF_P = -2.3
+DIFF_N = -2.75
+OUTER = -5.4
+JUMPER = 0.45
+
+# rows by the bottom edge of their diffusion
+R1 = 1.0
+R2 = 4.0
+R3 = 7.1
+R4 = 8.8
+R5 = 11.35
+R6 = 13.85
+R7 = 15.35
+WELL_BOTTOM = 10.0
+PTAP_Y = 0.0
+NTAP_Y = 17.35
+
+# horizontal tracks
+INP_Y = -0.35
+INN_Y = -0.95
+DIFF_P_Y = 6.3
+DIFF_N_Y = 6.8
+BUFFER_Y = 9.85
+LINK_P_Y = 10.25
+LINK_N_Y = 10.65
+SET_Y = 11.05
+OUTN_Y = 18.15
+OUTP_Y = 18.8
+TOP = 19.2
+HALF_WIDTH = 5.65
+
+TRACK = 0.26
+TAP_PIECE = 1.02
 
 
 def snap(value):
@@ -41,7 +75,7 @@ layout.read(DEVICES)
 layout.delete_cell(layout.cell("strongarm_devices").cell_index())
 top = layout.create_cell("strongarm")
 layer = {spec: layout.layer(*spec) for spec in
-         [NWELL, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4] + list(LABEL.values())}
+         [NWELL, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4] + list(LABEL.values())}
 
 
 def box(spec, left, bottom, right, top_edge):
@@ -54,13 +88,27 @@ def centred(spec, x, y, width, height):
     box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
+def hline(spec, y, x0, x1, width=TRACK):
+    box(spec, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(spec, x, y0, y1, width=TRACK):
+    box(spec, x - width / 2, y0, x + width / 2, y1)
+
+
 def label(spec, text, x, y):
     top.shapes(layer[LABEL[spec]]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
+def mcon(x, y):
+    centred(MCON, x, y, 0.17, 0.17)
+    centred(LI, x, y, 0.17, 0.17)
+    centred(MET1, x, y, 0.35, 0.26)
+
+
 def via1(x, y):
     centred(VIA1, x, y, 0.15, 0.15)
-    centred(MET1, x, y, 0.26, 0.32)
+    centred(MET1, x, y, 0.32, 0.26)
     centred(MET2, x, y, 0.26, 0.32)
 
 
@@ -73,279 +121,278 @@ def via2(x, y):
 def via3(x, y):
     centred(VIA3, x, y, 0.2, 0.2)
     centred(MET3, x, y, 0.38, 0.38)
-    centred(MET4, x, y, RISER_WIDTH, RISER_WIDTH)
+    centred(MET4, x, y, 0.34, 0.34)
 
 
-def cell_boxes(cell, spec):
-    return [shape.dbbox() for shape in cell.shapes(layout.layer(*spec)).each() if not shape.is_text()]
+# every drawing call on the left half is repeated mirrored about the axis
+class Mirrored:
+    def __getattr__(self, name):
+        draw = globals()[name]
+
+        def both(*args, **kwargs):
+            draw(*args, **kwargs)
+            draw(*mirror_args(name, args), **kwargs)
+        return both
 
 
-# device cells
-# every cell is a one-finger device in its own guard ring, gate contact on top
-def device(name):
-    cell = layout.cell(f"strongarm_{name}")
-    metal1 = cell_boxes(cell, MET1)
-    strips = sorted((b for b in metal1 if b.height() > b.width()), key=lambda b: b.center().x)
-    pad = next(b for b in metal1 if b.height() <= b.width())
-    ring_bottom = min((b for b in cell_boxes(cell, LI) if b.width() > 1.5), key=lambda b: b.bottom)
-    return {"cell": cell, "strips": strips, "pad": pad, "ring": ring_bottom.center().y,
-            "top": cell.dbbox().top - ring_bottom.center().y,
-            "bottom": cell.dbbox().bottom - ring_bottom.center().y}
+def mirror_args(name, args):
+    args = list(args)
+    if name == "box":
+        args[1], args[3] = -args[1], -args[3]
+    elif name in ("centred", "vline"):
+        args[1] = -args[1]
+    elif name == "hline":
+        args[2], args[3] = -args[2], -args[3]
+    elif name in ("mcon", "via1", "via2", "via3", "stack"):
+        args[0] = -args[0]
+    elif name == "stub":
+        args[0], args[2] = -args[0], -args[2]
+    return args
 
 
-devices = {name: device(name) for name in
-           ("nfet_w2", "nfet_w1", "nfet_w0p5", "pfet_w2", "pfet_w1")}
+both = Mirrored()
 
 
-# floorplan, left half from the centre outwards: cell, gate, outer strip, inner strip
-# the right half is the mirror image with every p and n net exchanged, so the input pair and the
-# two cross-coupled pairs each form a cross-quad over the two rows of their kind.
-ROWS = [
-    ("vss", [("nfet_w2", "inp", "diffp", "tail"),
-             ("nfet_w0p5", "latchn", "latchp", "diffp"),
-             ("nfet_w2", "clk", "vss", "tail")]),
-    ("vss", [("nfet_w2", "inn", "diffn", "tail"),
-             ("nfet_w0p5", "latchp", "latchn", "diffn"),
-             ("nfet_w0p5", "latchp", "vss", "setp"),
-             ("nfet_w1", "setp", "vss", "outn"),
-             ("nfet_w1", "outp", "vss", "outn")]),
-    ("vdd", [("pfet_w1", "latchn", "vdd", "latchp"),
-             ("pfet_w1", "clk", "vdd", "latchp"),
-             ("pfet_w1", "clk", "vdd", "diffp")]),
-    ("vdd", [("pfet_w1", "latchp", "vdd", "latchn"),
-             ("pfet_w1", "latchp", "vdd", "setp"),
-             ("pfet_w2", "setp", "vdd", "stackn"),
-             ("pfet_w2", "outp", "outn", "stackn")]),
-]
-PAIRS = [("inp", "inn"), ("diffp", "diffn"), ("latchp", "latchn"), ("setp", "setn"),
-         ("outp", "outn"), ("stackp", "stackn")]
-SWAP = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
-
-# met4 risers joining a net's tracks across channels, placed between the drops
-# every net of a pair keeps one track and one riser on each side, so that every channel is an
-# exact mirror image, and the two halves of the net meet only in a bridge outside the channels.
-# the input nets are split too, because as whole tracks their unequal coupling to tail and the
-# latch nodes gave 0.6 mV of systematic offset. no two latch risers are neighbours, because the
-# coupling between latchp and latchn counts twice in regeneration.
-SPLIT = {"inp", "inn", "diffp", "diffn", "latchp", "latchn", "outp", "outn"}
-RISERS = {"tail": [0.0], "inp": [-0.7, 4.3], "latchp": [-3.6, 1.55], "diffp": [-2.25, 2.95],
-          "outn": [-5.05, 5.7], "setp": [-6.4], "clk": [-7.85, 7.85]}
-for net, xs in list(RISERS.items()):
-    if net in SWAP:
-        RISERS[SWAP[net]] = [-x for x in xs]
-LANE_ORDER = ["inp", "inn", "tail", "diffp", "diffn", "latchp", "latchn", "setp", "setn",
-              "stackn", "stackp", "outn", "outp", "clk"]
-LOW_BRIDGES = [["inp", "inn"]]
-HIGH_BRIDGES = [["outp", "outn"], ["latchp", "diffp", "diffn", "latchn"]]
-
-
-# placement
-# rows are aligned on the bottom side of their guard rings, which carries the row's rail
-placements = []
-for row, (rail, entries) in enumerate(ROWS):
-    for column, (name, gate, outer, inner) in enumerate(entries):
-        x = (column + 0.5) * PITCH
-        placements.append((row, -x, 1, devices[name], gate, outer, inner))
-        placements.append((row, x, -1, devices[name],
-                           SWAP.get(gate, gate), SWAP.get(outer, outer), SWAP.get(inner, inner)))
-
-
-def drops_of(row):
-    drops = []
-    for placed_row, x, side, dev, gate, outer, inner in placements:
-        if placed_row != row:
-            continue
-        pad = dev["pad"]
-        drops.append((gate, x - side * GATE_REACH, pad.center().y - dev["ring"]))
-        for strip, net in zip(dev["strips"], (outer, inner)):
-            if net != ROWS[row][0]:
-                drops.append((net, x + side * strip.center().x, strip.center().y - dev["ring"]))
-    return drops
-
-
-def segments(drops):
-    points = {}
-    for net, x, _ in drops:
-        points.setdefault(net, []).append(x)
-    found = []
-    for net, xs in points.items():
-        risers = RISERS.get(net, [])
-        if net in SPLIT:
-            for sign in (-1, 1):
-                side = [x for x in xs + risers if x * sign > 0]
-                if side:
-                    found.append((net, tuple(sorted(side))))
-        else:
-            found.append((net, tuple(sorted(xs + risers))))
-    return found
-
-
-def mirror(segment):
-    net, xs = segment
-    return SWAP.get(net, net), tuple(sorted(-x for x in xs))
-
-
-# a one-sided track shares its lane with its mirror image
-def pack(found):
-    lanes = []
-    lane_of = {}
-
-    def place(group):
-        spans = [(xs[0], xs[-1]) for _, xs in group]
-        for index, taken in enumerate(lanes):
-            if all(high + 1.0 < other_low or low - 1.0 > other_high
-                   for low, high in spans for other_low, other_high in taken):
-                break
-        else:
-            index = len(lanes)
-            lanes.append([])
-        lanes[index] += spans
-        for segment in group:
-            lane_of[segment] = index
-
-    for segment in sorted(found, key=lambda item: (LANE_ORDER.index(item[0]), item[1])):
-        if segment in lane_of:
-            continue
-        image = mirror(segment)
-        assert image in found, segment
-        _, xs = segment
-        if image == segment:
-            place([segment])
-        elif xs[-1] < 0 or xs[0] > 0:
-            place([segment, image])
-        else:
-            place([segment])
-            place([image])
-    return lane_of, len(lanes)
-
-
-# bridges, clear of the channels and between two vss lines, so that both nets of a pair see the
-# same surroundings
-shields = []
-group_top = {}
-
-
-def bridges(groups, start):
-    placed = {}
-    y = start
-    for group in groups:
-        shields.append(y)
-        for net in group:
-            y += LANE_PITCH
-            placed[net] = y
-        y += LANE_PITCH
-        shields.append(y)
-        for net in group:
-            group_top[net] = y - LANE_PITCH
-        y += BRIDGE_GAP
-    return placed, y - BRIDGE_GAP
-
-
-bridge_y, cursor = bridges(LOW_BRIDGES, EDGE + 0.2)
-cursor += BRIDGE_GAP
-rail_y = []
-channels = []
-for row, (rail, entries) in enumerate(ROWS):
-    used = [devices[name] for name, *_ in entries]
-    base = cursor - min(dev["bottom"] for dev in used)
-    rail_y.append(base)
-    drops = drops_of(row)
-    lane_of, count = pack(segments(drops))
-    first_lane = base + max(dev["top"] for dev in used) + CHANNEL_MARGIN
-    lane_y = {segment: first_lane + LANE_PITCH * index for segment, index in lane_of.items()}
-    channels.append((base, drops, lane_y))
-    cursor = first_lane + LANE_PITCH * (count - 1) + CHANNEL_MARGIN + 0.4
-
-high_bridges, cursor = bridges(HIGH_BRIDGES, cursor + BRIDGE_GAP)
-bridge_y |= high_bridges
-block_top = cursor + 0.2 + EDGE
-
-for row, x, side, dev, *_ in placements:
-    top.insert(db.DCellInstArray(dev["cell"].cell_index(),
-                                 db.DTrans(db.DTrans.M90 if side < 0 else db.DTrans.R0,
-                                           db.DVector(x, rail_y[row] - dev["ring"]))))
-
-
-# rails and ring ties
-for row, x, side, dev, gate, outer, inner in placements:
-    y = rail_y[row]
-    for dx in (-0.72, -0.36, 0.0, 0.36, 0.72):
-        centred(MCON, x + dx, y, 0.17, 0.17)
-    rail = ROWS[row][0]
-    for strip, net in zip(dev["strips"], (outer, inner)):
-        if net == rail:
-            sx = x + side * strip.center().x
-            box(MET1, sx - strip.width() / 2, y, sx + strip.width() / 2, strip.bottom - dev["ring"] + y + 0.01)
-
-for row, (rail, _) in enumerate(ROWS):
-    reach = SPINE_VSS if rail == "vss" else SPINE_VDD
-    y = rail_y[row]
-    box(MET1, -reach - 0.2, y - RAIL_WIDTH / 2, reach + 0.2, y + RAIL_WIDTH / 2)
-    for x in (-reach, reach):
-        via1(x, y)
-
-for net, x in (("vss", SPINE_VSS), ("vdd", SPINE_VDD)):
-    for side in (-1, 1):
-        box(MET2, side * x - SPINE_WIDTH / 2, 0, side * x + SPINE_WIDTH / 2, block_top)
-    label(MET2, net, -x, block_top / 2)
-
-# nwell over both pmos rows
-p_rows = [row for row, (rail, _) in enumerate(ROWS) if rail == "vdd"]
-p_cells = [(x, rail_y[row], dev) for row, x, _, dev, *_ in placements if row in p_rows]
-well_left = min(x for x, _, _ in p_cells) - 1.055 - 0.3
-well_bottom = min(y + dev["bottom"] for _, y, dev in p_cells) - 0.3
-well_top = max(y + dev["top"] for _, y, dev in p_cells) + 0.3
-box(NWELL, well_left, well_bottom, -well_left, well_top)
-
-
-# gate contacts and drops into the channel above each row
-for row, x, side, dev, gate, outer, inner in placements:
-    pad = dev["pad"]
-    y = rail_y[row] + pad.center().y - dev["ring"]
-    gx = x - side * GATE_REACH
-    box(MET1, gx, y - pad.height() / 2, x + side * pad.right, y + pad.height() / 2)
-
-riser_lanes = {}
-for base, drops, lane_y in channels:
-    for net, x, dy in drops:
-        y = base + dy
-        lane = next(lane_y[segment] for segment in lane_y if segment[0] == net and x in segment[1])
-        via1(x, y)
-        box(MET2, x - 0.13, y, x + 0.13, lane)
-        via2(x, lane)
-    for (net, xs), y in lane_y.items():
-        box(MET3, xs[0] - 0.3, y - TRACK_WIDTH / 2, xs[-1] + 0.3, y + TRACK_WIDTH / 2)
-        for x in RISERS.get(net, []):
-            if x in xs:
-                riser_lanes.setdefault((net, x), []).append(y)
-
-for net, y in bridge_y.items():
-    xs = RISERS[net]
-    box(MET3, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
-    for x in xs:
-        riser_lanes[net, x].append(y)
-
-for y in shields:
-    box(MET3, -SPINE_VSS, y - TRACK_WIDTH / 2, SPINE_VSS, y + TRACK_WIDTH / 2)
-    for x in (-SPINE_VSS, SPINE_VSS):
+def stack(x, y, high):
+    via1(x, y)
+    if high >= 3:
         via2(x, y)
 
 
-# met4 risers, ports run on to the edge that faces their neighbour
-PORT_EDGE = {"inp": 0.0, "inn": 0.0, "outp": block_top, "outn": block_top, "clk": block_top}
-for (net, x), ys in riser_lanes.items():
-    for y in ys:
-        via3(x, y)
-    low, high = min(ys) - 0.17, max(ys + [group_top.get(net, 0)]) + 0.17
-    if net in PORT_EDGE:
-        low, high = min(low, PORT_EDGE[net]), max(high, PORT_EDGE[net])
-    box(MET4, x - RISER_WIDTH / 2, low, x + RISER_WIDTH / 2, high)
-for net in ("inp", "inn"):
-    label(MET4, net, RISERS[net][0], 0.3)
-for net in ("outp", "outn", "clk"):
-    label(MET4, net, RISERS[net][0], block_top - 0.3)
+# a met1 stub from a point to a vertical met2 line
+def stub(x, y, line):
+    hline(MET1, y, x, line)
+    via1(line, y)
+
+
+# device cells: diffusion centred on its column, gate contact on top or, flipped, below
+cells = {name: layout.cell(f"strongarm_{name}") for name in
+         ("nfet_w2", "nfet_w1", "nfet_w0p5", "pfet_w2", "pfet_w1")}
+
+
+def diffusion(cell):
+    return next(s.dbbox() for s in cell.shapes(layout.layer(*DIFF)).each())
+
+
+class Device:
+    def __init__(self, name, x, bottom, pad):
+        cell = cells[name]
+        diff = diffusion(cell)
+        if pad == "top":
+            trans = db.DTrans(db.DVector(x, bottom - diff.bottom))
+        else:
+            trans = db.DTrans(db.DTrans.M0, db.DVector(x, bottom + diff.top))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.x = x
+        self.bottom = bottom
+        self.top = bottom + diff.height()
+        self.centre = (self.bottom + self.top) / 2
+        li = [trans * s.dbbox() for s in cell.shapes(layout.layer(*LI)).each()]
+        self.pad = next(b for b in li if b.width() > b.height())
+        self.pad_y = self.pad.center().y
+
+    def outer(self):
+        return self.x - STRIP if self.x < 0 else self.x + STRIP
+
+    def inner(self):
+        return self.x + STRIP if self.x < 0 else self.x - STRIP
+
+    # gate contact to met1 on both halves, moved sideways along an li stub where a strip passes
+    def gate(self, dx=0.0):
+        x, y = self.x + dx, self.pad_y
+        if dx:
+            both.box(LI, self.x, self.pad.bottom, x + 0.085 * (1 if dx > 0 else -1), self.pad.top)
+        both.mcon(x, y)
+        return x, y
+
+
+def pair(name, x, bottom, pad):
+    Device(name, -x, bottom, pad)
+    return Device(name, x, bottom, pad)
+
+
+# placement, each device with its mirror image on the right half, where every p and n net is
+# exchanged; on the left, in_a, n_a and p_a are halves of xinp, xnp and xpp, in_b, n_b and p_b
+# halves of xinn, xnn and xpn, and the tail unit half of xtail
+in_a = pair("nfet_w2", -CORE, R1, "bottom")
+tail = pair("nfet_w2", -TAIL, R1, "top")
+in_b = pair("nfet_w2", -CORE, R2, "bottom")
+n_a = pair("nfet_w0p5", -CORE, R3, "top")
+n_b = pair("nfet_w0p5", -CORE, R4, "bottom")
+nor_nb = pair("nfet_w1", -NOR, R3 - 0.25, "bottom")
+nor_na = pair("nfet_w1", -NOR, R4 - 0.25, "top")
+buffer_n = pair("nfet_w0p5", -BUFFER, R4, "top")
+p_a = pair("pfet_w1", -CORE, R5, "top")
+buffer_p = pair("pfet_w1", -BUFFER, R5, "bottom")
+nor_pa = pair("pfet_w2", -NOR, R5, "bottom")
+p_b = pair("pfet_w1", -CORE, R6, "bottom")
+diff_reset = pair("pfet_w1", -BUFFER, R6, "top")
+nor_pb = pair("pfet_w2", -NOR, R6, "top")
+latch_reset = pair("pfet_w1", -CORE, R7, "top")
+
+
+# tap rows and rails
+def tap_row(name, y):
+    cell = layout.cell(f"strongarm_{name}")
+    count = int(2 * (HALF_WIDTH - 0.35) / TAP_PIECE)
+    x = -count * TAP_PIECE / 2 + 0.01
+    for _ in range(count):
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        x += TAP_PIECE
+    reach = count * TAP_PIECE / 2
+    box(LI, -reach, y, reach, y + 0.17)
+    position = -reach + 0.2
+    while position < reach - 0.1:
+        centred(MCON, position, y + 0.085, 0.17, 0.17)
+        position += 0.4
+    hline(MET1, y + 0.085, -reach, reach, 0.3)
+    return y + 0.085
+
+
+vss_y = tap_row("ptap", PTAP_Y)
+vdd_y = tap_row("ntap", NTAP_Y)
+label(MET1, "vss", 0.0, vss_y)
+label(MET1, "vdd", 0.0, vdd_y)
+box(NWELL, -HALF_WIDTH + 0.1, WELL_BOTTOM, HALF_WIDTH - 0.1, NTAP_Y + 0.47)
+
+# implants merged over each half of the core, clear of the tap rows
+reach = NOR + 0.49
+box(NSDM, -reach, PTAP_Y + 0.8, reach, WELL_BOTTOM - 0.25)
+box(PSDM, -reach, R5 - 0.15, reach, R7 + 1.15)
+
+
+# supply strips
+both.vline(MET1, tail.inner(), vss_y, R1 + 0.1, 0.23)
+both.vline(MET1, buffer_n.inner(), vss_y, R4 + 0.1, 0.23)
+both.vline(MET1, nor_nb.inner(), vss_y, nor_na.top, 0.23)
+both.vline(MET1, p_a.outer(), R5 + 0.1, vdd_y, 0.23)
+both.vline(MET1, buffer_p.outer(), R5 + 0.1, vdd_y, 0.23)
+both.hline(MET1, R5 + 0.5, buffer_p.outer(), nor_pa.inner())
+
+
+# tail: both input rows and the tail units, joined across the axis in the empty second row
+both.vline(MET1, in_a.inner(), R1 + 0.1, R2 + 1.0, 0.23)
+both.hline(MET1, R1 + 1.0, in_a.inner(), tail.outer())
+hline(MET1, R2 + 1.0, in_b.inner(), -in_b.inner())
+
+
+# diff nodes: strips to their lines beside the core column, lines joined in the gap above r2
+for device, line in ((in_a, DIFF_P), (in_b, DIFF_N), (n_a, DIFF_P), (n_b, DIFF_N)):
+    both.stub(device.outer(), device.centre, line)
+both.stub(diff_reset.inner(), diff_reset.centre, DIFF_P)
+both.vline(MET2, DIFF_P, in_a.centre, diff_reset.centre, 0.14)
+both.vline(MET2, DIFF_N, in_b.centre, n_b.centre, 0.14)
+
+# the links swap tracks at the axis, diffp through a met2 jumper, so that each keeps the lower
+# track on its own side and the two see the same neighbours
+hline(MET1, DIFF_P_Y, DIFF_P, -JUMPER)
+via1(DIFF_P, DIFF_P_Y)
+via1(-JUMPER, DIFF_P_Y)
+hline(MET2, DIFF_P_Y, -JUMPER, 0.0)
+vline(MET2, 0.0, DIFF_P_Y, DIFF_N_Y)
+hline(MET2, DIFF_N_Y, 0.0, JUMPER)
+via1(JUMPER, DIFF_N_Y)
+hline(MET1, DIFF_N_Y, JUMPER, -DIFF_N)
+via1(-DIFF_N, DIFF_N_Y)
+hline(MET1, DIFF_N_Y, DIFF_N, 0.0)
+via1(DIFF_N, DIFF_N_Y)
+vline(MET1, 0.0, DIFF_P_Y, DIFF_N_Y)
+hline(MET1, DIFF_P_Y, 0.0, -DIFF_P)
+via1(-DIFF_P, DIFF_P_Y)
+
+
+# latch nodes: two met2 lines a side between the core column and the axis, crossed over in the
+# gap between the nmos and pmos rows, where each link runs on to its own side's buffer gate
+both.stub(n_a.inner(), n_a.centre, LATCH_P)
+both.stub(*n_a.gate(), LATCH_N)
+both.stub(n_b.inner(), n_b.centre, LATCH_N)
+both.stub(*n_b.gate(), LATCH_P)
+both.stub(p_a.inner(), p_a.centre, LATCH_P)
+both.stub(*p_a.gate(0.3), LATCH_N)
+both.stub(p_b.inner(), p_b.centre, LATCH_N)
+both.stub(*p_b.gate(0.3), LATCH_P)
+both.stub(latch_reset.inner(), latch_reset.centre, LATCH_P)
+both.vline(MET2, LATCH_P, n_a.centre, latch_reset.centre, 0.14)
+both.vline(MET2, LATCH_N, n_a.pad_y, p_b.centre, 0.14)
+
+both.box(LI, -BUFFER - 0.165, buffer_n.pad.bottom, -BUFFER + 0.165, buffer_p.pad.top)
+both.box(LI, -BUFFER, BUFFER_Y - 0.085, -BUFFER + 0.385, BUFFER_Y + 0.085)
+both.mcon(-BUFFER + 0.3, BUFFER_Y)
+both.stub(-BUFFER + 0.3, BUFFER_Y, LATCH_P)
+box(MET1, LATCH_P - 0.16, BUFFER_Y, LATCH_P + 0.16, LINK_P_Y)
+box(MET2, LATCH_P - 0.13, BUFFER_Y, LATCH_P + 0.13, LINK_P_Y)
+hline(MET1, LINK_P_Y, LATCH_P, -LATCH_N)
+via1(LATCH_P, LINK_P_Y)
+via1(-LATCH_N, LINK_P_Y)
+hline(MET1, LINK_N_Y, LATCH_N, -LATCH_P)
+via1(LATCH_N, LINK_N_Y)
+via1(-LATCH_P, LINK_N_Y)
+
+
+# buffer outputs to the nor gates beside them
+both.vline(MET1, buffer_n.outer(), buffer_n.top - 0.1, SET_Y + 0.1, 0.23)
+both.hline(MET1, SET_Y, -NOR, buffer_p.inner() + 0.115)
+both.vline(MET1, buffer_p.inner(), SET_Y - 0.1, buffer_p.bottom + 0.1, 0.23)
+both.box(LI, -NOR - 0.165, nor_na.pad.bottom, -NOR + 0.165, nor_pa.pad.top)
+both.mcon(-NOR, SET_Y)
+
+
+# sr latch: nmos drains up to the series pmos on met2, stack node between the pmos
+both.vline(MET1, nor_nb.outer(), nor_nb.bottom + 0.1, nor_na.top - 0.1, 0.23)
+both.vline(MET1, nor_pa.outer(), nor_pa.top - 0.1, nor_pb.bottom + 0.1, 0.23)
+both.via1(nor_na.outer(), nor_na.top - 0.2)
+both.vline(MET2, nor_na.outer(), nor_na.top - 0.2, nor_pb.top - 0.1, 0.26)
+both.hline(MET2, nor_pb.top - 0.1, nor_na.outer(), nor_pb.inner(), 0.26)
+both.via1(nor_pb.inner(), nor_pb.top - 0.1)
+both.stub(*nor_nb.gate(-STRIP), OUTER)
+both.stub(*nor_pb.gate(-STRIP), OUTER)
+
+# outputs cross over above the vdd row
+vline(MET2, nor_pb.inner(), nor_pb.top - 0.1, OUTN_Y, 0.26)
+vline(MET2, -nor_pb.inner(), nor_pb.top - 0.1, OUTP_Y, 0.26)
+vline(MET2, OUTER, nor_nb.pad_y, OUTP_Y, 0.26)
+vline(MET2, -OUTER, nor_nb.pad_y, OUTN_Y, 0.26)
+for x, y in ((nor_pb.inner(), OUTN_Y), (-OUTER, OUTN_Y), (-nor_pb.inner(), OUTP_Y), (OUTER, OUTP_Y)):
+    via2(x, y)
+hline(MET3, OUTN_Y, nor_pb.inner(), -OUTER, 0.33)
+hline(MET3, OUTP_Y, OUTER, -nor_pb.inner(), 0.33)
+label(MET3, "outn", 0.0, OUTN_Y)
+label(MET3, "outp", 0.0, OUTP_Y)
+
+
+# inputs: met3 drops from the gates to met2 tracks along the bottom edge
+inp_x, inp_y = in_a.gate(0.35)
+inn_x, inn_y = in_b.gate(-0.3)
+both.stack(inp_x, inp_y, 3)
+both.stack(inn_x, inn_y, 3)
+vline(MET3, inp_x, INP_Y, inp_y, 0.33)
+vline(MET3, -inp_x, INN_Y, inp_y, 0.33)
+vline(MET3, inn_x, INN_Y, inn_y, 0.33)
+vline(MET3, -inn_x, INP_Y, inn_y, 0.33)
+for x, y in ((inp_x, INP_Y), (-inn_x, INP_Y), (inn_x, INN_Y), (-inp_x, INN_Y)):
+    via2(x, y)
+hline(MET2, INP_Y, inp_x, -inn_x, 0.3)
+hline(MET2, INN_Y, inn_x, -inp_x, 0.3)
+label(MET2, "inp", 0.0, INP_Y)
+label(MET2, "inn", 0.0, INN_Y)
+
+
+# clock: met3 up the axis, met4 on to the top edge
+tail_x, tail_y = tail.gate()
+hline(MET1, tail_y, tail_x, -tail_x)
+stack(0.0, tail_y, 3)
+reset_x, reset_y = diff_reset.gate(0.3)
+both.stack(reset_x, reset_y, 3)
+hline(MET3, reset_y, reset_x, -reset_x, 0.33)
+latch_x, latch_y = latch_reset.gate(0.3)
+both.stack(latch_x, latch_y, 3)
+hline(MET3, latch_y, latch_x, -latch_x, 0.33)
+vline(MET3, 0.0, tail_y, latch_y, 0.33)
+via3(0.0, latch_y)
+vline(MET4, 0.0, latch_y, TOP, 0.34)
+label(MET4, "clk", 0.0, TOP - 0.2)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
-width = 2 * (SPINE_VDD + SPINE_WIDTH / 2)
-print(f"{OUTPUT}: {width:.2f} x {block_top:.2f} um", file=sys.stderr)
+extent = top.dbbox()
+print(f"{OUTPUT}: {extent.width():.2f} x {extent.height():.2f} um", file=sys.stderr)

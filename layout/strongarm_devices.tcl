@@ -1,12 +1,31 @@
 source layout/devices.tcl
 
-# one-finger devices with their own guard ring and the gate contact on top only, so that the
-# source can drop to the ring below
+# one-finger devices without guard rings; the gate contact stops at li, so that met1 strips can
+# pass it on their way to the next row
 set fets {n 2   n 1   n 0.5   p 2   p 1}
 foreach {type width} $fets {
     set name [string map {. p} strongarm_${type}fet_w${width}]
-    device $name sky130_fd_pr__${type}fet_01v8 w $width l 0.15 nf 1 guard 1 topc 1 botc 0
+    device $name sky130_fd_pr__${type}fet_01v8 w $width l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0
 }
+
+# tap pieces, laid end to end along the tap rows
+load strongarm_ptap -silent
+box values 0 0 1um 0.17um
+sky130::subconn_draw
+lappend names strongarm_ptap
+
+load strongarm_ntap -silent
+box values 0 0 1um 0.17um
+paint nsc
+box grow e 0.08um
+box grow w 0.08um
+paint li
+box grow e 0.04um
+box grow w 0.04um
+paint nsd
+box values -0.3um -0.3um 1.3um 0.47um
+paint nwell
+lappend names strongarm_ntap
 
 write_devices strongarm
 quit -noprompt
