@@ -214,9 +214,9 @@ def pair(name, x, bottom, pad):
 # placement, each device with its mirror image on the right half, where every p and n net is
 # exchanged; on the left, in_a, n_a and p_a are halves of xinp, xnp and xpp, in_b, n_b and p_b
 # halves of xinn, xnn and xpn, and the tail unit half of xtail
-in_a = pair("nfet_w2", -CORE, R1, "bottom")
+in_a = pair("nfet_w1", -CORE, R1, "bottom")
 tail = pair("nfet_w2", -TAIL, R1, "top")
-in_b = pair("nfet_w2", -CORE, R2, "bottom")
+in_b = pair("nfet_w1", -CORE, R2, "bottom")
 n_a = pair("nfet_w0p5", -CORE, R3, "top")
 n_b = pair("nfet_w0p5", -CORE, R4, "bottom")
 nor_nb = pair("nfet_w1", -NOR, R3 - 0.25, "bottom")
