@@ -3,22 +3,12 @@ import sys
 
 import klayout.db as db
 
+from drawing import (
+    CAPM, LI, MCON, MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4, Drawing, snap
+)
+
 DEVICES = "build/devices/cdac_devices.gds"
 OUTPUT = "build/gds/cdac.gds"
-
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-VIA4 = (71, 44)
-MET5 = (72, 20)
-CAPM = (89, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 PITCH_X = 11.2
 PITCH_Y = 11.3
@@ -35,28 +25,9 @@ Y_CLEARANCE = 2.0
 Y_FAR = 3.0
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-layout = db.Layout()
-layout.read(DEVICES)
-layout.delete_cell(layout.cell("cdac_devices").cell_index())
-top = layout.create_cell("cdac")
-layer = {spec: layout.layer(*spec) for spec in
-         [LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, VIA4, MET5, CAPM] + list(LABEL.values())}
-
-
-def box(spec, left, bottom, right, top_edge):
-    top.shapes(layer[spec]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top_edge)))
-
-
-def centred(spec, x, y, width, height):
-    box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def label(spec, text, x, y):
-    top.shapes(layer[LABEL[spec]]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+drawing = Drawing(DEVICES, "cdac")
+layout, top = drawing.layout, drawing.top
+box, centred, label, cell_boxes = drawing.box, drawing.centred, drawing.label, drawing.cell_boxes
 
 
 def via1(x, y):
@@ -79,10 +50,6 @@ def via3(x, y):
 
 def via4(x, y):
     centred(VIA4, x, y, 0.8, 0.8)
-
-
-def cell_boxes(cell, spec):
-    return [shape.dbbox() for shape in cell.shapes(layout.layer(*spec)).each() if not shape.is_text()]
 
 
 # capacitor cells
@@ -422,7 +389,7 @@ shield = core - keep_out(Y_FAR) - lsb_group
 bridge_cell = db.DBox(bx - PITCH_X / 2, by - PITCH_Y / 2 - 0.3, bx + PITCH_X / 2, by + PITCH_Y - half + 0.5)
 shield += db.Region(itype(bridge_cell)) - keep_out(Y_CLEARANCE)
 shield.merge()
-top.shapes(layer[MET4]).insert(shield)
+top.shapes(drawing.layer(MET4)).insert(shield)
 
 
 # met5 straps

@@ -3,21 +3,10 @@ import sys
 
 import klayout.db as db
 
+from drawing import LI, MCON, MET1, MET2, MET3, MET4, NSDM, PSDM, VIA1, VIA2, VIA3, Drawing
+
 DEVICES = "build/devices/preamp_devices.gds"
 OUTPUT = "build/gds/preamp.gds"
-
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # side lines on met4, distance from the axis
 TAIL1_X = 9.0
@@ -33,25 +22,9 @@ SIGNAL = 0.2
 TRACK = 0.3
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-layout = db.Layout()
-layout.read(DEVICES)
-layout.delete_cell(layout.cell("preamp_devices").cell_index())
-top = layout.create_cell("preamp")
-layer = {spec: layout.layer(*spec) for spec in
-         [LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, NSDM, PSDM] + list(LABEL.values())}
-
-
-def box(spec, left, bottom, right, top_edge):
-    top.shapes(layer[spec]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top_edge)))
-
-
-def centred(spec, x, y, width, height):
-    x, y = snap(x), snap(y)
-    box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+drawing = Drawing(DEVICES, "preamp")
+layout, top = drawing.layout, drawing.top
+box, centred, label = drawing.box, drawing.centred, drawing.label
 
 
 def vline(spec, x, y0, y1, width=SIGNAL):
@@ -60,10 +33,6 @@ def vline(spec, x, y0, y1, width=SIGNAL):
 
 def hline(spec, y, x0, x1, width=TRACK):
     box(spec, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
-
-
-def label(spec, text, x, y):
-    top.shapes(layer[LABEL[spec]]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
 def via1(x, y, across=False):

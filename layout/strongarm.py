@@ -3,23 +3,12 @@ import sys
 
 import klayout.db as db
 
+from drawing import (
+    DIFF, LI, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, VIA1, VIA2, VIA3, Drawing
+)
+
 DEVICES = "build/devices/strongarm_devices.gds"
 OUTPUT = "build/gds/strongarm.gds"
-
-NWELL = (64, 20)
-DIFF = (65, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # columns, distance of the device centre from the axis
 CORE = 1.6
@@ -66,26 +55,9 @@ TRACK = 0.26
 TAP_PIECE = 1.02
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-layout = db.Layout()
-layout.read(DEVICES)
-layout.delete_cell(layout.cell("strongarm_devices").cell_index())
-top = layout.create_cell("strongarm")
-layer = {spec: layout.layer(*spec) for spec in
-         [NWELL, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4] + list(LABEL.values())}
-
-
-def box(spec, left, bottom, right, top_edge):
-    left, right = min(left, right), max(left, right)
-    bottom, top_edge = min(bottom, top_edge), max(bottom, top_edge)
-    top.shapes(layer[spec]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top_edge)))
-
-
-def centred(spec, x, y, width, height):
-    box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+drawing = Drawing(DEVICES, "strongarm")
+layout, top = drawing.layout, drawing.top
+box, centred, label = drawing.box, drawing.centred, drawing.label
 
 
 def hline(spec, y, x0, x1, width=TRACK):
@@ -94,10 +66,6 @@ def hline(spec, y, x0, x1, width=TRACK):
 
 def vline(spec, x, y0, y1, width=TRACK):
     box(spec, x - width / 2, y0, x + width / 2, y1)
-
-
-def label(spec, text, x, y):
-    top.shapes(layer[LABEL[spec]]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
 def mcon(x, y):

@@ -3,18 +3,10 @@ import sys
 
 import klayout.db as db
 
+from drawing import LI, MCON, MET1, MET2, NSDM, NWELL, POLY, VIA1, Drawing
+
 DEVICES = "build/devices/tgate_devices.gds"
 OUTPUT = "build/gds/tgate.gds"
-
-NWELL = (64, 20)
-NSDM = (93, 44)
-POLY = (66, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
 # the nwell and the rails run to both side edges, so units abut at this pitch and share them
 WIDTH = 4.9
@@ -23,38 +15,15 @@ PFET_Y = 3.725
 RAIL = 0.26
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-layout = db.Layout()
-layout.read(DEVICES)
-layout.delete_cell(layout.cell("tgate_devices").cell_index())
-top = layout.create_cell("tgate")
-layer = {spec: layout.layer(*spec) for spec in
-         [NWELL, NSDM, POLY, LI, MCON, MET1, VIA1, MET2] + list(LABEL.values())}
-
-
-def box(spec, left, bottom, right, top_edge):
-    top.shapes(layer[spec]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top_edge)))
-
-
-def centred(spec, x, y, width, height):
-    box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def label(spec, text, x, y):
-    top.shapes(layer[LABEL[spec]]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+drawing = Drawing(DEVICES, "tgate")
+layout, top = drawing.layout, drawing.top
+box, centred, label, cell_boxes = drawing.box, drawing.centred, drawing.label, drawing.cell_boxes
 
 
 def via1(x, y, pad=(0.26, 0.32)):
     centred(VIA1, x, y, 0.15, 0.15)
     centred(MET1, x, y, *pad)
     centred(MET2, x, y, *pad)
-
-
-def cell_boxes(cell, spec):
-    return [shape.dbbox() for shape in cell.shapes(layout.layer(*spec)).each() if not shape.is_text()]
 
 
 def place(name, y):
