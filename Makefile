@@ -86,7 +86,7 @@ $(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 	$(MAGIC_BATCH) $< > $(BUILD)/devices/$*.log 2>&1 </dev/null
 	test -s $@
 
-$(BUILD)/gds/%.gds: layout/%.py $(BUILD)/devices/%_devices.gds
+$(BUILD)/gds/%.gds: layout/%.py layout/drawing.py $(BUILD)/devices/%_devices.gds
 	$(PYTHON_EXE) $<
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
