@@ -44,9 +44,14 @@ convert: all $(VENV)/ready
 pytest: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
-# every configuration, then the open items
+# every configuration, then the open items. The converter's run takes most of the time, so the
+# drawn blocks' own configurations run beside it on two cores and its log follows theirs.
+BLOCK_CONFIGS := $(filter-out signoff/sar10.toml,$(CONFIGS))
 signoff: all $(VENV)/ready
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p $(BUILD)/logs; status=0; \
+	signoff run signoff/sar10.toml > $(BUILD)/logs/sar10.log 2>&1 & converter=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 2 || status=1; done; \
+	wait $$converter || status=1; cat $(BUILD)/logs/sar10.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff

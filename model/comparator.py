@@ -9,10 +9,10 @@ plus a random part drawn once per converter.
 
 from dataclasses import dataclass
 
-# sigma of offset_mv in the 30-sample mismatch run of benches/comp_offset.sp at tt on the
-# schematic in the normal mode (-4.41 to +4.67 mV at mean plus and minus three sigma), typed in
-# because a corner run has no mismatch
-OFFSET_SIGMA = 1.51e-3
+# sigma of offset_mv in the 30-sample mismatch run of benches/comp_offset.sp at tt with the
+# drawn preamplifier and latch extracted, in the normal mode (-6.54 to +6.28 mV at mean plus and
+# minus three sigma), typed in because a corner run has no mismatch
+OFFSET_SIGMA = 2.14e-3
 
 NOISE_NAMES = ("input_noise_uv",)
 OFFSET_NAMES = ("offset_mv",)

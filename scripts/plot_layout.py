@@ -21,7 +21,7 @@ STYLE = [
 parser = argparse.ArgumentParser(description="draw a drawn block to a png; the top cell is named as the gds file")
 parser.add_argument("gds")
 parser.add_argument("png")
-parser.add_argument("--width", type=int, default=600)
+parser.add_argument("--size", type=int, default=700, help="pixels along the longer side")
 arguments = parser.parse_args()
 
 layout = db.Layout()
@@ -48,5 +48,5 @@ for (number, datatype), name, colour, dither in STYLE:
 view.zoom_fit()
 
 box = layout.cell(top_name).dbbox()
-height = int(arguments.width * box.height() / box.width())
-view.save_image(arguments.png, arguments.width, height)
+scale = arguments.size / max(box.width(), box.height())
+view.save_image(arguments.png, int(box.width() * scale), int(box.height() * scale))

@@ -33,7 +33,7 @@ def convert_plot(table_path, output, vdd, frequency):
     lower.stem(times * 1e6, codes - fitted)
     lower.set_ylabel("error (LSB)")
     lower.set_xlabel("time of valid (us)")
-    figure.suptitle("convert, tt, extracted core: -1 dBFS 100 kHz at 1 MS/s", fontsize=9)
+    figure.suptitle("convert, tt, drawn blocks extracted: -1 dBFS 100 kHz at 1 MS/s", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
@@ -49,7 +49,7 @@ def sampling_plot(logs, output):
         axes.plot([LEVELS[key] for key in keys], [float(values[key]) for key in keys], "o-", label=corner)
     axes.set_xlabel("input level a side (V)")
     axes.set_ylabel("time constant (ns)")
-    axes.set_title("sampling, extracted core", fontsize=9)
+    axes.set_title("sampling, drawn blocks extracted", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
