@@ -77,7 +77,7 @@ Modes
 -----
 
 pd and fast change only while the converter is in power-down or in reset. Power is the supply
-power with the logic as kit-cell transistors, extracted core, tt.
+power with the logic as kit-cell transistors and the four drawn blocks extracted, tt.
 
 .. list-table::
    :header-rows: 1
@@ -92,19 +92,19 @@ power with the logic as kit-cell transistors, extracted core, tt.
      - 0
      - normal, 1 MS/s
      - 14 MHz
-     - 75.8 uW
+     - 77.0 uW
      - power
    * - 0
      - 1
      - fast, 2 MS/s
      - 28 MHz
-     - 211.5 uW
+     - 213.7 uW
      - power_fast
    * - 1
      - x
      - power-down
      - may stop
-     - 0.008 uA (0.036 uA at ss_hot)
+     - 0.010 uA (0.037 uA at ss_hot)
      - pd_current
 
 pd takes effect without a clock. A conversion in progress is abandoned, valid stays low and
@@ -164,9 +164,12 @@ Performance
 -----------
 
 Every figure below comes from ``signoff sim`` runs of this revision, one testbench at one corner
-at a time, and ``.ci/run`` repeats them in ``signoff run``. "Extracted" means that the cdac is
-the drawn core's extracted netlist (capacitance only, both sides) while every other analog block
-is its schematic with junction areas and estimated wire loads. The code testbenches run the SAR
+at a time, and ``.ci/run`` repeats them in ``signoff run``. "Extracted" means that the cdac
+(both sides), the preamplifier, the latch and every switch unit are their drawn layouts'
+extracted netlists (capacitance only), while the bias, the Y switches and the logic-to-analog
+buffers are schematics with junction areas, and the top-level wires carry estimated loads
+(doc/layout.rst). The bias is not drawn, so bias_startup runs on its schematic. The code
+testbenches run the SAR
 logic in d_cosim (Verilator), and the power, power_fast and pd_current testbenches run the
 synthesised logic as kit-cell transistors. Every testbench runs in the normal mode with pd low,
 except fast_codes and power_fast (fast mode at 28 MHz) and the runs of pd_wake and
@@ -186,7 +189,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - Testbench
    * - convert
      - at most 1 LSB
-     - 0.32 LSB, largest code error against the fitted sine
+     - 0.31 LSB, largest code error against the fitted sine
      - tt
      - extracted
      - convert
@@ -222,37 +225,37 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - recovery_codes
    * - power
      - at most 400 uW
-     - 75.8 uW in the normal mode
+     - 77.0 uW in the normal mode
      - tt
      - extracted, logic as transistors
      - power
    * - normal-mode power (project's goal)
      - at most 80 uW
-     - 75.8 uW
+     - 77.0 uW
      - tt
      - extracted, logic as transistors
      - power
    * - power_fast (reported)
      - none
-     - 211.5 uW in the fast mode at 2 MS/s
+     - 213.7 uW in the fast mode at 2 MS/s
      - tt
      - extracted, logic as transistors
      - power_fast
    * - reference_charge (reported)
      - none
-     - 14.1 pC a conversion from VREFP (14.2 pC into VREFN), 13.1 pC in the fast mode
+     - 14.2 pC a conversion from VREFP (14.3 pC into VREFN), 13.2 pC in the fast mode
      - tt
      - extracted
      - power, power_fast
    * - pd_supply (project's own)
      - at most 1 uA
-     - 0.008 uA
+     - 0.010 uA
      - tt
      - extracted, logic as transistors
      - pd_current
    * - pd_supply_hot (reported)
      - none
-     - 0.036 uA
+     - 0.037 uA
      - ss_hot
      - extracted, logic as transistors
      - pd_current
@@ -282,39 +285,39 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - bias_startup
    * - comp_delay
      - at most 30 ns at 0.9 mV
-     - 0.42 ns (ss_cold) and 0.64 ns (ss_hot)
+     - 1.04 ns (ss_cold) and 1.03 ns (ss_hot)
      - ss_hot, ss_cold
-     - schematic
+     - extracted
      - comp_delay
    * - comp_offset
      - within 10 mV at mean plus and minus 3 sigma
-     - -4.41 to +4.66 mV (sigma 1.51 mV)
+     - -6.54 to +6.28 mV (sigma 2.14 mV)
      - tt, 30 samples
-     - schematic
+     - extracted
      - comp_offset
    * - comp_noise
      - at most 400 uV rms
-     - 201 to 273 uV rms (ss_hot), an estimate from .noise
+     - 161 to 245 uV rms (ss_hot), an estimate from .noise
      - all four
-     - schematic
+     - extracted
      - comp_noise
    * - stage_tau (project's own)
      - at most 2.6 ns
-     - 1.72 to 2.47 ns (ss_hot), first stage, normal mode
+     - 1.88 to 2.56 ns (ss_cold), second stage, normal mode
      - all four
-     - schematic
+     - extracted
      - comp_noise
    * - preamp_gain (project's own)
      - 20 to 60
-     - 29.8 (ss_cold) to 38.1 (ff_cold), normal mode
+     - 20.9 (ss_cold) to 36.0 (ff_cold), normal mode
      - all four
-     - schematic
+     - extracted
      - comp_noise
    * - preamp_gain_fast (project's own)
      - 20 to 40
-     - 24.6 (ss_cold) to 29.2 (ff_cold), fast mode
+     - 21.0 (ss_cold) to 32.8 (ff_cold), fast mode
      - all four
-     - schematic
+     - extracted
      - comp_noise
    * - dnl
      - at most 0.6 LSB
@@ -336,7 +339,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - model
    * - sndr
      - at least 56 dB
-     - 59.76 dB (ss_hot) to 60.19 dB (ff_cold), worst of 32 draws
+     - 59.94 dB (ss_hot) to 60.42 dB (ff_cold), worst of 32 draws
      - all four
      - model
      - model
@@ -388,19 +391,50 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - all four
      - extracted
      - cdac_weights
+   * - comp_offset (preamp)
+     - within 10 mV at mean plus and minus 3 sigma
+     - -7.10 to +6.49 mV
+     - tt, 30 samples
+     - extracted preamplifier
+     - comp_offset
+   * - comp_delay (strongarm)
+     - at most 30 ns at 0.9 mV
+     - 0.96 ns (ss_cold) and 1.26 ns (ss_hot)
+     - ss_hot, ss_cold
+     - extracted latch
+     - comp_delay
+   * - sampling_tau (tgate)
+     - at most 7 ns at mid-scale
+     - 1.16 (ff_cold) to 3.62 ns (ss_cold)
+     - all four
+     - extracted switch unit
+     - sampling
 
-The drawn core passes DRC in KLayout and Magic and LVS against spice/cdac.spice
-(``signoff run signoff/cdac.toml``). Six planted faults are caught: a unit of bit 8 wired to
-bit 7 in the layout (LVS), an open start-up branch in the bias and a start-up sense device on the
-wrong node, which keeps the bias off after power-down (both bias_startup), a PMOS of the
-transmission gate typed 1 um wide (the model's sndr), a result register that stores the code
-before the last decision and a wake-up without its count (both logic_bench).
+The last four rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
+preamp.toml, strongarm.toml and tgate.toml). Each simulates its block extracted and every other
+block on its schematic, so their figures differ a little from the converter's rows above, which
+simulate all four drawn blocks extracted. Every drawn block passes DRC in KLayout and Magic, LVS
+against its schematic and signoff's check of its LEF abstract.
+
+The comparator's systematic offset (comp_offset at each corner without mismatch, the latch on its
+schematic) is 0.09 mV at tt, ss_cold and ff_cold and 0.03 mV at ss_hot with the preamplifier
+extracted (the comp_offset_systematic row of signoff/preamp.toml), against 0.03 mV at every
+corner with it on its schematic (``signoff sim signoff/preamp.toml comp_offset --samples 0
+--schematic``). The bisection resolves 0.06 mV, so the drawing moves the systematic offset by one
+step at most.
+
+Seven planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger
+of the preamplifier's first-stage cross-quad with its drain on the other side (both LVS), a PMOS
+of the switch unit typed 1 um wide in its schematic (LVS against the drawn unit), an open
+start-up branch in the bias and a start-up sense device on the wrong node, which keeps the bias
+off after power-down (both bias_startup), a result register that stores the code before the last
+decision and a wake-up without its count (both logic_bench).
 
 The model's SNDR is set by quantization. At the worst draw of each corner, leaving out the
-comparator and kT/C noise raises it by 0.7 to 1.1 dB, and leaving out the mismatch, the random
-offset or the tracking error by at most 0.25 dB each. The comparator's input noise is 201 to
-273 uV rms in the normal mode and kT/C on the top plates 35 to 45 uV rms. The third harmonic is
-at most -75.3 dBc (ss_cold, where the tracking time constant spreads most).
+comparator and kT/C noise raises it by 0.5 to 1.0 dB, and leaving out the mismatch, the random
+offset or the tracking error by at most 0.2 dB each. The comparator's input noise is 161 to
+245 uV rms in the normal mode and kT/C on the top plates 35 to 45 uV rms. The third harmonic is
+at most -75.5 dBc (ss_cold, where the tracking time constant spreads most).
 
 The model leaves out one difference from the transistors, the sampling instant. The model
 samples at the clock edge, and the transistors about 0.4 to 0.5 ns later, when the top-plate
@@ -419,7 +453,7 @@ one LSB, without any error between them (doc/model.rst).
 
 The model's spectrum and its DNL and INL are those of the worst draw at ss_hot, the corner of the
 lowest SNDR. The DNL and INL come from the code-density test on 2^20 samples of the same draw
-without noise, and stay within 0.11 LSB.
+without noise, and stay within 0.10 LSB.
 
 .. image:: plots/convert_tt.png
    :width: 60 %
@@ -428,10 +462,10 @@ without noise, and stay within 0.11 LSB.
    :width: 60 %
 
 The convert testbench converts 16 samples of a -1 dBFS 100 kHz sine back to back at tt, and every
-code lies within 0.32 LSB of the fitted sine. The input time constant (source, input switch and
-half the top-plate short) is at most 3.74 ns at mid-scale (ss_cold), and its spread
-2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) is 0.28 ns at tt, 0.71 ns at ss_hot, 1.94 ns at ss_cold
-and 0.05 ns at ff_cold.
+code lies within 0.31 LSB of the fitted sine. The input time constant (source, input switch and
+half the top-plate short, switch units and core extracted) is at most 3.89 ns at mid-scale
+(ss_cold), and its spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) is 0.33 ns at tt, 0.80 ns at
+ss_hot, 1.99 ns at ss_cold and 0.04 ns at ff_cold.
 
 The plots are generated by ``make plots`` (scripts/plots.py and scripts/model_plots.py, from
 ``signoff sim`` runs of convert at tt, sampling at every corner and the model at ss_hot) and
@@ -443,12 +477,40 @@ Area and reference charge
 .. image:: plots/cdac_layout.png
    :width: 45 %
 
-The drawn core of one side is 112.8 x 154.5 um (0.0175 mm2), so both sides take 0.035 mm2. The
-routed SAR logic has 244 cells in a core of 7,727 um2 (die 98.9 x 98.9 um). The switches, the
-preamplifier, the latch and the bias are not drawn yet, so the converter's area is not known.
-Its budget is about 0.06 mm2.
+.. list-table::
+   :header-rows: 1
 
-The references give 14.1 pC a conversion (power testbench at tt), which is 14.1 uA at 1 MS/s.
+   * - Block
+     - Size
+     - Instances
+     - Area
+   * - cdac core
+     - 112.8 x 154.5 um
+     - 2
+     - 34,908 um2
+   * - preamplifier
+     - 27.6 x 129.2 um
+     - 1
+     - 3,565 um2
+   * - StrongARM latch
+     - 11.1 x 20.3 um
+     - 1
+     - 226 um2
+   * - switch unit
+     - 4.9 x 7.2 um
+     - 28
+     - 981 um2
+   * - routed SAR logic (die)
+     - 98.9 x 98.9 um
+     - 1
+     - 9,781 um2
+
+The drawn blocks and the routed logic take 0.049 mm2 (areas from ``signoff run`` of each
+configuration and from the logic flow). The bias and the converter's top level are not drawn yet,
+so the converter's area is not known. Its budget is about 0.06 mm2. Floorplans and matching of
+the drawn blocks are in doc/layout.rst.
+
+The references give 14.2 pC a conversion (power testbench at tt), which is 14.2 uA at 1 MS/s.
 A reference that serves 16 channels must therefore supply about 0.23 mA, with the switching
 transients of every channel at the same clock edges.
 
@@ -468,9 +530,9 @@ Switch headroom
    nfet_01v8_lvt and pfet_01v8_lvt. The input gates keep their PMOS well at VREFP to hold the
    body effect down. The top-plate and short switches have theirs at VDD, because at an input
    common mode of 0.8 V the top plate rises above VREFP, where a well at VREFP would take charge
-   from it. The sampling time constant is then at most 3.74 ns at mid-scale and its spread
-   2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) at most 1.94 ns, both at ss_cold (sampling
-   testbench, extracted core).
+   from it. The sampling time constant is then at most 3.89 ns at mid-scale and its spread
+   2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) at most 1.99 ns, both at ss_cold (sampling
+   testbench, switch units and core extracted).
 
 Bridge value
    The original sampled on its 8-bit main DAC and reached the sub-DAC through one termination

@@ -113,6 +113,15 @@ over the LSB units and leaves at the side of the LSB group. X and Y metal never 
 The LSB group has no shield, because its channels carry LSB routes only, whose coupling to Y
 reaches X divided by 32, and a shield there raised Cpy above 80 fF.
 
+The preamplifier (27.6 x 129.2 um), the latch (11.1 x 20.3 um) and the switch unit
+(4.9 x 7.2 um) are drawn too (doc/layout.rst). The preamplifier and the latch are each mirrored
+about a vertical axis, with their input pairs as cross-quads. The switch units abut in banks at
+a 4.9 um pitch. The converter's top level, the bias and the placement of the blocks are not drawn
+yet. The wire from the preamplifier's output taps to the latch's inputs carries no estimate in
+spice/sar10.spice, so it assumes the latch placed against those taps. stage_tau holds with
+0.04 ns to spare at ss_cold, about 0.3 fF on each output, so that wire must stay that short or
+the second stage's load must fall first.
+
 Input common mode
 -----------------
 
@@ -158,12 +167,15 @@ Comparator and bias
 
 The preamplifier has two resistively loaded stages with NMOS input pairs, 32/0.5 um in the first
 stage and 8/0.5 um in the second. Each tail is four nfet_01v8 units of 11/1 um (eleven fingers),
-mirrored from vbn at about 10 uA each. Each load is a string of four equal res_high_po segments,
-0.69 x 15.5 um (7.8 kohm) in the first stage and 0.35 x 26.5 um (27.4 kohm) in the second. The
-second stage takes most of the drop, because the first stage's output carries the second pair's
-Miller capacitance and sets the time constant. The StrongARM latch drives one equal inverter
-from each of its nodes, and those set a NOR SR latch that holds the decision while latch_clk is
-low.
+mirrored from vbn at about 10 uA each. Each load is a string of four res_high_po segments. In the
+first stage the segment at the output is 0.69 x 15.5 um (7.8 kohm), the fast mode's whole load,
+and the three that the normal mode adds are 0.69 x 11.5 um, shorter than the first because the
+drawn first-stage nodes carry about 12 fF of wiring. In the second stage all four are
+0.35 x 26.5 um (27.4 kohm). The second stage takes most of the drop, because the first stage's
+output carries the second pair's Miller capacitance. The StrongARM latch has a 2/0.15 um input
+pair, small because it loads the second stage's 110 kohm output, and drives one equal inverter
+from each of its nodes. The inverters set a NOR SR latch that holds the decision while latch_clk
+is low.
 
 The bias is a beta multiplier (K = 4) on a res_high_po_1p41 resistor of 140 um with low-Vt PMOS
 mirrors of 1 uA units. Each core branch carries about 1.9 uA, and three mirror units feed a
@@ -207,9 +219,11 @@ A resistively loaded stage has a gain of (gm/Id) Id R, which the drop across the
 its time constant R C grows as the current falls. The normal mode therefore runs one tail unit a
 stage on four load segments in series, and the fast mode switches in the other three units and
 shorts the three outer segments with a pfet_01v8 4/0.15 um at their supply end (about 1 kohm at
-ss). Both modes keep the same drop and about the same output common mode. The preamplifier draws
-20.4 uA in the normal mode and 80.6 uA in the fast mode at tt, and 13.9 to 21.4 uA and 54.7 to
-84.3 uA over the corners (preamp_ua and preamp_fast_ua of comp_noise, schematic). The three fast-mode
+ss). The second stage keeps the same drop and output common mode in both modes. The first
+stage's normal-mode segments are shorter, so its drop there is about a fifth lower than in the
+fast mode. The preamplifier draws 20.4 uA in the normal mode and 80.6 uA in the fast mode at tt,
+and 12.7 to 22.7 uA and 50.0 to 89.8 uA over the corners (preamp_ua and preamp_fast_ua of
+comp_noise, drawn blocks extracted). The three fast-mode
 units take their gates from vbn through an nfet_01v8_lvt pass device on fast, and a pull-down
 on fast_b holds them off in the normal mode. fast reaches the preamplifier through a buf_1 and
 fast_b from an inv_1 in spice/sar10.spice.

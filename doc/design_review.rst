@@ -39,11 +39,12 @@ model.
    * - R3
      - serious
      - With sigma 2.5 mV and 2 mV of systematic offset, about 30 % of 30-sample runs miss 10 mV.
-     - Preamplifier input pair 32/0.5 um, latch offset divided by a preamplifier gain of 30 to 38
+     - Preamplifier input pair 32/0.5 um, latch offset divided by a preamplifier gain of 21 to 36
        in the normal mode. The loads became 0.69 and 0.35 um wide segments with the modes (R19),
-       against the 1.41 um of the plan's offset budget, and the offset run still holds 10 mV.
-     - comp_offset, 30 samples at tt in the normal mode (-4.41 to +4.66 mV, sigma 1.51 mV);
-       comp_delay at ss_hot and ss_cold.
+       against the 1.41 um of the plan's offset budget, and the offset run still holds 10 mV with
+       the preamplifier and the latch drawn.
+     - comp_offset, 30 samples at tt in the normal mode, drawn preamplifier and latch extracted
+       (-6.54 to +6.28 mV, sigma 2.14 mV); comp_delay at ss_hot and ss_cold.
    * - R4
      - serious
      - Sampling on both sub-arrays drives Y to -0.07 V and 1.84 V at a full-scale input.

@@ -202,3 +202,61 @@ offset is found by bisection of a DC input (-4.41 to +4.66 mV over 30 samples, a
 0.001 ns of the 0.02 ns runs), and power_fast steps at 0.5 ns (211.47 against 211.84 uW). The
 run then took 21 minutes.
 
+
+Drawn preamplifier over its time constant
+-----------------------------------------
+The first drawing of the preamplifier read a stage_tau of 3.08 ns (first stage) and 2.69 ns
+(second stage) at ss_hot against 2.6 ns, where the schematic read 2.47 and 1.15 ns. Each mid1 node
+carried about 12 fF of wiring and junction, mostly to vss, to tail1 and from the large pair's own
+strips, and single-finger second-stage units doubled the drain junction on the outputs. The
+second-stage units now share their drain between two fingers, and the three normal-mode segments
+of each first-stage load are 11.5 um long against 15.5 um, in the schematic and the layout. The
+fast-mode segment is unchanged, so the fast mode keeps its load.
+
+Drawn latch deciding the wrong way
+----------------------------------
+The first drawn StrongARM decided the wrong way at 0.9 mV. Each net of a pair ran as one track
+per channel in whatever lane was free, which left latchn with 1.9 fF more than latchp and put
+2.3 fF of clk on latchn against 0.7 fF on latchp. With whole input tracks the offset was also
+-0.58 mV from their unequal coupling to tail and the latch nodes. Every channel is now the mirror
+image of its partner, with each net split into a track a side and the halves joined in bridges
+outside the channels, and the inputs and outputs are split the same way.
+
+Drawn latch slowed by its risers
+--------------------------------
+Neighbouring latchp and latchn risers coupled the two latch nodes by 13 fF, which counts twice in
+regeneration, and the decision took 3.11 ns at ss_hot. The risers are spaced so that no two latch
+risers are neighbours, which leaves 4.5 fF, and the decision takes 2.64 ns.
+
+Drawn latch over the power goal and the preamplifier's time constant
+---------------------------------------------------------------------
+With the first drawn latch in the converter, the normal-mode supply power rose from 75.8 to
+80.6 uW at tt, over the 80 uW goal, and stage_tau read 3.16 to 3.61 ns against 2.6 ns. That
+latch had a guard ring round every device and long met4 risers, 192 fF of wiring in all, about
+30 fF on each latch node, all charged at each of the ten decisions, and 9.6 fF on each input,
+where the second stage's 110 kohm load sees it. The latch was redrawn in shared rows with one tap
+row a type and short met2 lines (53 fF in all, 7.5 fF on each latch node, 2.3 fF on each input),
+and its input pair went from 4/0.15 to 2/0.15 um to halve its gate load. The power fell to 77.0
+uW and stage_tau to 2.56 ns at ss_cold.
+
+Rules met on the way to the switch unit and the preamplifier
+------------------------------------------------------------
+The first switch units broke four rules. Tie contacts at a 0.34 um pitch were under the mcon
+spacing, and some vss ties fell off the narrower nfet ring. The unused gate pads were under the
+met1 minimum area. In a bank of four, the well rings' nsdm left a 0.14 um gap to the next unit.
+Magic's generator alternates the gate contacts of a three-finger nfet between top and bottom, so
+one gate was left unconnected. The ties are now at a 0.4 um pitch within each ring's own side,
+the spare pads are joined or widened, the ring implant runs to the cell edges, and a poly bar
+under the nfet joins its three gates. In the preamplifier, the implants of closely placed device
+cells, tap pieces laid end to end at a 2.0 um pitch and off-grid via centres broke spacing and
+enclosure rules. One implant box now covers each cross-quad and each load array, and the taps and
+vias sit on the grid.
+
+Block configurations refused with undrawn blocks
+------------------------------------------------
+The first configurations of the preamplifier, the latch and the switch unit listed all five
+blocks, with only their own drawn, and each ended in SIGNOFF FAIL with its row met. signoff holds
+a row only on extracted netlists, so it refused the row while the testbench used other listed
+blocks without a layout. Each configuration now lists its own block alone, and the testbenches
+include the schematics of the blocks they use. signoff drops those copies where a configuration
+lists the block, so the converter configuration still simulates every drawn block extracted.

@@ -1,18 +1,97 @@
-Drawn cdac core
-===============
+Drawn blocks
+============
+
+Four analog blocks are drawn: the cdac core, the preamplifier, the StrongARM latch and the
+transmission-gate switch unit. Each GDS is written by a short klayout.db script
+(``layout/BLOCK.py``) from kit devices that Magic's own generators draw in batch
+(``layout/BLOCK_devices.tcl``, with the procedures shared in ``layout/devices.tcl``). The layer
+names and the calls that draw a box, a label or a device's shapes are shared in
+``layout/drawing.py``. There is no router and no generator library, and every wire is placed by
+the script. ``make gds`` runs both steps,
+``make lef`` writes each block's LEF abstract with Magic from its GDS (``layout/lef.tcl``, every
+top-cell label a pin and the rest of the metal an obstruction), and ``make layout-plot`` redraws
+the pictures below. The schematics in ``spice/`` hold the same devices, and LVS matches the two.
+
+Each block has a configuration of its own (``signoff/BLOCK.toml``) that runs DRC in KLayout and
+Magic, LVS in netgen, extraction (capacitance only), the LEF check and one row on that block.
+That configuration lists the drawn block alone as a cell, so its testbench takes the extracted
+block and every other block from its schematic, through the schematic includes at the top of the
+deck. In ``signoff/sar10.toml`` every drawn block has its layout key, so every converter
+testbench simulates the four extracted blocks. The bias and the top level (the switch banks,
+the Y switches and the logic-to-analog buffers) stay on their schematics, with estimated loads
+on the top-level wires. The block schematics never carried estimated wire loads, so the drawings
+replaced none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Extracted wiring
+     - Row of its configuration, extracted
+   * - cdac
+     - 112.8 x 154.5 um
+     - 17,454 um2
+     - 1,561 fF
+     - core_dnl 0.021 to 0.042 LSB (at most 0.1)
+   * - preamp
+     - 27.6 x 129.2 um
+     - 3,565 um2
+     - 280 fF
+     - comp_offset -7.10 to +6.49 mV at mean plus and minus 3 sigma, 30 samples at tt (within
+       10 mV)
+   * - strongarm
+     - 11.1 x 20.3 um
+     - 226 um2
+     - 52 fF
+     - comp_delay 0.96 ns (ss_cold) and 1.26 ns (ss_hot) at 0.9 mV (at most 30 ns)
+   * - tgate
+     - 4.9 x 7.2 um
+     - 35 um2
+     - 11.3 fF
+     - sampling_tau 1.16 (ff_cold) to 3.62 ns (ss_cold) at mid-scale (at most 7 ns)
+
+Sizes are the cells' bounding boxes and areas the ``CELL.area_um2`` figures of ``signoff run``.
+Extracted wiring is the ``CELL.wiring_fF`` figure, all capacitance that extraction adds to the
+devices' own.
+
+The figures come from ``signoff run`` of each block's configuration on this revision, with the
+other blocks on their schematics. The same rows with all four blocks extracted are in the
+datasheet. The table below compares each block's figure extracted and on its schematic, from
+``signoff sim CONFIG BENCH`` with and without ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted
+     - Schematic
+   * - comp_offset systematic (preamp.toml, no mismatch)
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0.09, 0.03, 0.09, 0.09 mV
+     - 0.03 mV at each
+   * - comp_delay (strongarm.toml)
+     - ss_hot, ss_cold
+     - 1.26, 0.96 ns
+     - 0.61, 0.42 ns
+   * - sampling tau_090_ns (tgate.toml)
+     - tt, ss_hot, ss_cold, ff_cold
+     - 1.74, 2.76, 3.62, 1.16 ns
+     - 1.66, 2.56, 3.48, 1.14 ns
+
+cdac core
+---------
 
 .. image:: plots/cdac_layout.png
    :width: 60 %
 
 The drawn core is one side of the split DAC: 31 MSB units, the termination unit, 31 LSB units,
-the bridge Cb, 46 grounded dummies and the 22 driver devices. Its GDS (top cell ``cdac``) is
-written by ``layout/cdac.py`` from kit devices that Magic's own generators draw in batch
-(``layout/cdac_devices.tcl``). ``make gds`` runs both, and ``make layout-plot`` redraws the picture
-above from the GDS. The schematic in ``spice/cdac.spice`` holds the same devices, and LVS
-matches the two.
+the bridge Cb, 46 grounded dummies and the 22 driver devices (top cell ``cdac``).
 
 Floorplan
----------
+~~~~~~~~~
 
 Capacitors sit on a grid of 10 columns and 11 rows at 11.2 x 11.3 um. The core is
 112.8 x 154.5 um (0.0175 mm2).
@@ -39,7 +118,7 @@ Capacitors sit on a grid of 10 columns and 11 rows at 11.2 x 11.3 um. The core i
 Columns 0 and 9 are dummies too. Every unit is an 8 x 8 um cap_mim_m3_1 with its own instance.
 
 Routing and shielding
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Each unit brings its met3 plate down to a met2 track under its own column through a tab outside
 the MIM. Tracks run under the plates of other units, which screen them from the top plates.
@@ -55,7 +134,7 @@ Y has one met5 strap on each LSB column and one along row 9. X and Y metal do no
 other. The bridge's met3 plate (Y) is taken up to the Y strap through a pad beside Cb's tab.
 
 Bridge
-------
+~~~~~~
 
 Magic's extraction gives every MIM about 6.0 fF of top-to-bottom wiring capacitance in
 addition to its area capacitance. Cb carries the same amount, so the extracted X-to-Y
@@ -65,7 +144,7 @@ cdac_weights testbench on the extracted core to 8.03 um. A change of 0.01 um mov
 step by about 0.07 LSB.
 
 Results
--------
+~~~~~~~
 
 Figures from the extracted layout (``signoff run -j 2 signoff/cdac.toml``, and
 ``signoff sim signoff/cdac.toml cdac_weights`` at each corner):
@@ -85,3 +164,123 @@ Figures from the extracted layout (``signoff run -j 2 signoff/cdac.toml``, and
      - 200 fF
    * - core_dnl at tt, ss_hot, ss_cold, ff_cold
      - 0.021, 0.041, 0.042, 0.021 LSB (limit 0.1)
+
+Preamplifier
+------------
+
+.. image:: plots/preamp_layout.png
+   :width: 25 %
+
+The preamplifier is drawn about a vertical axis, with every device and wire of the P side the
+mirror image of its partner on the N side. The one exception is a layer change where mid1p and
+mid1n cross on their way from the first stage's drains to the second stage's gates. From the
+bottom edge it holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (from the bottom edge)
+     - Content
+   * - tail column
+     - the eight 11/1 um tail units, first stage then second, one above the other between two
+       dummy units, with the fast-mode gate switches (xpass, xoff) at its foot and a substrate tap
+       row on each side
+   * - first-stage shorts
+     - the two fast-mode PMOS switches of the first stage, mirrored
+   * - first-stage load
+     - ten res_high_po stripes of 0.69 um in the order dummy, pa, nb, pc, nd, pd, nc, pb, na,
+       dummy, so that every segment of one side faces its partner across the axis
+   * - first-stage pair
+     - cross-quad of two-finger units with 8 um fingers, two units a device, column L with A
+       over B, column R with B over A, and a dummy finger at both ends of each stack
+   * - second-stage pair
+     - the same cross-quad with two-finger units of 2 um fingers that share their drain
+   * - second-stage load and shorts
+     - ten 0.35 um stripes in the same order, then the two second-stage switches
+
+vdd, vss, vbn, vbnf and fast_b run on met4 lines at fixed distances from the axis. inp and inn
+are labelled on met3 at the left and right edges, and outp and outn on their met3 tracks above the
+second-stage pair, where a strap from the latch lands. The vdd track of the second stage runs
+between the two output tracks, because coupling between outp and outn counts twice in the
+second stage's differential time constant.
+
+The first-stage nodes (mid1p, mid1n) set the normal-mode time constant, and the first drawing
+put 12 fF of wiring and junction on each, mostly to vss, to tail1 and from the large pair's own
+strips. stage_tau then read 3.08 ns at ss_hot against 2.6 ns. The three normal-mode segments of
+each first-stage load are therefore 0.69 x 11.5 um against the fast-mode segment's 15.5 um, in
+the schematic and the layout alike, which lowers the normal-mode gain a little and leaves the
+fast mode as it was. The failures page keeps the record.
+
+StrongARM latch
+---------------
+
+.. image:: plots/strongarm_layout.png
+   :width: 30 %
+
+The latch is drawn about a vertical axis, with the right half the mirror image of the left and
+every P and N net exchanged. Its devices are one-finger cells without guard rings in rows that
+share one ptap row at the bottom and one ntap row at the top. The input pair (two 1 um halves a
+device), the NMOS cross-coupled pair and the PMOS cross-coupled pair are each split in two and
+placed as a 2 x 2 common-centroid group in the core column beside the axis, with the two 2 um
+halves of the clocked tail between the input rows. The inverters and the NOR SR latch sit in the
+outer columns, each beside the latch node that drives it.
+
+Each latch node and each diff node runs on a short met2 line beside the core column. The pairs
+cross over at the axis, latchp and latchn in the gap between the NMOS and PMOS rows, and the
+diff links swap tracks through a met2 jumper, so that each keeps the track next to the same
+neighbours on its own side. The inputs drop on met3 from the gates to met2 tracks along the
+bottom edge, which faces the preamplifier, the clock rises on met3 up the axis to met4 at the top
+edge, and the outputs cross over above the PMOS rows on met3.
+
+The extracted nets of each pair agree within 0.07 fF: latchp and latchn 7.47 fF each, diffp and
+diffn 5.47 and 5.40 fF, inp and inn 2.28 and 2.26 fF. The first drawing, with a guard ring round
+every device, was 33.2 x 48.4 um with about 30 fF on each latch node, which cost 4.8 uW of supply
+power and 9.6 fF on each preamplifier output (doc/failures.rst).
+
+Switch unit
+-----------
+
+.. image:: plots/tgate_layout.png
+   :width: 20 %
+
+The unit holds the pfet_01v8_lvt (five fingers of 2/0.35 um) in its own n-well with a ring tied
+to vwell, above the nfet_01v8_lvt (three fingers of 0.67/0.15 um) in a substrate ring tied to vss.
+Both finger counts are odd, so a takes the even strips and b the odd ones on both devices, and the
+two ends carry the same diffusion. a runs on met2 down the left side and b between the devices.
+The n-well, the well ring's implant and four met1 rails (vwell and en_b at the top, en and vss at
+the bottom) run to both side edges, so units placed at the 4.9 um pitch, plain or mirrored, share
+them in a bank. A bank of four units and one of four alternately mirrored units are clean in the
+kit's KLayout deck and in Magic's full rules (a scratch check, not part of CI).
+
+The extracted unit has 1.74 um2 of PMOS and 0.43 um2 of NMOS junction on each of a and b against
+the schematic's 2.9 and 0.58 um2, and 2.06 fF of wiring from a to b. b carries about 0.2 fF less
+than a to vss, so two of the four top-plate short units at the top level are turned round, and xp
+and xn see the same load.
+
+Abstracts
+---------
+
+Each drawn block has a LEF abstract, ``build/lef/BLOCK.lef``, written by Magic from the GDS: the
+cell's size and origin, each labelled port as a pin on its own net's metal, and the rest of the
+metal as obstructions (``lef write -hide``). The LEF check of each configuration holds it against
+the layout. The abstracts are generated, not committed.
+
+Planted layout faults
+---------------------
+
+Two planted faults patch a layout script, and each configuration rebuilds the GDS in a copy of
+the project and must fail LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cdac_bit8_unit_on_bit7
+     - one unit of bit 8 wired to bit 7
+     - LVS, signoff/cdac.toml
+   * - preamp_input_finger_swapped
+     - the right-hand column of the first-stage cross-quad with its drains on each other's line,
+       so that a unit under inp drives mid1p
+     - LVS, signoff/preamp.toml

@@ -147,8 +147,9 @@ testbench about 25 s.
      - comp_offset, bisection of a DC input to 0.06 mV at the corner without mismatch
      - offset_mv
    * - offset sigma
-     - comp_offset, 30 samples at tt on the schematic, typed in as OFFSET_SIGMA
-     - 1.51 mV
+     - comp_offset, 30 samples at tt, drawn preamplifier and latch extracted, typed in as
+       OFFSET_SIGMA
+     - 2.14 mV
    * - tracking time constant
      - sampling, extracted cdac
      - tau_045_ns to tau_135_ns
@@ -423,11 +424,10 @@ mean plus three sigma, six times the mismatch part of the combined models' figur
 combined models are the ones that every run simulates.
 
 The SNDR figures below come from ``signoff sim signoff/sar10.toml model`` at each corner, with
-the project's venv on PATH. They are the model's, on the extracted core's weights and the
-schematics of the other blocks, with the comparator in the normal mode. These runs stepped the
-sampling testbench at 0.02 ns. It now steps at 0.1 ns, which moves no time constant by more than
-0.001 ns, and a rerun at tt read the same sndr_db. sndr_db is the worst of 32 draws, and the
-parts are the worst draw's SNDR with one part switched off.
+the project's venv on PATH. They are the model's, on the extracted cdac's weights and on the
+figures of the comparator and sampling testbenches with the four drawn blocks extracted, with
+the comparator in the normal mode. sndr_db is the worst of 32 draws, and the parts are the worst
+draw's SNDR with one part switched off.
 
 .. list-table::
    :header-rows: 1
@@ -443,51 +443,51 @@ parts are the worst draw's SNDR with one part switched off.
      - ktc_noise_uv
      - tau_spread_ns
    * - tt
-     - 60.01
-     - 60.12
-     - -88.3
-     - 9.68
-     - 60.92
-     - 60.03
-     - 234
+     - 60.25
+     - 60.34
+     - -84.6
+     - 9.72
+     - 60.88
+     - 60.24
+     - 198
      - 41.6
-     - 0.28
+     - 0.33
    * - ss_hot
-     - 59.76
-     - 59.86
-     - -83.2
-     - 9.63
-     - 60.86
-     - 59.81
-     - 273
-     - 45.1
-     - 0.71
-   * - ss_cold
-     - 60.04
-     - 60.13
-     - -75.3
-     - 9.68
-     - 60.79
-     - 60.29
-     - 214
-     - 34.5
-     - 1.94
-   * - ff_cold
-     - 60.19
-     - 60.31
-     - -86.1
-     - 9.71
+     - 59.94
+     - 60.05
+     - -85.8
+     - 9.67
      - 60.92
-     - 60.30
-     - 201
+     - 60.09
+     - 245
+     - 45.1
+     - 0.80
+   * - ss_cold
+     - 60.16
+     - 60.25
+     - -75.5
+     - 9.70
+     - 60.76
+     - 60.34
+     - 195
+     - 34.5
+     - 1.99
+   * - ff_cold
+     - 60.42
+     - 60.52
+     - -83.1
+     - 9.74
+     - 60.90
+     - 60.57
+     - 161
      - 39.1
-     - 0.05
+     - 0.04
 
-Quantisation (60.96 dB alone) dominates at every corner. Noise (comparator and kT/C) costs 0.7 to 1.1 dB,
-and mismatch, offset and tracking cost at most 0.25 dB each. The tracking error makes the
+Quantisation (60.96 dB alone) dominates at every corner. Noise (comparator and kT/C) costs 0.5 to
+1.0 dB, and mismatch, offset and tracking cost at most 0.25 dB each. The tracking error makes the
 largest third harmonic at ss_cold, where tau spreads most, and it stays below -75 dBc. The
-code-density test of the worst draw reads a DNL of -0.08 (tt), +0.11 (ss_hot), -0.10 (ss_cold)
-and +0.16 LSB (ff_cold), and an INL within 0.11 LSB.
+code-density test of the worst draw reads a DNL of -0.11 (tt), -0.10 (ss_hot), -0.08 (ss_cold)
+and +0.14 LSB (ff_cold), and an INL within 0.10 LSB.
 
 Model against transistors on a sine
 -----------------------------------

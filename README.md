@@ -6,7 +6,7 @@ memory in 240 us. The DAC is a capacitive-only split array: each side holds two 
 sub-arrays of cap_mim_m3_1 units joined by a bridge capacitor. The converter runs from one
 1.62 to 1.98 V supply over -40 to 125 C on 1.8 V devices, with external references of 0.4 and
 1.4 V (2 V differential full scale, 1 LSB = 1.953 mV) and a 14 MHz clock (14 cycles a conversion).
-A fast mode converts at 2 MS/s from 28 MHz, and a power-down mode draws 0.008 uA from the supply
+A fast mode converts at 2 MS/s from 28 MHz, and a power-down mode draws 0.010 uA from the supply
 at tt between read-out bursts.
 
 ```
@@ -24,40 +24,41 @@ at tt between read-out bursts.
 
 The table is the datasheet's (doc/datasheet.rst). Every figure comes from `signoff sim` runs of
 this revision, one testbench at one corner at a time, and `make test` runs every row again at
-every corner. "Extracted" means that the cdac is the drawn core's extracted netlist
-(capacitance only) and every other analog block its schematic with estimated wire loads; the
-code testbenches run the logic in d_cosim, and the power, power_fast and pd_current testbenches
-run it as kit-cell transistors. Every testbench runs in the normal mode with pd low, except the
+every corner. "Extracted" means that the four drawn blocks (the cdac core, the preamplifier, the
+StrongARM latch and the transmission-gate switch unit) are their layouts' extracted netlists
+(capacitance only), while the bias and the top level are schematics with estimated loads on the
+top-level wires; the code testbenches run the logic in d_cosim, and the power, power_fast and
+pd_current testbenches run it as kit-cell transistors. Every testbench runs in the normal mode with pd low, except the
 fast-mode runs. The model takes its parameters from block simulations at the same corner.
 
 | Row | Limit | Figure | Corners | From | Testbench |
 |---|---|---|---|---|---|
-| convert | at most 1 LSB | 0.32 LSB, largest code error against the fitted sine | tt | extracted | convert |
+| convert | at most 1 LSB | 0.31 LSB, largest code error against the fitted sine | tt | extracted | convert |
 | dc_codes | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted | dc_codes |
 | cm_codes (project's own) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | all four | extracted | cm_codes |
 | fast_codes (stretch, 2 MS/s) | at most 1 LSB | 0 LSB, all eight codes exact in the fast mode | all four | extracted | fast_codes |
 | recovery_codes (project's own) | at most 1 LSB | 0 LSB, codes 383, 767 and 895 exact in both modes | all four | extracted | recovery_codes |
 | recovery_codes_exact (printed) | 0 LSB | 0 LSB | all four | extracted | recovery_codes |
-| power | at most 400 uW | 75.8 uW in the normal mode | tt | extracted, logic as transistors | power |
-| normal-mode power (project's goal) | at most 80 uW | 75.8 uW | tt | extracted, logic as transistors | power |
-| power_fast (reported) | none | 211.5 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
-| reference_charge (reported) | none | 14.1 pC a conversion from VREFP (14.2 pC into VREFN), 13.1 pC in the fast mode | tt | extracted | power, power_fast |
-| pd_supply (project's own) | at most 1 uA | 0.008 uA | tt | extracted, logic as transistors | pd_current |
-| pd_supply_hot (reported) | none | 0.036 uA | ss_hot | extracted, logic as transistors | pd_current |
+| power | at most 400 uW | 77.0 uW in the normal mode | tt | extracted, logic as transistors | power |
+| normal-mode power (project's goal) | at most 80 uW | 77.0 uW | tt | extracted, logic as transistors | power |
+| power_fast (reported) | none | 213.7 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
+| reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.3 pC into VREFN), 13.2 pC in the fast mode | tt | extracted | power, power_fast |
+| pd_supply (project's own) | at most 1 uA | 0.010 uA | tt | extracted, logic as transistors | pd_current |
+| pd_supply_hot (reported) | none | 0.037 uA | ss_hot | extracted, logic as transistors | pd_current |
 | wake_codes (project's own) | at most 1 LSB | 0 LSB in both modes | all four | extracted | pd_wake |
 | wake_time (project's own) | at most 5 us | 4.20 us at 14 MHz | all four | extracted | pd_wake |
 | valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
-| bias_startup | at most 10 us | 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls | all four | schematic | bias_startup |
-| comp_delay | at most 30 ns at 0.9 mV | 0.42 ns (ss_cold) and 0.64 ns (ss_hot) | ss_hot, ss_cold | schematic | comp_delay |
-| comp_offset | within 10 mV at mean plus and minus 3 sigma | -4.41 to +4.66 mV (sigma 1.51 mV) | tt, 30 samples | schematic | comp_offset |
-| comp_noise | at most 400 uV rms | 201 to 273 uV rms (ss_hot), an estimate from .noise | all four | schematic | comp_noise |
-| stage_tau (project's own) | at most 2.6 ns | 1.72 to 2.47 ns (ss_hot), first stage, normal mode | all four | schematic | comp_noise |
-| preamp_gain (project's own) | 20 to 60 | 29.8 (ss_cold) to 38.1 (ff_cold), normal mode | all four | schematic | comp_noise |
-| preamp_gain_fast (project's own) | 20 to 40 | 24.6 (ss_cold) to 29.2 (ff_cold), fast mode | all four | schematic | comp_noise |
+| bias_startup | at most 10 us | 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls | all four | schematic (bias) | bias_startup |
+| comp_delay | at most 30 ns at 0.9 mV | 1.04 ns (ss_cold) and 1.03 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
+| comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.54 to +6.28 mV (sigma 2.14 mV) | tt, 30 samples | extracted | comp_offset |
+| comp_noise | at most 400 uV rms | 161 to 245 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
+| stage_tau (project's own) | at most 2.6 ns | 1.88 to 2.56 ns (ss_cold), second stage, normal mode | all four | extracted | comp_noise |
+| preamp_gain (project's own) | 20 to 60 | 20.9 (ss_cold) to 36.0 (ff_cold), normal mode | all four | extracted | comp_noise |
+| preamp_gain_fast (project's own) | 20 to 40 | 21.0 (ss_cold) to 32.8 (ff_cold), fast mode | all four | extracted | comp_noise |
 | dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma, 3,000 draws | all four | model | model |
 | dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | all four | model | model |
 | missing_codes | 0 | 0 | all four | model | model |
-| sndr | at least 56 dB | 59.76 dB (ss_hot) to 60.19 dB (ff_cold), worst of 32 draws | all four | model | model |
+| sndr | at least 56 dB | 59.94 dB (ss_hot) to 60.42 dB (ff_cold), worst of 32 draws | all four | model | model |
 | agreement | at most 1 LSB | 0 LSB, the eight DC codes alike | all four | model against extracted | agreement |
 | logic_bench | 0 failures | 0 failures in 128 conversions, 11 abandoned by pd, 13 wake-ups, 14 and 28 MHz | none (RTL) | Icarus Verilog | logic_bench |
 | logic_reset | 0 unknown outputs | 0 in 4,363 checks | none (RTL) | Icarus Verilog | logic_reset |
@@ -65,25 +66,35 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | hold_slack | at least 0 ns | 0.126 ns (fast) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | route_violations | 0 | 0 | one routing | routed logic | logic_flow |
 | slew_violations (project's own) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
-| core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted | cdac_weights |
+| core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted cdac | cdac_weights |
+| comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -7.10 to +6.49 mV | tt, 30 samples | extracted preamplifier | comp_offset |
+| comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.96 ns (ss_cold) and 1.26 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
+| sampling_tau (tgate) | at most 7 ns at mid-scale | 1.16 (ff_cold) to 3.62 ns (ss_cold) | all four | extracted switch unit | sampling |
 
-The drawn core (signoff/cdac.toml) passes DRC in KLayout and Magic and LVS against
-spice/cdac.spice. It is 112.8 x 154.5 um (0.0175 mm2) a side, with 39.6 fF on Y and 200 fF from
-X to ground. Six planted faults in tests/faults/ must be caught: a unit of bit 8 wired to bit 7
-(LVS), an open bias start-up branch and a start-up sense device on the wrong node that keeps the
-bias off after power-down (both bias_startup), a transmission-gate PMOS typed 1 um wide (the
-model's sndr), a result register that stores the code before the last decision and a wake-up
-without its count (both logic_bench).
+The last four rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
+preamp.toml, strongarm.toml and tgate.toml), each with its block extracted and the other blocks
+on their schematics. Every drawn block passes DRC in KLayout and Magic, LVS against its schematic
+and signoff's check of its LEF abstract (doc/layout.rst). The cdac core is 112.8 x 154.5 um a
+side, the preamplifier 27.6 x 129.2 um, the latch 11.1 x 20.3 um and the switch unit
+4.9 x 7.2 um (28 instances). Seven planted faults in tests/faults/ must be caught: a unit of bit 8
+wired to bit 7 in the cdac layout and a finger of the preamplifier's input cross-quad with its
+drain on the other side (both LVS), a switch-unit PMOS typed 1 um wide in its schematic (LVS
+against the drawn unit), an open bias start-up branch and a start-up sense device on the wrong
+node that keeps the bias off after power-down (both bias_startup), and a result register that
+stores the code before the last decision and a wake-up without its count (both logic_bench).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
 ![model spectrum at the worst corner](doc/plots/model_spectrum.png)
 ![model DNL and INL from the code-density test](doc/plots/model_dnl_inl.png)
 ![input time constant against input level](doc/plots/sampling_tau.png)
 ![drawn cdac core](doc/plots/cdac_layout.png)
+![drawn preamplifier](doc/plots/preamp_layout.png)
+![drawn StrongARM latch](doc/plots/strongarm_layout.png)
+![drawn switch unit](doc/plots/tgate_layout.png)
 
 The plots are generated by `make plots` (scripts/plots.py and scripts/model_plots.py) from
 signoff sim runs of convert at tt, sampling at the four corners and the model at ss_hot, and by
-`make layout-plot` (scripts/plot_layout.py) from the GDS.
+`make layout-plot` (scripts/plot_layout.py) from each drawn block's GDS.
 
 ## Use
 
@@ -132,6 +143,6 @@ floating top plates beyond the switch wells. An analogue memory that feeds the c
 advance after that edge (the dc_codes testbench steps its input 5 ns after it).
 
 More detail is in doc/: the datasheet (doc/datasheet.rst), the design (doc/design.rst), the
-drawn core (doc/layout.rst), the converter model (doc/model.rst), the logic flow
+drawn blocks (doc/layout.rst), the converter model (doc/model.rst), the logic flow
 (doc/flow.rst), the crossings (doc/crossings.rst), the review of the plan
 (doc/design_review.rst) and the design failures met so far (doc/failures.rst).
