@@ -41,7 +41,7 @@ Running
 -------
 
 ``make crossings`` builds the logic and then runs every testbench at every crossing, one
-simulation at a time, in about 16 minutes of one core. Each run writes
+simulation at a time, in about 20 minutes of one core. Each run writes
 build/crossings/BENCH.CROSSING.log. One run is repeated with::
 
    signoff sim crossings/sar10_crossings.toml BENCH --corner CROSSING -j 1
@@ -52,10 +52,12 @@ crossing named on the command line.
 Results
 -------
 
-Every figure below comes from the schematic (the cdac schematic without wire loads, the other
-blocks with their estimated wire loads), run by ``make crossings`` on this revision, with the
-preamplifier in its normal mode and the bias with its power-down switches. No block stopped
-working and no row was missed at any crossing.
+Every figure below comes from ``make crossings`` on this revision, with the four drawn blocks
+(cdac, preamplifier, latch and switch unit) extracted as in signoff/sar10.toml, the bias and the
+top level on their schematics, the preamplifier in its normal mode and the bias with its
+power-down switches. No row of the specification was missed at any crossing, and dc_codes
+converted all eight codes exactly at every one. The preamplifier's normal-mode gain at ff_hot_low
+is below the project's own bound, as described after the table.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +80,9 @@ working and no row was missed at any crossing.
    * - bias
      - settle_pd_us (bias_startup), after pd falls
      -
-     - 0.061
-     - 0.052
+     - 0.056
      - 0.054
+     - 0.064
      - 0.073
    * - bias
      - bias_ua (bias_startup), vbn leg
@@ -92,52 +94,52 @@ working and no row was missed at any crossing.
    * - tgate
      - tau_090_ns (sampling)
      - 7 ns
-     - 1.53
-     - 1.98
-     - 2.68
-     - 1.47
+     - 1.74
+     - 2.34
+     - 3.05
+     - 1.63
    * - tgate
      - spread_ns (sampling)
      - 5 ns
-     - 0.23
-     - 0.51
-     - 1.37
-     - 0.05
+     - 0.29
+     - 0.64
+     - 1.57
+     - 0.04
    * - preamp, strongarm
      - decision_ns (comp_delay)
      - 30 ns
-     - 0.45
-     - 0.67
-     - 0.42
-     - 0.18
+     - 1.12
+     - 1.08
+     - 1.02
+     - 0.35
    * - preamp, strongarm
      - input_noise_uv (comp_noise), normal mode
      - 400 uV
-     - 271
-     - 278
-     - 217
-     - 198
+     - 277
+     - 248
+     - 196
+     - 158
    * - preamp
      - stage_tau_ns (comp_noise), normal mode
      - 2.6 ns
-     - 2.08
-     - 1.84
-     - 1.58
-     - 2.31
+     - 2.11
+     - 1.90
+     - 1.87
+     - 2.52
    * - preamp
      - preamp_gain (comp_noise), normal mode
      - 20 to 60
-     - 27.2
-     - 32.0
-     - 30.0
-     - 38.4
+     - 10.3
+     - 24.0
+     - 21.2
+     - 36.8
    * - preamp
      - preamp_gain_fast (comp_noise)
      - 20 to 40
-     - 23.0
-     - 24.8
-     - 24.6
-     - 30.1
+     - 21.8
+     - 23.3
+     - 21.2
+     - 34.3
    * - converter
      - max_error_lsb (dc_codes), normal mode
      - 1 LSB
@@ -149,3 +151,15 @@ working and no row was missed at any crossing.
 In dc_codes all eight codes (4, 1020, 161, 862, 302, 701, 509 and 514) were exact at every
 crossing. The start-up branch of the bias ended below 0.001 nA in every bias_startup run. The
 comp_noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+At ff_hot_low the normal-mode gain of the preamplifier is 10.3, against the 20 to 60 that
+signoff/sar10.toml holds at the four sign-off corners (this configuration holds only the
+specification's rows). The bias there runs 45 % above its typical current, and an operating
+point of the same comp_noise run reads the second stage's outputs at 0.81 V and its tail at
+0.71 V, so the second pair works with 0.10 V across it, at the edge of saturation with its body
+effect. The first stage's output sits at 1.44 V. The previous revision, with 15.5 um
+normal-mode segments in the first stage and only the cdac drawn, read a gain of 27.2 at this
+crossing. Its larger first-stage drop held that node lower, but no run has separated that change
+from the drawn blocks. The converter still converts exactly at ff_hot_low, and the fast mode keeps
+a gain of 21.8. This is an open weakness of the normal mode at fast, hot, low-supply conditions,
+not yet designed out.

@@ -439,8 +439,8 @@ at most -75.5 dBc (ss_cold, where the tracking time constant spreads most).
 The model leaves out one difference from the transistors, the sampling instant. The model
 samples at the clock edge, and the transistors about 0.4 to 0.5 ns later, when the top-plate
 switches have opened behind their buffers. On the residue study's 24 conversions of a sine
-(``make residue``, extracted core), the input that each conversion held lies within 0.016 LSB rms
-(tt) and 0.027 LSB rms (ss_hot) of the source once that constant delay, an offset and a gain are
+(``make residue``, drawn blocks extracted), the input that each conversion held lies within
+0.021 LSB rms (tt) and 0.035 LSB rms (ss_hot) of the source once that constant delay, an offset and a gain are
 fitted. The delay changes the SNDR of the model's 4,096-sample record by at most 0.02 dB, but on
 a record of a few hundred samples it can move the SNDR by up to 1 dB, and a code here and there by
 one LSB, without any error between them (doc/model.rst).

@@ -260,3 +260,13 @@ a row only on extracted netlists, so it refused the row while the testbench used
 blocks without a layout. Each configuration now lists its own block alone, and the testbenches
 include the schematics of the blocks they use. signoff drops those copies where a configuration
 lists the block, so the converter configuration still simulates every drawn block extracted.
+
+Normal-mode gain at the fast hot crossing
+-----------------------------------------
+With the drawn blocks, the crossings run read a normal-mode preamplifier gain of 10.3 at
+ff_hot_low (ff devices, 1.62 V, 125 C, low resistors), against 27.2 on the previous revision. The
+bias runs 45 % above its typical current there, and the second pair has 0.10 V from drain to
+source (outputs at 0.81 V, tail at 0.71 V). This is not fixed. The four sign-off corners keep a
+gain of 20.9 to 36.0, every code converts exactly at that crossing, and doc/crossings.rst keeps
+the figures. A second-stage drop that follows the bias less, or a first stage whose output sits
+lower without a longer time constant, would be the direction.

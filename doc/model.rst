@@ -495,23 +495,23 @@ Model against transistors on a sine
 The model samples at the clock edge and lags the input by its tracking time constant, while the
 transistors sample when the top-plate switches have opened behind their buffers. The residue
 study (``make residue``: benches/residue.sp and scripts/residue.py, outside CI) converts 24
-samples of a -1 dBFS 100 kHz sine on transistors with the extracted core and reads the
+samples of a -1 dBFS 100 kHz sine on transistors with the four drawn blocks extracted and reads the
 top-plate difference at the last four decisions of each conversion. With the attenuation fitted
 to those decisions, they give the input that each conversion held. Against the source at the
-clock edge, the held input lags by 1.40 ns at tt and 2.24 ns at ss_hot, where the model's
-tracking time constant at mid-scale is 1.81 and 2.76 ns. After an offset, a gain and that
-constant delay are fitted, 0.016 LSB rms (0.038 LSB at most) is left at tt and 0.027 LSB rms
-(0.057 LSB at most) at ss_hot. Every decision agrees with a comparator threshold between
--0.17 and +0.20 mV at the top plates at tt, and between -0.18 and +0.26 mV at ss_hot.
+clock edge, the held input lags by 1.51 ns at tt and 2.48 ns at ss_hot, where the model's
+tracking time constant at mid-scale is 1.90 and 2.98 ns. After an offset, a gain and that
+constant delay are fitted, 0.021 LSB rms (0.040 LSB at most) is left at tt and 0.035 LSB rms
+(0.063 LSB at most) at ss_hot. Every decision agrees with a comparator threshold between
+-0.12 and +0.14 mV at the top plates at tt, and between -0.30 and +0.34 mV at ss_hot.
 
 A constant delay moves no figure of a long record, but it moves every sample by the delay times
 the slope, and on a short coherent record that changes the quantisation error of each sample.
 model/record_length.py converts coherent records without noise or mismatch at ss_hot with the
 sampling instant shifted over plus and minus 1 ns (blocks of the model run at ss_hot above). The
-SNDR spreads over 1.06 dB for 64 samples, 0.81 dB for 128, 1.03 dB for 256, 0.32 dB for 1,024
+SNDR spreads over 0.86 dB for 64 samples, 0.76 dB for 128, 0.92 dB for 256, 0.28 dB for 1,024
 and 0.02 dB for the 4,096 samples of the sndr row.
 A transistor record of a few hundred samples can therefore read an SNDR up to about 1 dB away
 from the model's, with codes one LSB apart where the slope is steep, without any error source
-between them. The model leaves out the sampling delay and the 0.03 LSB rms that the residue
+between them. The model leaves out the sampling delay and the 0.035 LSB rms that the residue
 study finds at ss_hot. Neither changes its SNDR by more than 0.05 dB.
 
