@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from drawing import (
-    CAPM, LI, MCON, MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4, Drawing, snap
+    CAPM, LI, MCON, MET1, MET2, MET3, MET4, MET5, VIA1, VIA3, VIA4, Drawing, snap
 )
 
 DEVICES = "build/devices/cdac_devices.gds"
@@ -27,19 +27,14 @@ Y_FAR = 3.0
 
 drawing = Drawing(DEVICES, "cdac")
 layout, top = drawing.layout, drawing.top
-box, centred, label, cell_boxes = drawing.box, drawing.centred, drawing.label, drawing.cell_boxes
+box, centred, label = drawing.box, drawing.centred, drawing.label
+cell_boxes, via2 = drawing.cell_boxes, drawing.via2
 
 
 def via1(x, y):
     centred(VIA1, x, y, 0.15, 0.15)
     centred(MET1, x, y, 0.26, 0.32)
     centred(MET2, x, y, 0.26, 0.32)
-
-
-def via2(x, y):
-    centred(VIA2, x, y, 0.2, 0.2)
-    centred(MET2, x, y, 0.28, 0.37)
-    centred(MET3, x, y, 0.33, 0.33)
 
 
 def via3(x, y):

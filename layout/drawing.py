@@ -52,3 +52,8 @@ class Drawing:
     def cell_boxes(self, cell, spec):
         shapes = cell.shapes(self.layer(spec)).each()
         return [shape.dbbox() for shape in shapes if not shape.is_text()]
+
+    def via2(self, x, y):
+        self.centred(VIA2, x, y, 0.2, 0.2)
+        self.centred(MET2, x, y, 0.28, 0.37)
+        self.centred(MET3, x, y, 0.33, 0.33)

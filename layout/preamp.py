@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from drawing import LI, MCON, MET1, MET2, MET3, MET4, NSDM, PSDM, VIA1, VIA2, VIA3, Drawing
+from drawing import LI, MCON, MET1, MET2, MET3, MET4, NSDM, PSDM, VIA1, VIA3, Drawing
 
 DEVICES = "build/devices/preamp_devices.gds"
 OUTPUT = "build/gds/preamp.gds"
@@ -24,7 +24,7 @@ TRACK = 0.3
 
 drawing = Drawing(DEVICES, "preamp")
 layout, top = drawing.layout, drawing.top
-box, centred, label = drawing.box, drawing.centred, drawing.label
+box, centred, label, via2 = drawing.box, drawing.centred, drawing.label, drawing.via2
 
 
 def vline(spec, x, y0, y1, width=SIGNAL):
@@ -40,12 +40,6 @@ def via1(x, y, across=False):
     centred(VIA1, x, y, 0.15, 0.15)
     centred(MET1, x, y, width, height)
     centred(MET2, x, y, 0.32, 0.32)
-
-
-def via2(x, y):
-    centred(VIA2, x, y, 0.2, 0.2)
-    centred(MET2, x, y, 0.28, 0.37)
-    centred(MET3, x, y, 0.33, 0.33)
 
 
 def via3(x, y):

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from drawing import (
-    DIFF, LI, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, VIA1, VIA2, VIA3, Drawing
+    DIFF, LI, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, VIA1, VIA3, Drawing
 )
 
 DEVICES = "build/devices/strongarm_devices.gds"
@@ -57,7 +57,7 @@ TAP_PIECE = 1.02
 
 drawing = Drawing(DEVICES, "strongarm")
 layout, top = drawing.layout, drawing.top
-box, centred, label = drawing.box, drawing.centred, drawing.label
+box, centred, label, via2 = drawing.box, drawing.centred, drawing.label, drawing.via2
 
 
 def hline(spec, y, x0, x1, width=TRACK):
@@ -78,12 +78,6 @@ def via1(x, y):
     centred(VIA1, x, y, 0.15, 0.15)
     centred(MET1, x, y, 0.32, 0.26)
     centred(MET2, x, y, 0.26, 0.32)
-
-
-def via2(x, y):
-    centred(VIA2, x, y, 0.2, 0.2)
-    centred(MET2, x, y, 0.28, 0.37)
-    centred(MET3, x, y, 0.33, 0.33)
 
 
 def via3(x, y):
