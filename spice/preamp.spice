@@ -6,13 +6,13 @@
 xin1p mid1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pair vth sigma below 1 mv
 xin1n mid1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pair vth sigma below 1 mv
 xload1pa mid1p j1p vss sky130_fd_pr__res_high_po w=0.69 l=15.5 $ 7.8 kohm, the fast load; 0.69 um keeps its own capacitance low
-xload1pb j1p k1p vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three segments, shortened from 15.5 um against the drawn wiring on mid1
-xload1pc k1p l1p vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three segments, shortened from 15.5 um against the drawn wiring on mid1
-xload1pd l1p vdd vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three segments, shortened from 15.5 um against the drawn wiring on mid1
+xload1pb j1p k1p vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three; 11.5 um holds the time constant with the drawn wiring on mid1
+xload1pc k1p l1p vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three; 11.5 um holds the time constant with the drawn wiring on mid1
+xload1pd l1p vdd vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three; 11.5 um holds the time constant with the drawn wiring on mid1
 xload1na mid1n j1n vss sky130_fd_pr__res_high_po w=0.69 l=15.5 $ 7.8 kohm, the fast load; 0.69 um keeps its own capacitance low
-xload1nb j1n k1n vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three segments, shortened from 15.5 um against the drawn wiring on mid1
-xload1nc k1n l1n vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three segments, shortened from 15.5 um against the drawn wiring on mid1
-xload1nd l1n vdd vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three segments, shortened from 15.5 um against the drawn wiring on mid1
+xload1nb j1n k1n vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three; 11.5 um holds the time constant with the drawn wiring on mid1
+xload1nc k1n l1n vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three; 11.5 um holds the time constant with the drawn wiring on mid1
+xload1nd l1n vdd vss sky130_fd_pr__res_high_po w=0.69 l=11.5 $ normal mode adds three; 11.5 um holds the time constant with the drawn wiring on mid1
 xshort1p j1p fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at ss, small drain on j
 xshort1n j1n fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at ss, small drain on j
 xtail1a tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=11 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ 10 ua from the 3 ua bias leg; the one unit of the normal mode

@@ -104,14 +104,15 @@ tools listed below on the image) and run:
 | Command | What it does |
 |---|---|
 | `make convert` | builds the logic, then runs the convert testbench at the typical corner and prints the codes |
-| `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ (the converter's beside those of the drawn blocks) and prints signoff/pending |
 
-`.ci/run` installs the Debian packages that these need and then calls `make test`. The
-power and power_fast testbenches are the longest runs, about 10 and 7 minutes of one core,
-because the synthesised logic runs as 2,000 kit-cell transistors, and pd_current takes about 5
-minutes. The convert testbench takes under 4 minutes, pd_wake 2.5 to 4 minutes for each
-mode, the model about 1.5 minutes a corner and agreement about 2.5, and the logic flow
-(`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
+`.ci/run` installs the Debian packages that these need and then calls `make test`, which runs
+the converter's configuration beside the drawn blocks' own and took 21 minutes on 8 cores with
+the four drawn blocks extracted. The power and power_fast testbenches are the longest runs,
+about 11 and 7.5 minutes of one core, because the synthesised logic runs as 2,000 kit-cell
+transistors, and pd_current takes about 5 minutes. The convert testbench takes about 7 minutes,
+pd_wake 3 to 4.5 minutes for each mode, the model about 2.3 minutes a corner and agreement about
+5, because it converts its own DC inputs, and the logic flow (`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
 crossings of the specification's ranges (doc/crossings.rst), and `make residue` the study of the
 held input behind the model's one known shortfall (doc/model.rst), both outside CI.
 
