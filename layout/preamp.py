@@ -248,6 +248,27 @@ def dummy_stripe(x, upper, lower, tap_y, width):
     vline(MET1, x, min(lower.bottom, tap_y), max(upper.top, tap_y), width)
 
 
+# series order a-b-c-d: a to the signal, a-b and c-d at the far end (j, l), b-c at the signal
+# end (k), d to vdd at the signal end
+def wire_load(stage, stripe_x, heads, signal_upward, tap_y, dummy_width):
+    for side in "pn":
+        xa, xb, xc, xd = (stripe_x[side + letter][0] for letter in "abcd")
+        k, j, l = (track[f"{node}{stage}{side}"] for node in "kjl")
+        riser(xb, heads, k, signal_upward)
+        riser(xc, heads, k, signal_upward)
+        hline(MET3, k, xb, xc)
+        riser(xd, heads, track[f"vdd{stage}"], signal_upward)
+        for x, far in ((xa, j), (xb, j), (xc, l), (xd, l)):
+            riser(x, heads, far, not signal_upward)
+        hline(MET3, l, xc, xd)
+    hline(MET3, track[f"vdd{stage}"], -VDD_X, VDD_X)
+    for sign in (-1, 1):
+        stack(sign * VDD_X, track[f"vdd{stage}"], 3, 4)
+    upper, lower = heads[stripe_x["pa"][0]]
+    for x in stripe_x["dummy"]:
+        dummy_stripe(x, upper, lower, tap_y, dummy_width)
+
+
 # first-stage load, mid1 heads at the top, shorts below
 # segments b to d are shorter than the fast-mode segment a, which sets the normal-mode
 # time constant on mid1 against the wiring there without moving the fast-mode gain
@@ -258,7 +279,7 @@ r1_heads = {}
 for role, x, upper, lower in r1_stripes:
     r1_x.setdefault(role, []).append(x)
     r1_heads[x] = (upper, lower)
-r1_upper, r1_lower = r1_heads[r1_x["pa"][0]]
+r1_upper = r1_heads[r1_x["pa"][0]][0]
 
 Q1_TAP_LOW = Q1_Y - 4.4
 track = {
@@ -267,24 +288,7 @@ track = {
     "k1n": Q1_TAP_LOW - 3.5, "k1p": Q1_TAP_LOW - 4.2, "vdd1": Q1_TAP_LOW - 4.9,
     "j1p": R1_Y - 10.5, "j1n": R1_Y - 11.2, "l1p": R1_Y - 11.9, "l1n": R1_Y - 12.6,
 }
-for side, other in (("p", "n"), ("n", "p")):
-    # series order a-b-c-d: a top to mid1, a-b at the bottom (j), b-c at the top (k),
-    # c-d at the bottom (l), d top to vdd
-    xa, xb, xc, xd = (r1_x[side + letter][0] for letter in "abcd")
-    riser(xb, r1_heads, track["k1" + side], True)
-    riser(xc, r1_heads, track["k1" + side], True)
-    hline(MET3, track["k1" + side], xb, xc)
-    riser(xd, r1_heads, track["vdd1"], True)
-    riser(xa, r1_heads, track["j1" + side], False)
-    riser(xb, r1_heads, track["j1" + side], False)
-    riser(xc, r1_heads, track["l1" + side], False)
-    riser(xd, r1_heads, track["l1" + side], False)
-    hline(MET3, track["l1" + side], xc, xd)
-hline(MET3, track["vdd1"], -VDD_X, VDD_X)
-for side in (-1, 1):
-    stack(side * VDD_X, track["vdd1"], 3, 4)
-for x in r1_x["dummy"]:
-    dummy_stripe(x, r1_upper, r1_lower, tap_rows[1], 0.3)
+wire_load(1, r1_x, r1_heads, True, tap_rows[1], 0.3)
 
 
 # fast-mode shorts of both stages: drain to j, source and well to vdd, gate to fast_b
@@ -473,22 +477,7 @@ for net, lines in out_lines.items():
 # second-stage load, out heads at the bottom, shorts above
 R2_TOP = r2_upper.top
 track.update({"j2p": R2_TOP + 0.7, "j2n": R2_TOP + 1.4, "l2p": R2_TOP + 2.1, "l2n": R2_TOP + 2.8})
-for side in "pn":
-    xa, xb, xc, xd = (r2_x[side + letter][0] for letter in "abcd")
-    riser(xb, r2_heads, track["k2" + side], False)
-    riser(xc, r2_heads, track["k2" + side], False)
-    hline(MET3, track["k2" + side], xb, xc)
-    riser(xd, r2_heads, track["vdd2"], False)
-    riser(xa, r2_heads, track["j2" + side], True)
-    riser(xb, r2_heads, track["j2" + side], True)
-    riser(xc, r2_heads, track["l2" + side], True)
-    riser(xd, r2_heads, track["l2" + side], True)
-    hline(MET3, track["l2" + side], xc, xd)
-hline(MET3, track["vdd2"], -VDD_X, VDD_X)
-for side in (-1, 1):
-    stack(side * VDD_X, track["vdd2"], 3, 4)
-for x in r2_x["dummy"]:
-    dummy_stripe(x, r2_upper, r2_lower, Q2_TAP_HIGH, 0.26)
+wire_load(2, r2_x, r2_heads, False, Q2_TAP_HIGH, 0.26)
 
 j2_reach = {"p": [], "n": []}
 for side, sign in (("p", -1), ("n", 1)):
