@@ -220,8 +220,9 @@ its time constant R C grows as the current falls. The normal mode therefore runs
 stage on four load segments in series, and the fast mode switches in the other three units and
 shorts the three outer segments with a pfet_01v8 4/0.15 um at their supply end (about 1 kohm at
 ss). The second stage keeps the same drop and output common mode in both modes. The first
-stage's normal-mode segments are shorter, so its drop there is about a fifth lower than in the
-fast mode. The preamplifier draws 20.4 uA in the normal mode and 80.6 uA in the fast mode at tt,
+stage's normal-mode segments are shorter, so its normal-mode load (the 15.5 um segment and three
+of 11.5 um, about 25 kohm by their lengths) is about a fifth below the 31 kohm that its fast-mode
+load of 7.8 kohm at four times the current amounts to, and so is its drop. The preamplifier draws 20.4 uA in the normal mode and 80.6 uA in the fast mode at tt,
 and 12.7 to 22.7 uA and 50.0 to 89.8 uA over the corners (preamp_ua and preamp_fast_ua of
 comp_noise, drawn blocks extracted). The three fast-mode
 units take their gates from vbn through an nfet_01v8_lvt pass device on fast, and a pull-down

@@ -231,7 +231,8 @@ risers are neighbours, which leaves 4.5 fF, and the decision takes 2.64 ns.
 Drawn latch over the power goal and the preamplifier's time constant
 ---------------------------------------------------------------------
 With the first drawn latch in the converter, the normal-mode supply power rose from 75.8 to
-80.6 uW at tt, over the 80 uW goal, and stage_tau read 3.16 to 3.61 ns against 2.6 ns. That
+80.6 uW at tt, over the 80 uW goal (power testbench), and stage_tau read 3.16 to 3.61 ns against
+2.6 ns (comp_noise in ``signoff run signoff/sar10.toml``). That
 latch had a guard ring round every device and long met4 risers, 192 fF of wiring in all, about
 30 fF on each latch node, all charged at each of the ten decisions, and 9.6 fF on each input,
 where the second stage's 110 kohm load sees it. The latch was redrawn in shared rows with one tap
@@ -270,3 +271,17 @@ source (outputs at 0.81 V, tail at 0.71 V). This is not fixed. The four sign-off
 gain of 20.9 to 36.0, every code converts exactly at that crossing, and doc/crossings.rst keeps
 the figures. A second-stage drop that follows the bias less, or a first stage whose output sits
 lower without a longer time constant, would be the direction.
+
+Planted switch fault out of reach of the converter
+--------------------------------------------------
+The first full run with the drawn switch unit reran the model corner after corner for the
+tgate_pmos_width fault and could not catch it. The patch types the PMOS 1 um wide in
+spice/tgate.spice, but every converter testbench now simulates the extracted unit, so the
+schematic no longer reaches any simulation. The fault now belongs to signoff/tgate.toml, where
+LVS finds the schematic apart from the drawn unit.
+
+Layout pictures named after a layer
+-----------------------------------
+The first ``make layout-plot`` for every block stopped with "no cell", because the picture script
+took the top cell's name from the file and then reused that variable for its layer names. The
+cell name has a variable of its own.

@@ -318,17 +318,23 @@ def short(x, y, j_track, j_reach, facing):
     return vdd_y, gate.center().y
 
 
-j1_reach = {"p": [], "n": []}
-for side, sign in (("p", -1), ("n", 1)):
-    vdd_y, gate_y = short(sign * 6.5, SHORT1_Y, track["j1" + side], j1_reach[side], 1)
-for side in "pn":
-    xs = r1_x[side + "a"] + r1_x[side + "b"] + j1_reach[side]
-    hline(MET3, track["j1" + side], min(xs), max(xs))
-hline(MET3, vdd_y, -VDD_X, VDD_X)
-hline(MET3, gate_y, FAST_B_X, 6.5)
-for side in (-1, 1):
-    stack(side * VDD_X, vdd_y, 3, 4)
-stack(FAST_B_X, gate_y, 3, 4)
+# both shorts of a stage, their j lines to segments a and b, and their vdd and fast_b lines
+def wire_shorts(stage, offset, y, stripe_x, facing):
+    reach = {"p": [], "n": []}
+    for side, sign in (("p", -1), ("n", 1)):
+        vdd_y, gate_y = short(sign * offset, y, track[f"j{stage}{side}"], reach[side], facing)
+    for side in "pn":
+        xs = stripe_x[side + "a"] + stripe_x[side + "b"] + reach[side]
+        hline(MET3, track[f"j{stage}{side}"], min(xs), max(xs))
+    hline(MET3, vdd_y, -VDD_X, VDD_X)
+    hline(MET3, gate_y, FAST_B_X, offset)
+    for sign in (-1, 1):
+        stack(sign * VDD_X, vdd_y, 3, 4)
+    stack(FAST_B_X, gate_y, 3, 4)
+    return gate_y
+
+
+wire_shorts(1, 6.5, SHORT1_Y, r1_x, 1)
 
 
 # input pair cross-quads
@@ -479,17 +485,7 @@ R2_TOP = r2_upper.top
 track.update({"j2p": R2_TOP + 0.7, "j2n": R2_TOP + 1.4, "l2p": R2_TOP + 2.1, "l2n": R2_TOP + 2.8})
 wire_load(2, r2_x, r2_heads, False, Q2_TAP_HIGH, 0.26)
 
-j2_reach = {"p": [], "n": []}
-for side, sign in (("p", -1), ("n", 1)):
-    vdd_y, gate_y = short(sign * 5.0, SHORT2_Y, track["j2" + side], j2_reach[side], -1)
-for side in "pn":
-    xs = r2_x[side + "a"] + r2_x[side + "b"] + j2_reach[side]
-    hline(MET3, track["j2" + side], min(xs), max(xs))
-hline(MET3, vdd_y, -VDD_X, VDD_X)
-hline(MET3, gate_y, FAST_B_X, 5.0)
-for side in (-1, 1):
-    stack(side * VDD_X, vdd_y, 3, 4)
-stack(FAST_B_X, gate_y, 3, 4)
+gate_y = wire_shorts(2, 5.0, SHORT2_Y, r2_x, -1)
 vline(MET4, FAST_B_X, fast_b_bottom - 0.2, gate_y + 0.2, 0.4)
 label(MET4, "fast_b", FAST_B_X, gate_y)
 
