@@ -58,7 +58,8 @@ Pins
      - conversion clock
    * - rst_n
      - in
-     - asynchronous reset, active low; the converter tracks while it is asserted
+     - reset, active low, asserted asynchronously; the converter tracks while it is asserted,
+       and the first valid code comes 59 clock edges after it rises
    * - pd
      - in
      - power-down, active high, asynchronous; the converter tracks and its bias is off while it
@@ -132,6 +133,28 @@ The first-sample times come from the logic testbench (RTL in Icarus Verilog) and
 times from the pd_wake testbench at every corner. Every valid code after pd
 falls equals the code of its input at every corner in both modes, and valid does not pulse
 while pd is high (pd_wake).
+
+Power-up and reset
+~~~~~~~~~~~~~~~~~~
+
+A reset is a power-down of the logic alone. While rst_n is low the logic holds the state that pd
+gives it (drivers at the zero state, input and top-plate switches closed, latch_clk low, valid
+low, data[9:0] cleared), and when rst_n rises it runs the same count of 48 rising edges before
+its first sample. The bias runs whenever the supply is up and pd is low, and it settles 1.2 to
+1.8 us after a 1 us supply ramp (bias_startup), so the count covers it with a margin of at least
+two at both clock rates. The converter is powered up as follows:
+
+#. Hold rst_n low while vdd and the references ramp. pd and fast may take either level.
+#. Release rst_n once vdd is within 1.62 to 1.98 V and the references are up, on a rising edge
+   of the running clock as flow/constraint.sdc times it.
+#. The first sample comes on the 48th rising edge after rst_n rises and the first valid code on
+   the 59th, 4.2 us later at 14 MHz and 2.1 us later at 28 MHz.
+
+The pd_wake testbench opens with this sequence: vdd and both references ramp from an all-zero
+state in 1 us with the clock running, rst_n rises 0.1 us after the ramp, and the input sits at
+the centre of code 862. Both valid codes before pd rises equal 862 at every corner in both
+modes (the power_up row, at most 1 LSB). Without the count after a reset the first code read 1008
+at ss_cold in the normal mode on the same testbench.
 
 Timing
 ------
@@ -351,13 +374,13 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - agreement
    * - logic_bench
      - 0 failures
-     - 0 failures in 128 conversions, 11 abandoned by pd, 13 wake-ups, 14 and 28 MHz
+     - 0 failures in 130 conversions, 12 abandoned by pd or rst_n, 16 wake-ups after pd or rst_n, 14 and 28 MHz
      - none (RTL)
      - Icarus Verilog
      - logic_bench
    * - logic_reset
      - 0 unknown outputs
-     - 0 in 4,363 checks
+     - 0 in 5,734 checks
      - none (RTL)
      - Icarus Verilog
      - logic_reset
@@ -369,7 +392,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - logic_flow
    * - hold_slack
      - at least 0 ns
-     - 0.126 ns (fast)
+     - 0.102 ns (fast)
      - ss_n40C_1v60, ff_n40C_1v95
      - routed logic
      - logic_flow

@@ -243,14 +243,17 @@ vbn at vss the preamplifier's tails carry no current, and the logic holds latch_
 StrongARM stays precharged. The VCM divider runs from the references and stays on, so VCM is
 valid at wake-up.
 
-The logic holds its reset state while pd is high: the drivers at their zero state, the input
-and top-plate switches closed so that the array keeps tracking, and latch_clk low. pd sets the
-hold without a clock, and a conversion in progress is abandoned. valid stays low and data[9:0] is
+The logic holds its reset state while pd is high or rst_n is low: the drivers at their zero
+state, the input and top-plate switches closed so that the array keeps tracking, and latch_clk
+low. Either pin sets the hold without a clock, and a conversion in progress is abandoned. valid stays low and data[9:0] is
 cleared, so the read-out must take the last code before it raises pd. The release goes through a
 two-stage synchroniser, and a counter then delays the first sample to the 48th rising clock edge
 after pd falls. The first valid code follows on the 59th edge, 4.2 us after pd falls at 14 MHz
-and 2.1 us at 28 MHz. At 28 MHz the 48 edges are 1.7 us, well past the restart of the bias. A
-reset by rst_n needs no count, and rst_n during a count ends it.
+and 2.1 us at 28 MHz. At 28 MHz the 48 edges are 1.7 us, well past the restart of the bias.
+A reset is a power-down of the logic alone: the release of rst_n runs the same count, because
+after a supply ramp the bias takes up to 1.8 us to settle and a reset released 0.1 us after the
+ramp would otherwise start converting before it (the first code read 1008 for an input at 862 at
+ss_cold). rst_n during a count starts it again.
 
 Logic
 -----
@@ -258,7 +261,7 @@ Logic
 rtl/sar_logic.sv holds a 4-bit cycle counter, the 10-bit code register, output registers, the
 power-down synchroniser and the 6-bit wake-up counter. Every output that reaches the analog
 blocks comes straight from a register, except latch_clk, which is one gate after clk. The
-synthesised netlist has 175 sky130_fd_sc_hd cells. Each logic
+synthesised netlist has 181 sky130_fd_sc_hd cells. Each logic
 output reaches the analog blocks through a sky130_fd_sc_hd buffer, and comp enters the logic
 through one. The code testbenches run the logic in d_cosim (Verilator), and the power testbench
 runs the synthesised kit cells as transistors.
@@ -310,17 +313,19 @@ asserted.
 After the inputs at 14 MHz the testbench raises pd in cycles 8, 13, 3, 0 and 6, in both halves
 of the clock and once for 20 ns only. It raises pd again during a wake-up count, stops the clock
 in power-down and releases pd before the clock restarts, and asserts rst_n during a count. It
-then changes to 28 MHz in power-down, converts every input again and raises pd three more
-times. While pd is high, and while a count runs, every output must show the reset state, valid
+then changes to 28 MHz in power-down, converts every input again, raises pd three more times
+and asserts rst_n in mid-conversion. While pd is high, and while a count runs, every output must show the reset state, valid
 must stay low and data must not change except to its cleared value. The first sample must come
-on the 48th rising edge after pd falls and the first valid on the 59th, within 5 us at 14 MHz.
-Its comparator decides the wrong way for 1.2 us after pd falls, so a conversion started before
-the bias could have restarted reads a wrong code. The testbench prints a line for each of the
+on the 48th rising edge after pd falls or rst_n rises and the first valid on the 59th, within
+5 us at 14 MHz. The testbench starts with the release of rst_n, so the count after a reset is
+checked from the first conversion on. Its comparator decides the wrong way for 1.2 us after
+each release, so a conversion started before the bias could have started reads a wrong code. The testbench prints a line for each of the
 first 40 failures and ``failures = N``.
 
 The reset testbench (tb/sar_logic_reset.sv) starts with clk, rst_n, comp and pd unknown and
 asserts rst_n while clk and comp are still unknown. The clock then starts under reset, reset is
-released, asserted again in mid-conversion with clk unknown for two cycles, and released again.
+released and the count runs, reset is asserted again in mid-conversion with clk unknown for two
+cycles, and released again.
 It then covers power-down in mid-conversion, the clock unknown and then stopped under pd, pd
 released with the clock stopped, the wake-up count, a short pd, and pd together with rst_n. comp
 is driven from a fixed pseudo-random sequence and is unknown except from 20 ns after each
@@ -336,10 +341,10 @@ number of bits found X or Z, summed over the checks, is printed as ``unknown_out
      - Figure
      - Limit
    * - ``signoff sim signoff/sar10.toml logic_bench``
-     - failures = 0 (128 conversions, 11 abandoned, 13 wake-ups)
+     - failures = 0 (130 conversions, 12 abandoned, 16 wake-ups)
      - 0
    * - ``signoff sim signoff/sar10.toml logic_reset``
-     - unknown_outputs = 0 (4,363 checks)
+     - unknown_outputs = 0 (5,734 checks)
      - 0
    * - logic_bench on a copy patched with tests/faults/logic_result_before_decision.patch
      - failures = 75

@@ -4,7 +4,9 @@ Design review
 The plan of the converter was reviewed before any design work by reviewers who had only the
 specification and the plan. A second reading of the plan later added S1 to S3, and a reading of
 the first-cut converter against the revised plan added R11 to R17. A reading of the plan's
-third revision, which adds the normal, fast and power-down modes, added R18 to R22. The table keeps each finding
+third revision, which adds the normal, fast and power-down modes, added R18 to R22, and a reading
+of its fourth revision (power-up, the drawn converter, the channel, the shared reference and the
+bridge calibration) added R23 to R28. The table keeps each finding
 that held, the fix as built and the testbench or run that covers it. Figures name their run.
 "Schematic" means the transistor netlists of spice/ with estimated wire loads, "extracted" the
 drawn cdac core from signoff's extraction with the rest as schematic, and "model" the Python
@@ -105,7 +107,7 @@ model.
        comp arriving 30 ns after latch_clk, which is launched by the falling edge, buffer delays
        included.
      - logic_flow (flow/constraint.sdc): routed, setup slack 0.339 ns at ss_n40C_1v60 and hold
-       slack 0.126 ns at ff_n40C_1v95 with a 5 % derate, at 14 and 28 MHz. power runs the synthesised logic on
+       slack 0.102 ns at ff_n40C_1v95 with a 5 % derate, at 14 and 28 MHz. power runs the synthesised logic on
        transistors at tt and checks its codes.
    * - S3
      - serious
@@ -219,3 +221,46 @@ model.
        the same transient after the bias has turned off.
      - pd_current: 0.008 uA at tt (pd_supply, at most 1 uA) and 0.036 uA at ss_hot, logic as
        kit-cell transistors, schematic.
+   * - R23
+     - serious
+     - A 1 us supply ramp from zero with the clock running and rst_n released 0.1 us after it: a
+       reset skipped the wake-up count, so the first conversion started before the bias was up
+       and the first valid code read 159 LSB high at ss_cold with four drawn blocks.
+     - A reset is a power-down of the logic alone: rst_n sets the power-down synchroniser, the
+       wake-up count and the wake-up flag, and its release runs the same 48-edge count as pd
+       falling. The datasheet gives the power-up sequence.
+     - power_up row (pd_wake, both modes, every corner, with the four drawn blocks extracted):
+       both valid codes before pd equal 862. The previous logic on the
+       same testbench read 1008 for an input at code 862 at ss_cold. logic_bench starts from the
+       release of rst_n with a comparator that is wrong for 1.2 us after it, and asserts rst_n in
+       a count and in mid-conversion at 28 MHz.
+   * - R24
+     - serious
+     - An N-side trim switch as an NMOS to VREFP has 0.22 V of gate drive at ss and floats every
+       N-side trim capacitor.
+     - Not built yet. The trim bank belongs to the bridge calibration, which is later work; the
+       drawn converter leaves room for it at each core's Y exit.
+     - None yet.
+   * - R25
+     - serious
+     - A dither on LSB bit 3 added back instead of subtracted reads every dithered code 16 high,
+       and code 1020 clips.
+     - Not built yet (bridge calibration).
+     - None yet.
+   * - R26
+     - serious
+     - An estimator that sums the dither sign times the code over 1e6 conversions of a still
+       baseline needs about 3e7 conversions a trim step.
+     - Not built yet (bridge calibration).
+     - None yet.
+   * - R27
+     - serious
+     - An estimator that counts every 32-code boundary trades the bridge for the MSB units'
+       mismatch at the 512 step.
+     - Not built yet (bridge calibration).
+     - None yet.
+   * - R28
+     - minor
+     - The new testbenches would add more than 100 CPU-minutes to CI, about 55 minutes against 30.
+     - The power-up case opens the pd_wake deck instead of a transient of its own.
+     - RESULT_R28

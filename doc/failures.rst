@@ -285,3 +285,12 @@ Layout pictures named after a layer
 The first ``make layout-plot`` for every block stopped with "no cell", because the picture script
 took the top cell's name from the file and then reused that variable for its layer names. The
 cell name has a variable of its own.
+
+Reset released before the bias
+------------------------------
+With the power-up case at the start of pd_wake (a 1 us supply ramp from an all-zero state, rst_n
+released 0.1 us after it), the logic as it stood read 1008 as the first code of an input at the
+centre of code 862 at ss_cold, then 862. A reset cleared the wake-up flag and started the
+sequence on the next edge, so the first conversion ran while the bias was still settling and the
+preamplifier had no gain. rst_n now sets the power-down synchroniser, the wake-up count and the
+wake-up flag as pd does, so its release runs the same 48-edge count.

@@ -192,7 +192,7 @@ wake-up flag, a register on clk, is timed as recovery and removal at every flop 
 Results
 -------
 
-Figures of ``signoff sim signoff/sar10.toml logic_flow`` on this revision, which took 88 s of
+Figures of ``signoff sim signoff/sar10.toml logic_flow`` on this revision, which took 87 s of
 wall time on two threads. The sessions at 28 MHz gave the same slack as those at 14 MHz.
 
 .. list-table::
@@ -205,8 +205,8 @@ wall time on two threads. The sessions at 28 MHz gave the same slack as those at
      - 0.34 ns (sample_bottom_b)
      - 1.49 ns (sample_top_b)
    * - worst hold slack
-     - 0.31 ns (removal at valid)
-     - 0.13 ns (removal at valid)
+     - 0.29 ns (removal at code[4])
+     - 0.10 ns (removal at code[0])
 
 .. list-table::
    :header-rows: 1
@@ -216,17 +216,17 @@ wall time on two threads. The sessions at 28 MHz gave the same slack as those at
    * - setup_slack_ns
      - 0.339 ns (limit at least 0)
    * - hold_slack_ns
-     - 0.126 ns (limit at least 0)
+     - 0.102 ns (limit at least 0)
    * - route_violations
      - 0
    * - slew_violations
      - 0 (limit 0)
    * - cells after routing, without fill and taps
-     - 244
+     - 242
    * - standard-cell area
-     - 2,848 um2
+     - 2,900 um2
    * - core area
-     - 7,727 um2, in a die of 99 x 99 um
+     - 7,808 um2
 
 The sampling phases set the setup slack. The clock tree puts the registers 0.62 ns after the
 rising edge of the clk port at the slow corner and 0.79 ns after the falling edge, and a flop
@@ -235,5 +235,5 @@ of the flow drove sample_bottom_b from one buf_8 (2.05 ns into 0.74 pF) and samp
 buf_4 (1.45 ns into 0.28 pF), which missed the rule by 1.08 and 0.19 ns (doc/failures.rst).
 
 The hold slack at the fast corner is set by the end of the wake-up hold: the wake-up flag releases
-the reset of every flop of the sequence 0.63 ns after the rising edge, against a removal time
-that asks for 0.50 ns.
+the reset of every flop of the sequence 0.58 ns after the rising edge, against a removal time
+that asks for 0.48 ns.

@@ -108,9 +108,9 @@ set_input_delay -min 0.0 -clock clk -clock_fall [get_ports comp]
 port_rule [get_ports {data[*] valid}] 0.0 0.0023
 
 # reset
-# rst_n is released from a register of the read-out on the rising edge of clk, under the same
-# 3 ns rule, so recovery and removal are timed. A chip that releases it asynchronously must
-# synchronise it first.
+# rst_n sets the synchroniser, the wake-up count and the wake-up flag as pd does, and its release
+# reaches the sequence only through them. It is released from a register of the read-out on the
+# rising edge of clk, under the same 3 ns rule, so recovery and removal at those flops are timed.
 set_input_delay -max $budget -clock clk [get_ports rst_n]
 set_input_delay -min 0.0 -clock clk [get_ports rst_n]
 

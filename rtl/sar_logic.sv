@@ -29,14 +29,16 @@ module sar_logic (
     localparam logic [3:0] LAST_CYCLE = 4'd13;
     localparam logic [3:0] FIRST_TRIAL = 4'd4;
 
-    // Rising edges from pd falling to the first sample. 48 edges at 28 MHz are 1.7 us, past the
-    // bias restart of up to 1.2 us, and at 14 MHz the first valid comes 4.2 us after pd falls.
+    // Rising edges from pd falling or rst_n rising to the first sample. 48 edges at 28 MHz are
+    // 1.7 us, past the bias restart of up to 1.2 us, and at 14 MHz the first valid comes 4.2 us
+    // after the release.
     localparam int WAKE_CYCLES = 48;
 
     // The synchroniser, the release of the hold and three tracking cycles take six of those
     // edges, so the counter is loaded with the rest.
     localparam logic [5:0] WAKE_LOAD = 6'(WAKE_CYCLES - 6);
 
+    logic       sleep;
     logic [1:0] pd_sync;
     logic       pd_held;
     logic [5:0] wake_count;
@@ -55,11 +57,15 @@ module sar_logic (
     logic [9:0] decided;
     logic [9:0] next_code;
 
+    // A reset is a power-down of the logic alone. rst_n may rise while the bias is still starting
+    // after a supply ramp, so its release runs the same wake-up count as pd falling.
+    assign sleep = pd | ~rst_n;
+
     // power-down synchroniser
-    // pd sets both stages without a clock. When it falls, the second stage and the flag below
+    // sleep sets both stages without a clock. When it falls, the second stage and the flag below
     // still take a one, so only the first stage can go metastable.
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd)
+    always_ff @(posedge clk or posedge sleep) begin
+        if (sleep)
             pd_sync <= 2'b11;
         else
             pd_sync <= {pd_sync[0], 1'b0};
@@ -68,25 +74,25 @@ module sar_logic (
     assign pd_held = pd_sync[1];
 
     // wake-up count
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            wake_count <= '0;
+    always_ff @(posedge clk or posedge sleep) begin
+        if (sleep)
+            wake_count <= WAKE_LOAD;
         else if (pd_held)
             wake_count <= WAKE_LOAD;
         else if (wake_count != '0)
             wake_count <= wake_count - 6'd1;
     end
 
-    // The flag is set by pd alone and cleared on clk, so the hold below takes effect without a
-    // clock and ends on a clock edge. rst_n clears it, because a reset needs no count.
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd)
+    // The flag is set by sleep alone and cleared on clk, so the hold below takes effect without
+    // a clock and ends on a clock edge.
+    always_ff @(posedge clk or posedge sleep) begin
+        if (sleep)
             waking <= 1'b1;
         else
-            waking <= waking & rst_n & (pd_held | wake_count != '0);
+            waking <= waking & (pd_held | wake_count != '0);
     end
 
-    assign sequence_rst_n = rst_n & ~waking;
+    assign sequence_rst_n = ~waking;
 
     // sequence
     assign next_cycle  = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;

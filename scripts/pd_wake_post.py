@@ -1,4 +1,4 @@
-"""Codes after a power-down against the ideal code of their input, wake-up time and valid pulses during pd."""
+"""Codes after power-up and after a power-down against the ideal codes of their inputs, wake-up time and valid pulses during pd."""
 
 import argparse
 import os
@@ -37,10 +37,22 @@ def wake(table, ideal, vdd):
     }
 
 
+def power_up(table, ideal, vdd, least):
+    """Codes from the start of the run to pd rising, with their errors against the ideal code."""
+    start, _ = power_down(table, vdd)
+    times, codes = read_codes(table, vdd)
+    before = codes[times < start]
+    if len(before) < least:
+        raise WaveformError(f"{len(before)} valid codes before pd rises, at least {least} expected")
+    return {"codes": before, "errors": before - ideal}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default="pd_wake.txt")
     parser.add_argument("--ideal", type=int, required=True, help="ideal code of the input after pd falls")
+    parser.add_argument("--power-up", type=int, help="ideal code of the input from the supply ramp to pd rising")
+    parser.add_argument("--power-up-codes", type=int, default=2, help="valid codes expected before pd rises")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
 
@@ -48,11 +60,19 @@ def main(argv=None):
     try:
         if not np.isfinite(args.vdd):
             raise WaveformError("supply voltage unknown")
-        result = wake(read_table(os.path.join(folder, args.table)), args.ideal, args.vdd)
+        table = read_table(os.path.join(folder, args.table))
+        result = wake(table, args.ideal, args.vdd)
+        start = None
+        if args.power_up is not None:
+            start = power_up(table, args.power_up, args.vdd, args.power_up_codes)
     except WaveformError as error:
         print(f"pd_wake_post: {error}", file=sys.stderr)
         return 1
 
+    if start is not None:
+        for index, code in enumerate(start["codes"], start=1):
+            print(f"power_up_code_{index} = {code}")
+        print(f"power_up_error_lsb = {np.max(np.abs(start['errors'])):.4f}")
     for index, code in enumerate(result["codes"], start=1):
         print(f"code_{index} = {code}")
     print(f"valid_during_pd = {result['valid_during_pd']}")

@@ -55,12 +55,12 @@ module sar_logic_bench;
     bit   waking = 0;
     int   wake_edges = 0;
 
-    // wake-up measurement, from pd falling to the first sample and the first valid
+    // wake-up measurement, from pd falling or rst_n rising to the first sample and the first valid
     bit   measuring = 0;
     bit   sample_pending = 0;
     bit   timed = 0;
     int   since_pd = 0;
-    real  pd_fell = 0.0;
+    real  released = 0.0;
     real  bias_ready = 0.0;
     int   wakes = 0;
 
@@ -211,26 +211,26 @@ module sar_logic_bench;
     task automatic first_sample;
         sample_pending = 0;
         if (since_pd != WAKE_CYCLES)
-            fail($sformatf("first sample on rising edge %0d after pd fell, expected %0d", since_pd, WAKE_CYCLES));
+            fail($sformatf("first sample on rising edge %0d after the release, expected %0d", since_pd, WAKE_CYCLES));
         if (timed)
-            $display("wake-up %0d at %0d MHz: first sample on rising edge %0d after pd falls, %0.3f us",
-                     wakes, clock_mhz, since_pd, ($realtime - pd_fell) / 1000.0);
+            $display("wake-up %0d at %0d MHz: first sample on rising edge %0d after the release, %0.3f us",
+                     wakes, clock_mhz, since_pd, ($realtime - released) / 1000.0);
         else
             $display("wake-up %0d at %0d MHz: first sample on rising edge %0d after the clock restarts",
                      wakes, clock_mhz, since_pd);
     endtask
 
     task automatic first_valid;
-        real wake_time = $realtime - pd_fell;
+        real wake_time = $realtime - released;
 
         measuring = 0;
         if (since_pd != WAKE_CYCLES + SAMPLE_TO_VALID)
-            fail($sformatf("first valid on rising edge %0d after pd fell, expected %0d",
+            fail($sformatf("first valid on rising edge %0d after the release, expected %0d",
                            since_pd, WAKE_CYCLES + SAMPLE_TO_VALID));
         if (timed && clock_mhz == 14 && wake_time > WAKE_LIMIT)
-            fail($sformatf("first valid %0.1f ns after pd fell", wake_time));
+            fail($sformatf("first valid %0.1f ns after the release", wake_time));
         if (timed)
-            $display("wake-up %0d at %0d MHz: first valid on rising edge %0d after pd falls, %0.3f us",
+            $display("wake-up %0d at %0d MHz: first valid on rising edge %0d after the release, %0.3f us",
                      wakes, clock_mhz, since_pd, wake_time / 1000.0);
         else
             $display("wake-up %0d at %0d MHz: first valid on rising edge %0d after the clock restarts",
@@ -316,10 +316,7 @@ module sar_logic_bench;
                 holding = 0;
                 cycle = 1;
             end
-        end else if (holding) begin
-            holding = 0;
-            cycle = 1;
-        end else begin
+        end else if (!holding) begin
             cycle = cycle == LAST_CYCLE ? 0 : cycle + 1;
         end
 
@@ -342,17 +339,24 @@ module sar_logic_bench;
         #(CHECK_DELAY) check_now();
     end
 
-    always @(negedge pd) if (running) begin
-        waking = rst_n;
+    // pd falling and rst_n rising both release the hold through the wake-up count
+    task automatic start_wake;
+        waking = 1;
         wake_edges = 0;
-        measuring = rst_n;
-        sample_pending = rst_n;
+        measuring = 1;
+        sample_pending = 1;
         timed = clock_on;
         since_pd = 0;
-        pd_fell = $realtime;
+        released = $realtime;
         bias_ready = $realtime + BIAS_RESTART;
         wakes++;
-    end
+    endtask
+
+    always @(negedge pd) if (running && rst_n)
+        start_wake();
+
+    always @(posedge rst_n) if (running && !pd)
+        start_wake();
 
     always @(negedge rst_n) if (running) begin
         holding = 1;
@@ -470,11 +474,13 @@ module sar_logic_bench;
         held_input = 0.0;
         clock_on = 1;
 
+        // power-up: the bias is taken as starting at the release of rst_n, so a conversion
+        // that starts before the count has run reads wrong codes
         repeat (3) @(negedge clk);
-        #(CHECK_DELAY);
-        rst_n = 1'b1;
         last_data = data;
         running = 1;
+        #(CHECK_DELAY);
+        rst_n = 1'b1;
 
         // every input once at 14 MHz
         convert(STIMULI);
@@ -505,7 +511,7 @@ module sar_logic_bench;
         clock_on = 1;
         convert(2);
 
-        // rst_n in the wake-up count ends it
+        // rst_n in the wake-up count starts it again
         wait_cycle(5);
         #(10.0) pd = 1'b1;
         #(200.0) pd = 1'b0;
@@ -528,6 +534,13 @@ module sar_logic_bench;
         power_down(8, 5.0, 500.0);
         power_down(13, 12.0, 100.0);
         power_down(4, 3.0, 8.0);
+
+        // reset in mid-conversion at 28 MHz, then the count
+        wait_cycle(7);
+        #(6.0) rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #(4.0) rst_n = 1'b1;
+        convert(2);
 
         #(CHECK_DELAY);
         $display("conversions = %0d", results);

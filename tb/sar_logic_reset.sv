@@ -77,6 +77,8 @@ module sar_logic_reset;
         repeat (3) @(negedge clk);
         pd = 1'b0;
         #1.0 rst_n = 1'b1;
+        phase = "wake-up count after power-up reset";
+        repeat (WAKE_CYCLES) @(posedge clk);
         phase = "after power-up reset";
         repeat (2 * CONVERSION + 8) @(posedge clk);
 
@@ -94,6 +96,8 @@ module sar_logic_reset;
         phase = "mid-conversion reset, clock running";
         repeat (2) @(negedge clk);
         #1.0 rst_n = 1'b1;
+        phase = "wake-up count after mid-conversion reset";
+        repeat (WAKE_CYCLES) @(posedge clk);
         phase = "after mid-conversion reset";
         repeat (2 * CONVERSION + 2) @(posedge clk);
 

@@ -39,15 +39,15 @@ def test_bench_passes_on_the_logic(tmp_path):
     result = run(copy_tree(tmp_path), "bench")
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") == 0
-    assert figure(result.stdout, "conversions") == 128
-    assert figure(result.stdout, "abandoned") == 11
-    assert figure(result.stdout, "wake_ups") == 13
+    assert figure(result.stdout, "conversions") == 130
+    assert figure(result.stdout, "abandoned") == 12
+    assert figure(result.stdout, "wake_ups") == 16
 
 
 def test_bench_gives_the_wake_up_at_both_rates(tmp_path):
     result = run(copy_tree(tmp_path), "bench")
-    samples = re.findall(r"^wake-up \d+ at (\d+) MHz: first sample on rising edge (\d+) after pd falls", result.stdout, re.M)
-    valids = re.findall(r"^wake-up \d+ at (\d+) MHz: first valid on rising edge (\d+) after pd falls", result.stdout, re.M)
+    samples = re.findall(r"^wake-up \d+ at (\d+) MHz: first sample on rising edge (\d+) after the release", result.stdout, re.M)
+    valids = re.findall(r"^wake-up \d+ at (\d+) MHz: first valid on rising edge (\d+) after the release", result.stdout, re.M)
     assert {rate for rate, _ in samples} == {"14", "28"}
     assert {edge for _, edge in samples} == {"48"}
     assert {edge for _, edge in valids} == {"59"}
@@ -68,7 +68,22 @@ def test_bench_catches_the_skipped_wake_count(tmp_path):
     result = run(tree, "bench")
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") > 0
-    assert "first sample on rising edge 6 after pd fell, expected 48" in result.stdout
+    assert "first sample on rising edge 6 after the release, expected 48" in result.stdout
+
+
+def test_bench_catches_a_reset_without_the_count(tmp_path):
+    tree = copy_tree(tmp_path)
+    source = tree / "rtl" / "sar_logic.sv"
+    text = source.read_text()
+    for old, new in (("assign sleep = pd | ~rst_n;", "assign sleep = pd;"),
+                     ("assign sequence_rst_n = ~waking;", "assign sequence_rst_n = rst_n & ~waking;")):
+        assert old in text
+        text = text.replace(old, new)
+    source.write_text(text)
+    result = run(tree, "bench")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 0
+    assert re.search(r"first sample on rising edge [1-5] after the release, expected 48", result.stdout)
 
 
 def test_reset_passes_on_the_logic(tmp_path):

@@ -149,6 +149,56 @@ def test_wake_unknown_supply_fails(tmp_path, monkeypatch, capsys):
     assert not figures
 
 
+# pd_wake, codes after the supply ramp and before pd rises
+
+POWER_UP_ARGS = ("--ideal", "161", "--power-up", "862", "--vdd", str(VDD))
+
+
+def power_up_table(path, first=(862, 862)):
+    pulses = [(0.5e-6 + index * 0.5e-6, code) for index, code in enumerate(first)]
+    pulses += [(PD[1] + 4.3e-6, 161)]
+    write_table(path, pulses, 12.25e-6, PD)
+
+
+def test_power_up_known_answer(tmp_path, monkeypatch, capsys):
+    power_up_table(tmp_path / "pd_wake.txt", first=(864, 862))
+    status, figures = run_wake(tmp_path, monkeypatch, capsys, args=POWER_UP_ARGS)
+    assert status == 0
+    assert figures["power_up_error_lsb"] == 2.0
+    assert figures["power_up_code_1"] == 864
+    assert figures["power_up_code_2"] == 862
+    assert figures["wake_error_lsb"] == 0.0
+    assert figures["code_1"] == 161
+
+
+@pytest.mark.parametrize("first, second", [(159, -1), (-1, 159), (-159, 1), (1, -159)])
+def test_power_up_worst_code_in_both_orders(tmp_path, monkeypatch, capsys, first, second):
+    power_up_table(tmp_path / "pd_wake.txt", first=(862 + first, 862 + second))
+    _, figures = run_wake(tmp_path, monkeypatch, capsys, args=POWER_UP_ARGS)
+    assert figures["power_up_error_lsb"] == 159.0
+
+
+def test_power_up_codes_after_pd_not_judged(tmp_path, monkeypatch, capsys):
+    power_up_table(tmp_path / "pd_wake.txt")
+    _, figures = run_wake(tmp_path, monkeypatch, capsys, args=POWER_UP_ARGS)
+    assert figures["power_up_error_lsb"] == 0.0
+    assert "power_up_code_3" not in figures
+
+
+def test_power_up_too_few_codes_fails(tmp_path, monkeypatch, capsys):
+    power_up_table(tmp_path / "pd_wake.txt", first=(862,))
+    status, figures = run_wake(tmp_path, monkeypatch, capsys, args=POWER_UP_ARGS)
+    assert status == 1
+    assert not figures
+
+
+def test_power_up_not_asked_prints_nothing_of_it(tmp_path, monkeypatch, capsys):
+    power_up_table(tmp_path / "pd_wake.txt")
+    status, figures = run_wake(tmp_path, monkeypatch, capsys, args=("--ideal", "161", "--vdd", str(VDD)))
+    assert status == 0
+    assert "power_up_error_lsb" not in figures
+
+
 # recovery_codes, through dc_codes_post against the ideal codes
 
 RECOVERY = [383, 767, 895]

@@ -45,6 +45,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.3 pC into VREFN), 13.2 pC in the fast mode | tt | extracted | power, power_fast |
 | pd_supply (project's own) | at most 1 uA | 0.010 uA | tt | extracted, logic as transistors | pd_current |
 | pd_supply_hot (reported) | none | 0.037 uA | ss_hot | extracted, logic as transistors | pd_current |
+| power_up (project's own) | at most 1 LSB | 0 LSB in both modes, after a 1 us supply ramp with rst_n released 0.1 us later | all four | extracted | pd_wake |
 | wake_codes (project's own) | at most 1 LSB | 0 LSB in both modes | all four | extracted | pd_wake |
 | wake_time (project's own) | at most 5 us | 4.20 us at 14 MHz | all four | extracted | pd_wake |
 | valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
@@ -60,10 +61,10 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | missing_codes | 0 | 0 | all four | model | model |
 | sndr | at least 56 dB | 59.94 dB (ss_hot) to 60.42 dB (ff_cold), worst of 32 draws | all four | model | model |
 | agreement | at most 1 LSB | 0 LSB, the eight DC codes alike | all four | model against extracted | agreement |
-| logic_bench | 0 failures | 0 failures in 128 conversions, 11 abandoned by pd, 13 wake-ups, 14 and 28 MHz | none (RTL) | Icarus Verilog | logic_bench |
-| logic_reset | 0 unknown outputs | 0 in 4,363 checks | none (RTL) | Icarus Verilog | logic_reset |
+| logic_bench | 0 failures | 0 failures in 130 conversions, 12 abandoned by pd or rst_n, 16 wake-ups after pd or rst_n, 14 and 28 MHz | none (RTL) | Icarus Verilog | logic_bench |
+| logic_reset | 0 unknown outputs | 0 in 5,734 checks | none (RTL) | Icarus Verilog | logic_reset |
 | setup_slack | at least 0 ns | 0.339 ns (slow, sample_bottom_b) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
-| hold_slack | at least 0 ns | 0.126 ns (fast) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
+| hold_slack | at least 0 ns | 0.102 ns (fast) | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | route_violations | 0 | 0 | one routing | routed logic | logic_flow |
 | slew_violations (project's own) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted cdac | cdac_weights |
@@ -131,7 +132,7 @@ means that everything that failed is listed in signoff/pending, with its reason.
 | vrefp, vrefn | in | references, 1.4 V and 0.4 V |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | in | 14 MHz conversion clock in the normal mode, 28 MHz in the fast mode |
-| rst_n | in | asynchronous reset, active low; the converter tracks while it is asserted |
+| rst_n | in | reset, active low, asserted asynchronously; the converter tracks while it is asserted, and the first valid code comes 59 clock edges after it rises |
 | pd | in | power-down, active high, asynchronous; the bias is off and the converter tracks while it is asserted, and the first valid code comes 59 clock edges after it falls |
 | fast | in | fast mode (2 MS/s at 28 MHz) when high, normal mode (1 MS/s at 14 MHz) when low; changed only in power-down or reset |
 | data[9:0] | out | code, updated at the rising edge that starts cycle 0 |
