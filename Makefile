@@ -80,7 +80,7 @@ plots: all $(VENV)/ready
 
 # drawn blocks: kit devices from Magic's generators, placed and wired by klayout.db, and an
 # abstract of each written by Magic from its gds
-DRAWN := cdac preamp strongarm tgate
+DRAWN := cdac preamp strongarm tgate bias
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
 lef: $(DRAWN:%=$(BUILD)/lef/%.lef)

@@ -12,7 +12,11 @@ xm2a pg nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xm2b pg nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ k = 4
 xm2c pg nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ k = 4
 xm2d pg nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ k = 4
-xrs ns vss vss sky130_fd_pr__res_high_po_1p41 l=140 $ 2 ua a branch at tt
+* 140 um in four stripes joined at alternate ends, so that the resistor fits below the decoupling
+xrs1 ns r1 vss sky130_fd_pr__res_high_po_1p41 l=35 $ 2 ua a branch at tt
+xrs2 r1 r2 vss sky130_fd_pr__res_high_po_1p41 l=35 $ 2 ua a branch at tt
+xrs3 r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=35 $ 2 ua a branch at tt
+xrs4 r3 vss vss sky130_fd_pr__res_high_po_1p41 l=35 $ 2 ua a branch at tt
 
 * vbn output, three units
 xm5a vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 ua leg
