@@ -1,5 +1,7 @@
 bias start-up after a supply ramp from an all-zero state and after power-down
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/bias.spice
+.include spice/preamp.spice
 
 * supply ramp at 0, power-down from 14 us to 18 us, end at 32 us
 .param pd_on=14u pd_off=18u
@@ -50,18 +52,33 @@ xcopy vddc 0 vrefpc vrefnc vbnc vcmc 0 bias
 
 xloadc vbnc vddc 0 tail_load
 
+* probes: copies of the vbn diode and the start-up device held at the block's own node voltages,
+* because an extracted block numbers its devices afresh and only its nets keep their names
+ebias_d bias_d 0 vbn 0 1
+ebias_g bias_g 0 vbn 0 1
+vbias bias_d bias_m 0
+xbias_probe bias_m bias_g 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+eref_d ref_d 0 vbnc 0 1
+eref_g ref_g 0 vbnc 0 1
+vref ref_d ref_m 0
+xref_probe ref_m ref_g 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+estart_d start_d 0 xdut.pg 0 1
+estart_g start_g 0 xdut.st 0 1
+estart_s start_s 0 xdut.kick 0 1
+vstart start_d start_m 0
+xstart_probe start_m start_g start_s 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ic v(xcopy.nb)=0.65 v(xcopy.pg)={vdd-0.65} v(xcopy.ns)=0.06 v(vbnc)=0.65 v(xcopy.st)=0 v(xcopy.pd_b)={vdd}
 .ic v(vcmc)={(vrefp+vrefn)/2}
 
 .control
 save time v(vcm) i(vidd)
-save @m.xdut.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.msky130_fd_pr__nfet_01v8[id]
-save @m.xcopy.xref.msky130_fd_pr__nfet_01v8[id]
+save i(vbias) i(vstart) i(vref)
 tran 10n 32u 0 10n uic
 
-let bias = @m.xdut.xref.msky130_fd_pr__nfet_01v8[id]
-let startup = abs(@m.xdut.xstart.msky130_fd_pr__nfet_01v8[id])
-let reference = @m.xcopy.xref.msky130_fd_pr__nfet_01v8[id]
+let bias = i(vbias)
+let startup = abs(i(vstart))
+let reference = i(vref)
 let last = length(time) - 1
 let bias_end = bias[last]
 let startup_end = startup[last]
