@@ -57,11 +57,15 @@ xloadc vbnc vddc 0 tail_load
 ebias_d bias_d 0 vbn 0 1
 ebias_g bias_g 0 vbn 0 1
 vbias bias_d bias_m 0
-xbias_probe bias_m bias_g 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbias_probea bias_m bias_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_probeb bias_m bias_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_probec bias_m bias_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 eref_d ref_d 0 vbnc 0 1
 eref_g ref_g 0 vbnc 0 1
 vref ref_d ref_m 0
-xref_probe ref_m ref_g 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xref_probea ref_m ref_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_probeb ref_m ref_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_probec ref_m ref_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 estart_d start_d 0 xdut.pg 0 1
 estart_g start_g 0 xdut.st 0 1
 estart_s start_s 0 xdut.kick 0 1

@@ -22,7 +22,10 @@ xrs4 r3 vss vss sky130_fd_pr__res_high_po_1p41 l=35 $ 2 ua a branch at tt
 xm5a vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 ua leg
 xm5b vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 ua leg
 xm5c vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 ua leg
-xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ three 1 um fingers against eleven in a tail unit
+* three 1 um units against eleven in a tail unit, drawn as three gates on one diffusion
+xrefa vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.15 pd=2.58 ps=1.29
+xrefb vss vbn vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.15 as=0.15 pd=1.29 ps=1.29
+xrefc vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.15 as=0.29 pd=1.29 ps=2.58
 
 * start-up
 xpu1 pu1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 0.25 ua
