@@ -112,7 +112,8 @@ data[9:0] is cleared, so the read-out must take the last code before it raises p
 high the bias is off, the preamplifier's tails carry no current, the latch is held in reset and
 the array tracks the input. The VCM divider stays on, so 2 uA still flow between the references
 (pd_current). After pd falls the logic waits 48 rising clock edges before its first sample, long
-enough for the bias to restart (61 to 69 ns at every corner, bias_startup). The first valid code
+enough for the bias to restart (72 to 87 ns at every corner on the extracted bias,
+bias_startup). The first valid code
 comes on the 59th edge.
 
 .. list-table::
@@ -168,7 +169,10 @@ at a time, and ``.ci/run`` repeats them in ``signoff run``. "Extracted" means th
 (both sides), the preamplifier, the latch and every switch unit are their drawn layouts'
 extracted netlists (capacitance only), while the bias, the Y switches and the logic-to-analog
 buffers are schematics with junction areas, and the top-level wires carry estimated loads
-(doc/layout.rst). The bias is not drawn, so bias_startup runs on its schematic. The code
+(doc/layout.rst). The bias is drawn too, and signoff/sar10.toml simulates it extracted.
+bias_startup was rerun that way at every corner and pd_wake at ss_cold (wake_codes 0 LSB,
+wake_time 4.20 us at 14 MHz and 2.10 us at 28 MHz), while the other rows come from runs with the
+bias on its schematic. The code
 testbenches run the SAR
 logic in d_cosim (Verilator), and the power, power_fast and pd_current testbenches run the
 synthesised logic as kit-cell transistors. Every testbench runs in the normal mode with pd low,
@@ -279,9 +283,9 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - pd_wake
    * - bias_startup
      - at most 10 us
-     - 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls
+     - 1.27 to 1.94 us after a supply ramp (ss_cold), 72 to 87 ns after pd falls
      - all four
-     - schematic
+     - extracted, bias included
      - bias_startup
    * - comp_delay
      - at most 30 ns at 0.9 mV
@@ -409,9 +413,15 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - all four
      - extracted switch unit
      - sampling
+   * - bias_startup (bias)
+     - at most 10 us
+     - 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 74 to 81 ns after pd falls
+     - all four
+     - extracted bias
+     - bias_startup
 
-The last four rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
-preamp.toml, strongarm.toml and tgate.toml). Each simulates its block extracted and every other
+The last five rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
+preamp.toml, strongarm.toml, tgate.toml and bias.toml). Each simulates its block extracted and every other
 block on its schematic, so their figures differ a little from the converter's rows above, which
 simulate all four drawn blocks extracted. Every drawn block passes DRC in KLayout and Magic, LVS
 against its schematic and signoff's check of its LEF abstract.
@@ -427,8 +437,9 @@ Seven planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layo
 of the preamplifier's first-stage cross-quad with its drain on the other side (both LVS), a PMOS
 of the switch unit typed 1 um wide in its schematic (LVS against the drawn unit), an open
 start-up branch in the bias and a start-up sense device on the wrong node, which keeps the bias
-off after power-down (both bias_startup), a result register that stores the code before the last
-decision and a wake-up without its count (both logic_bench).
+off after power-down (both bias_startup, each planted in the bias's schematic and drawing
+alike), a result register that stores the code before the last decision and a wake-up without
+its count (both logic_bench).
 
 The model's SNDR is set by quantization. At the worst draw of each corner, leaving out the
 comparator and kT/C noise raises it by 0.5 to 1.0 dB, and leaving out the mismatch, the random
@@ -500,14 +511,18 @@ Area and reference charge
      - 4.9 x 7.2 um
      - 28
      - 981 um2
+   * - bias, with 8 pF of vcm decoupling
+     - 66.8 x 107.0 um
+     - 1
+     - 7,145 um2
    * - routed SAR logic (die)
      - 98.9 x 98.9 um
      - 1
      - 9,781 um2
 
-The drawn blocks and the routed logic take 0.049 mm2 (areas from ``signoff run`` of each
-configuration and from the logic flow). The bias and the converter's top level are not drawn yet,
-so the converter's area is not known. Its budget is about 0.06 mm2. Floorplans and matching of
+The drawn blocks and the routed logic take 0.057 mm2 (areas from ``signoff run`` of each
+configuration and from the logic flow). The converter's top level is not drawn yet, so the
+converter's area is not known. Its budget is about 0.06 mm2. Floorplans and matching of
 the drawn blocks are in doc/layout.rst.
 
 The references give 14.2 pC a conversion (power testbench at tt), which is 14.2 uA at 1 MS/s.

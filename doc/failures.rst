@@ -285,3 +285,40 @@ Layout pictures named after a layer
 The first ``make layout-plot`` for every block stopped with "no cell", because the picture script
 took the top cell's name from the file and then reused that variable for its layer names. The
 cell name has a variable of its own.
+
+Decoupling over the bias refused
+--------------------------------
+The first floorplan put the bias's transistors and resistors under its vcm decoupling. The kit's
+KLayout deck flags every poly, li, met1, diffusion and well edge under a MIM plate (capm.10) and
+keeps met2 there apart, so the MIM units sit above the resistor arrays and one beside the
+transistors. The bias is 0.0071 mm2 against about 0.006 mm2 in the plan.
+
+Start-up bench on the drawn bias
+--------------------------------
+On the extracted bias, bias_startup stopped at an unknown subcircuit preamp and could not have
+read its figures either. The bench took the preamplifier from the converter's cell list, and it
+read the currents of the vbn diode and the start-up device by their instance names, which an
+extracted block renumbers. The bench now includes the block schematics and measures copies of
+both devices held at the block's own node voltages, whose names extraction keeps.
+
+Probe copy of the vbn diode off by 5 to 7 percent
+-------------------------------------------------
+The first probe copy was the schematic's one device of three 1 um fingers, while the drawing has
+three single gates on one diffusion. At tt both read 2.75 uA, but at ss_hot, ss_cold and ff_cold
+the copy read 5 to 7 % away from the same leg on the schematic. The schematic and the probe now
+list the diode as three 1 um units, as drawn, and both netlists read alike.
+
+Bias faults out of reach of the extracted bias
+----------------------------------------------
+The two planted bias faults patched the schematic alone. With the bias's layout key in
+signoff/sar10.toml the converter simulates the extraction of the unchanged drawing, so neither
+fault would have reached bias_startup. Both patches now change the schematic and the drawing
+alike, and their entries rebuild the GDS.
+
+First DRC of the bias
+---------------------
+The first drawing had met3 spacing errors where via pads stood out of 0.3 um tracks at 0.6 um
+pitch, npc spacing errors between the stacked pull-ups, a sliver of n-well at the left edge and
+a met3 track 0.8 um from the side MIM unit's bottom plate, against 1.2 um. The tracks are now
+0.33 um wide at 0.7 um pitch, the pull-ups share one npc area, the n-well runs to the edge and the
+last power-down PMOS moved left.

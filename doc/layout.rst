@@ -1,8 +1,8 @@
 Drawn blocks
 ============
 
-Four analog blocks are drawn: the cdac core, the preamplifier, the StrongARM latch and the
-transmission-gate switch unit. Each GDS is written by a short klayout.db script
+Five analog blocks are drawn: the cdac core, the preamplifier, the StrongARM latch, the
+transmission-gate switch unit and the bias. Each GDS is written by a short klayout.db script
 (``layout/BLOCK.py``) from kit devices that Magic's own generators draw in batch
 (``layout/BLOCK_devices.tcl``, with the procedures shared in ``layout/devices.tcl``). The layer
 names and the calls that draw a box, a label or a device's shapes are shared in
@@ -17,9 +17,9 @@ Magic, LVS in netgen, extraction (capacitance only), the LEF check and one row o
 That configuration lists the drawn block alone as a cell, so its testbench takes the extracted
 block and every other block from its schematic, through the schematic includes at the top of the
 deck. In ``signoff/sar10.toml`` every drawn block has its layout key, so every converter
-testbench simulates the four extracted blocks. The bias and the top level (the switch banks,
-the Y switches and the logic-to-analog buffers) stay on their schematics, with estimated loads
-on the top-level wires. The block schematics never carried estimated wire loads, so the drawings
+testbench simulates the five extracted blocks. The top level (the switch banks, the Y switches
+and the logic-to-analog buffers) stays on its schematic, with estimated loads on the top-level
+wires. The block schematics never carried estimated wire loads, so the drawings
 replaced none.
 
 .. list-table::
@@ -51,6 +51,11 @@ replaced none.
      - 35 um2
      - 11.3 fF
      - sampling_tau 1.16 (ff_cold) to 3.62 ns (ss_cold) at mid-scale (at most 7 ns)
+   * - bias
+     - 66.8 x 107.0 um
+     - 7,145 um2
+     - 553 fF
+     - bias_startup 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp (at most 10 us)
 
 Sizes are the cells' bounding boxes and areas the ``CELL.area_um2`` figures of ``signoff run``.
 Extracted wiring is the ``CELL.wiring_fF`` figure, all capacitance that extraction adds to the
@@ -80,6 +85,14 @@ datasheet. The table below compares each block's figure extracted and on its sch
      - tt, ss_hot, ss_cold, ff_cold
      - 1.74, 2.76, 3.62, 1.16 ns
      - 1.66, 2.56, 3.48, 1.14 ns
+   * - bias_startup after a supply ramp (bias.toml)
+     - tt, ss_hot, ss_cold, ff_cold
+     - 1.51, 1.51, 1.94, 1.27 us
+     - 1.42, 1.70, 1.81, 1.21 us
+   * - bias_startup after pd falls (bias.toml)
+     - tt, ss_hot, ss_cold, ff_cold
+     - 81, 78, 77, 74 ns
+     - 62, 69, 73, 62 ns
 
 cdac core
 ---------
@@ -257,6 +270,108 @@ the schematic's 2.9 and 0.58 um2, and 2.06 fF of wiring from a to b. b carries a
 than a to vss, so two of the four top-plate short units at the top level are turned round, and xp
 and xn see the same load.
 
+Bias
+----
+
+.. image:: plots/bias_layout.png
+   :width: 35 %
+
+The bias is 66.8 x 107.0 um (0.0071 mm2, against about 0.006 mm2 in the plan). The transistors
+sit in a band along the bottom edge, the two resistor arrays above them and the vcm decoupling
+over the upper two thirds, so that vbn, vcm and pd leave the bottom edge towards the
+preamplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows (from the bottom edge)
+     - Content
+   * - 0 to 22.3 um, left
+     - substrate tap row; the core row (dummy, k, k, diode, k, k, dummy, 4/2 um units at 3 um
+       pitch); the vbn diode (three 1/1 um gates on one diffusion) and the start-up and
+       power-down NMOS beside it; six met3 tracks (pg, vbn, nb, pd_b, pd, st); the PMOS mirror row
+       (dummy, vbn, nb, pg, vbn, pg, nb, vbn, dummy, 2/2 um units at 3 um pitch) with the two
+       power-down PMOS; the n-well tap row; the four 0.42/20 um pull-ups stacked above it
+   * - 0 to 22.3 um, right
+     - one MIM unit
+   * - 23.1 to 34.4 um
+     - the core resistor, four 1.41 x 35 um res_high_po stripes in series between two dummy
+       stripes, joined at alternate ends
+   * - 34.7 to 43.4 um
+     - the vcm divider, ten 0.35 x 62 um stripes in the order dummy, p1, n1, p2, n2, n3, p3, n4,
+       p4, dummy
+   * - 44.6 to 107.0 um
+     - nine MIM units in three columns; their bottom plates are one met3 sheet on vss and their
+       top plates are joined on met4 to the vcm line
+
+Every unit of the core row and the mirror row is its own device. The diode unit sits between
+two k units on each side, so the core's 1 : 4 ratio has a common centroid in the row. In the
+mirror row the nb, pg and vbn units sit at positions 2 and 6, 3 and 5, and 1, 4 and 7 of the
+units 0 to 8, so each group's centroid is the row's centre. Each array keeps a dummy unit or
+stripe at both ends, tied to its supply. The divider's p segments take positions 1, 3, 6 and 8
+and its n segments 2, 4, 5 and 7, so both halves share their centroid and a linear gradient
+across the array leaves vcm at the references' midpoint. Segments of each half are joined at
+alternate ends by short met2 lines at the stripe heads, which puts vrefp, vrefn and vcm at the
+left ends.
+
+The schematic lists the core resistor as its four 35 um segments. Their six extra head
+resistances lower the vbn leg at tt from 2.83 to 2.75 uA and the supply current from 6.69 to
+6.51 uA on the schematic (``signoff sim signoff/sar10.toml bias_startup --corner tt`` before and
+after), which was kept. The vbn diode is drawn as three single gates, and the schematic lists
+it the same way, because the kit's models give a three-finger device 5 to 7 % more current than
+three single gates at the same gate voltage at ss_hot and ss_cold and 6 % less at ff_cold
+(alike at tt).
+
+Inside the transistor band every horizontal run is a met3 track and every vertical run a met2
+riser from a device contact, so no two nets cross on one layer. The k sources reach the core
+resistor on a met4 line along the left edge. The MIM units cannot cover the circuit, because the
+kit's rules allow no poly, li, met1, diffusion or well edge under a MIM plate, which sets the
+area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (from the lower left corner)
+   * - vbn
+     - bottom
+     - met4, 0.4 um line
+     - x = 28.5 um
+   * - pd
+     - bottom
+     - met4, 0.4 um line
+     - x = 32.5 um
+   * - vcm
+     - bottom
+     - met4, 0.4 um line
+     - x = 35.5 um
+   * - vdd
+     - left
+     - met3, 0.4 um line
+     - y = 0.5 to 22.3 um
+   * - vrefp
+     - left
+     - met2
+     - y = 36.13 um
+   * - vrefn
+     - left
+     - met2
+     - y = 36.96 um
+   * - vss
+     - right
+     - met3, 0.5 um line into the plate sheet
+     - y = 12.0 to 54.8 um
+
+The cell's centre line is 33.4 um from its left edge. Extracted in ``signoff run -j 2
+signoff/bias.toml`` (the preamplifier on its schematic as the tail load), the bias settles
+1.27 (ff_cold) to 1.94 us (ss_cold) after a 1 us supply ramp and 74 to 81 ns after pd falls,
+with the start-up branch below 0.02 nA at the end. It draws 4.46 (ss_cold) to 6.88 uA (ff_cold)
+from vdd, 6.51 uA at tt, of which 1.88 to 2.88 uA runs in the vbn leg, and 0.05 to 2.9 nA in
+power-down. The schematic figures above come from ``signoff sim signoff/bias.toml bias_startup
+--schematic``.
+
 Abstracts
 ---------
 
@@ -268,8 +383,9 @@ the layout. The abstracts are generated, not committed.
 Planted layout faults
 ---------------------
 
-Two planted faults patch a layout script, and each configuration rebuilds the GDS in a copy of
-the project and must fail LVS:
+Planted faults that patch a layout script rebuild the GDS in a copy of the project. The first
+two must fail LVS. The two bias faults change the schematic and the drawing alike, so LVS
+passes and the converter's bias_startup row, which simulates the extracted bias, must fail:
 
 .. list-table::
    :header-rows: 1
@@ -284,3 +400,9 @@ the project and must fail LVS:
      - the right-hand column of the first-stage cross-quad with its drains on each other's line,
        so that a unit under inp drives mid1p
      - LVS, signoff/preamp.toml
+   * - bias_startup_open
+     - the start-up device's drain left open, in the schematic and the drawing alike
+     - bias_startup, signoff/sar10.toml
+   * - bias_startup_after_pd
+     - the start-up sense device's gate on pg in place of nb, in both alike
+     - bias_startup, signoff/sar10.toml

@@ -27,7 +27,10 @@ this revision, one testbench at one corner at a time, and `make test` runs every
 every corner. "Extracted" means that the four drawn blocks (the cdac core, the preamplifier, the
 StrongARM latch and the transmission-gate switch unit) are their layouts' extracted netlists
 (capacitance only), while the bias and the top level are schematics with estimated loads on the
-top-level wires; the code testbenches run the logic in d_cosim, and the power, power_fast and
+top-level wires. The bias is now drawn too, and signoff/sar10.toml simulates it extracted. Of the
+converter's rows, bias_startup was rerun that way at every corner and pd_wake at ss_cold
+(wake_codes 0 LSB and wake_time 4.20 us at 14 MHz, 2.10 us at 28 MHz), while the other rows
+come from runs with the bias on its schematic; the code testbenches run the logic in d_cosim, and the power, power_fast and
 pd_current testbenches run it as kit-cell transistors. Every testbench runs in the normal mode with pd low, except the
 fast-mode runs. The model takes its parameters from block simulations at the same corner.
 
@@ -48,7 +51,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | wake_codes (project's own) | at most 1 LSB | 0 LSB in both modes | all four | extracted | pd_wake |
 | wake_time (project's own) | at most 5 us | 4.20 us at 14 MHz | all four | extracted | pd_wake |
 | valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
-| bias_startup | at most 10 us | 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls | all four | schematic (bias) | bias_startup |
+| bias_startup | at most 10 us | 1.27 to 1.94 us after a supply ramp (ss_cold), 72 to 87 ns after pd falls | all four | extracted, bias included | bias_startup |
 | comp_delay | at most 30 ns at 0.9 mV | 1.04 ns (ss_cold) and 1.03 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
 | comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.54 to +6.28 mV (sigma 2.14 mV) | tt, 30 samples | extracted | comp_offset |
 | comp_noise | at most 400 uV rms | 161 to 245 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
@@ -70,18 +73,21 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -7.10 to +6.49 mV | tt, 30 samples | extracted preamplifier | comp_offset |
 | comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.96 ns (ss_cold) and 1.26 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
 | sampling_tau (tgate) | at most 7 ns at mid-scale | 1.16 (ff_cold) to 3.62 ns (ss_cold) | all four | extracted switch unit | sampling |
+| bias_startup (bias) | at most 10 us | 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 74 to 81 ns after pd falls | all four | extracted bias | bias_startup |
 
-The last four rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
-preamp.toml, strongarm.toml and tgate.toml), each with its block extracted and the other blocks
+The last five rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
+preamp.toml, strongarm.toml, tgate.toml and bias.toml), each with its block extracted and the other blocks
 on their schematics. Every drawn block passes DRC in KLayout and Magic, LVS against its schematic
 and signoff's check of its LEF abstract (doc/layout.rst). The cdac core is 112.8 x 154.5 um a
-side, the preamplifier 27.6 x 129.2 um, the latch 11.1 x 20.3 um and the switch unit
-4.9 x 7.2 um (28 instances). Seven planted faults in tests/faults/ must be caught: a unit of bit 8
+side, the preamplifier 27.6 x 129.2 um, the latch 11.1 x 20.3 um, the switch unit
+4.9 x 7.2 um (28 instances) and the bias 66.8 x 107.0 um (7,145 um2 with its 8 pF of vcm
+decoupling). Seven planted faults in tests/faults/ must be caught: a unit of bit 8
 wired to bit 7 in the cdac layout and a finger of the preamplifier's input cross-quad with its
 drain on the other side (both LVS), a switch-unit PMOS typed 1 um wide in its schematic (LVS
 against the drawn unit), an open bias start-up branch and a start-up sense device on the wrong
-node that keeps the bias off after power-down (both bias_startup), and a result register that
-stores the code before the last decision and a wake-up without its count (both logic_bench).
+node that keeps the bias off after power-down (both bias_startup, each planted in the bias's
+schematic and drawing alike), and a result register that stores the code before the last
+decision and a wake-up without its count (both logic_bench).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
 ![model spectrum at the worst corner](doc/plots/model_spectrum.png)
@@ -91,6 +97,7 @@ stores the code before the last decision and a wake-up without its count (both l
 ![drawn preamplifier](doc/plots/preamp_layout.png)
 ![drawn StrongARM latch](doc/plots/strongarm_layout.png)
 ![drawn switch unit](doc/plots/tgate_layout.png)
+![drawn bias](doc/plots/bias_layout.png)
 
 The plots are generated by `make plots` (scripts/plots.py and scripts/model_plots.py) from
 signoff sim runs of convert at tt, sampling at the four corners and the model at ss_hot, and by
