@@ -141,9 +141,9 @@ Power-up and reset
 A reset is a power-down of the logic alone. While rst_n is low the logic holds the state that pd
 gives it (drivers at the zero state, input and top-plate switches closed, latch_clk low, valid
 low, data[9:0] cleared), and when rst_n rises it runs the same count of 48 rising edges before
-its first sample. The bias runs whenever the supply is up and pd is low, and it settles 1.2 to
-1.8 us after a 1 us supply ramp (bias_startup), so the count covers it with a margin of at least
-two at both clock rates. The converter is powered up as follows:
+its first sample. The bias runs whenever the supply is up and pd is low, and the drawn bias
+settles 1.27 to 1.94 us after the start of a 1 us supply ramp (bias_startup), so at 28 MHz the
+count still covers it about twice over when rst_n rises 0.1 us after the ramp. The converter is powered up as follows:
 
 #. Hold rst_n low while vdd and the references ramp. pd and fast may take either level.
 #. Release rst_n once vdd is within 1.62 to 1.98 V and the references are up, on a rising edge
