@@ -82,9 +82,9 @@ plots: all $(VENV)/ready
 # abstract of each written by Magic from its gds
 DRAWN := cdac preamp strongarm tgate
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
-lef: $(DRAWN:%=$(BUILD)/lef/%.lef)
-.SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds)
+gds: $(DRAWN:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/sar10.gds $(BUILD)/lvs/sar10.spice
+lef: $(DRAWN:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/sar10.lef
+.SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds) $(BUILD)/devices/sar10_devices.gds
 
 $(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 	mkdir -p $(BUILD)/devices
@@ -94,6 +94,14 @@ $(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py $(BUILD)/devices/%_devices.gds
 	$(PYTHON_EXE) $<
 
+# the whole converter places the drawn blocks' gds and the kit's cells
+$(BUILD)/gds/sar10.gds: $(DRAWN:%=$(BUILD)/gds/%.gds) spice/sar10.spice
+
+# its lvs schematic: the converter without the top-level wire estimates, which are ideal capacitors
+$(BUILD)/lvs/sar10.spice: spice/sar10.spice
+	mkdir -p $(BUILD)/lvs
+	grep -v '^cw' $< > $@
+
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
 	mkdir -p $(BUILD)/lef
 	rm -f $@
@@ -102,7 +110,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
 
 # layout pictures for the design notes
 layout-plot: gds
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) sar10; do \
 		$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
@@ -163,4 +171,4 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic_synth.json scripts/cells_to_spice.p
 
 clean:
 	rm -rf $(BUILD)/vlnggen $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.* $(BUILD)/sar_logic.spice \
-		$(BUILD)/devices $(BUILD)/gds $(BUILD)/lef
+		$(BUILD)/devices $(BUILD)/gds $(BUILD)/lef $(BUILD)/lvs
