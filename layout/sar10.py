@@ -21,7 +21,8 @@ ROW_HEIGHT = 2.72
 PREAMP_CLEARANCE = 3.2
 CORE_CLEARANCE = 4.0
 STRAP = 1.6
-SHIELD = 3.6
+SHIELD = 4.4
+HOLE = 1.05
 # the line that turns inwards lowest is innermost, so that no turn crosses another line
 MARGIN_LINES = {"fast_a": 23.0, "fast_b": 24.0, "st": 25.0, "pd": 23.0, "stb": 24.0}
 MARGIN_BUFFERS = {"st": 8.0, "fast_a": 12.0, "fast_b": 16.0, "stb": 8.0}
@@ -43,7 +44,7 @@ TOP_ROW_GAP = 2.5
 X_STRAP_Y = 8.5
 X_CROSS_Y = 1.2
 PLANE_GAP = 0.5
-BIAS_GAP = 12.0
+BIAS_GAP = 3.0
 BIAS_RESERVE = (100.0, 70.0)
 
 
@@ -69,7 +70,7 @@ def via1(x, y):
 def via2(x, y):
     centred(VIA2, x, y, 0.2, 0.2)
     centred(MET2, x, y, 0.37, 0.37)
-    centred(MET3, x, y, 0.38, 0.38)
+    centred(MET3, x, y, 0.33, 0.33)
 
 
 def via3(x, y):
@@ -416,9 +417,8 @@ for name, buffer in buffers.items():
 def gate_line(x_out, y_out, x_pin, y_pin):
     vline(MET2, x_out, y_out, GATE_LOW, 0.26)
     stack(x_out, GATE_LOW, 2, 4)
-    if abs(x_out - x_pin) > 0.01:
-        hline(MET4, GATE_LOW, x_out, x_pin, 0.38)
-    vline(MET4, x_pin, GATE_LOW, GATE_HIGH, 0.38)
+    box(MET4, min(x_out, x_pin) - 0.19, GATE_LOW - 0.19, max(x_out, x_pin) + 0.19, GATE_LOW + 0.19)
+    vline(MET4, x_pin, GATE_LOW - 0.19, GATE_HIGH, 0.38)
     stack(x_pin, GATE_HIGH, 2, 4)
     vline(MET2, x_pin, GATE_HIGH, y_pin, 0.26)
 
@@ -436,9 +436,10 @@ for buffer in gate_lines:
 
 # input switch rows, one a side under the core: bit 9 next to the axis, the termination unit outermost
 SWITCH_ORDER = ["9", "9", "9", "9", "8", "8", "7", "6", "5", "t"]
-LEVELS = {"9": 0.35, "8": 1.0, "7": 1.65, "6": 0.35, "5": 1.0, "t": 1.65}
+LEVELS = {"9": 0.35, "8": 1.05, "7": 1.75, "6": 0.35, "5": 1.05, "t": 1.75}
 INNER_BITS = ("9", "8", "7")
-IN_LEVEL = 3.9
+# the via on a overlaps a's pmos bar above it
+IN_LEVEL = 4.05
 unit_width = tgate.box.width()
 a_x = tgate.pin("a")[1].x
 b_x = tgate.pin("b")[1].x
@@ -528,8 +529,8 @@ x, y = pin_contact(lclk["kind"], lclk["x0"], "X", 1.9)
 vline(MET2, x, y, GATE_LOW, 0.26)
 stack(x, GATE_LOW, 2, 4)
 clk = latch.shape("clk")
-hline(MET4, GATE_LOW, x, 0.0, 0.38)
-vline(MET4, 0.0, GATE_LOW, clk.center().y, 0.34)
+box(MET4, min(x, 0.0) - 0.19, GATE_LOW - 0.19, max(x, 0.0) + 0.19, GATE_LOW + 0.19)
+vline(MET4, 0.0, GATE_LOW - 0.19, clk.center().y, 0.34)
 x, y = pin_contact(lclk["kind"], lclk["x0"], "A", 1.19, grid(lclk["x0"] + 0.23))
 port_line("latch_clk", x, y)
 
@@ -566,7 +567,7 @@ top_rows = {
     "p": [("xp", "vcm"), ("xp", "vcm"), ("xp", "xn"), ("xp", "xn")],
     "n": [("xn", "vcm"), ("xn", "vcm"), ("xn", "xp"), ("xn", "xp")],
 }
-TOP_LEVELS = {"own": 3.9, "vcm": 2.4, "other": 1.0}
+TOP_LEVELS = {"own": IN_LEVEL, "vcm": 2.4, "other": 1.05}
 top_inner = 10.0
 top_outer = top_inner + 4 * unit_width
 line_points = {}
@@ -606,10 +607,10 @@ for side in SIDES:
     sign = SIDES[side]
     x, y = sign * strap_x, row_origin + TOP_LEVELS["own"]
     stack(x, y, 3, 5)
-    plane_holes.append(db.DBox(x - 0.9, y - 0.9, x + 0.9, y + 0.9))
+    plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
     x, y = x_taps[side], row_origin + TOP_LEVELS["other"]
     stack(x, y, 3, 5)
-    plane_holes.append(db.DBox(x - 0.9, y - 0.9, x + 0.9, y + 0.9))
+    plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
 
 # x straps: from each core's spine up, across to the strap line and down beside the preamplifier
 inputs = {"p": "inp", "n": "inn"}
@@ -622,7 +623,7 @@ for side, core in cores.items():
     vline(MET5, sign * strap_x, in_y - STRAP / 2, strap_y + STRAP / 2, STRAP)
     stack(sign * strap_x, in_y, 3, 5)
     hline(MET3, in_y, sign * strap_x, sign * (preamp_half - 0.3), 0.3)
-    plane_holes.append(db.DBox(sign * strap_x - 0.9, in_y - 0.9, sign * strap_x + 0.9, in_y + 0.9))
+    plane_holes.append(db.DBox(sign * strap_x - HOLE, in_y - HOLE, sign * strap_x + HOLE, in_y + HOLE))
 
 # crossings: xp over the top to the n row, xn low to the p row
 tap_n = x_taps["n"]
@@ -740,7 +741,10 @@ for side, core in cores.items():
     hline(MET3, body_low, tie_x, power_x[side, body_net], 0.4)
     stack(power_x[side, body_net], body_low, 3, 4)
 
-    # gate from the top pad out to the sampling line in the margin
+    # gate from the top pad out to the sampling line in the margin; the spare pad widened to the
+    # least metal area
+    spare = pads[0]
+    centred(MET1, spare.center().x, spare.center().y, 0.6, spare.height())
     gate = pads[-1]
     line_x = sign * (outer + MARGIN_LINES[gate_net])
     hline(MET1, gate.center().y, gate.center().x, line_x, 0.23)
@@ -782,10 +786,8 @@ port_line("fast", fast_inputs[0][0], link_y)
 
 # pd up the right margin to the bias
 pd_x = outer + MARGIN_LINES["pd"]
-vline(MET2, pd_x, BOTTOM, channel_pd, 0.26)
+vline(MET2, pd_x, BOTTOM, channel_pd + 0.13, 0.26)
 pin(MET2, "pd", pd_x, BOTTOM + 0.3)
-pd_channel_x = 5.0
-hline(MET2, channel_pd, pd_channel_x, pd_x + 0.13, 0.26)
 
 
 # buffer row rails to the supplies in both margins
@@ -797,11 +799,43 @@ for side in SIDES:
 
 # bias above the strip on the axis, or its place held until it is drawn
 bias_bottom = plane_top + BIAS_GAP
+pin_x = {"vbn": vbn_x + 3.0, "pd": 0.0, "vcm": 3.0}
 if bias:
     placed_bias = Placed(bias, db.DTrans(db.DVector(-bias.box.center().x, bias_bottom - bias.box.bottom)))
     bias_top = placed_bias.box.top
+
+    # vbn, pd and vcm leave the bottom edge on met4 and run down the channel on met3
+    drop_y = bias_bottom - 1.0
+    targets = {"vbn": vbn_up, "pd": channel_pd, "vcm": vcm_y}
+    for net, target in targets.items():
+        _, point = placed_bias.pin(net)
+        x = point.x
+        pin_x[net] = x
+        vline(MET4, x, drop_y - 0.19, point.y + 0.2, 0.4)
+        via3(x, drop_y)
+        vline(MET3, x, target - 0.15, drop_y, 0.3)
+
+    # supplies out to the margins' lines on their own layers
+    for net in ("vdd", "vss", "vrefp", "vrefn"):
+        spec, point = placed_bias.pin(net)
+        side = "p" if point.x < 0 else "n"
+        hline(spec, point.y, point.x, power_x[side, net], 0.26 if spec == MET2 else 0.3)
+        stack(power_x[side, net], point.y, METALS[spec], 4)
 else:
     bias_top = bias_bottom + BIAS_RESERVE[1]
+
+# vbn along the preamplifier's top to its riser, between two vss guards up the channel
+hline(MET3, vbn_up, vbn_x, pin_x["vbn"] + 0.15, 0.3)
+for dx in (-1.0, 1.0):
+    x = pin_x["vbn"] + dx
+    vline(MET3, x, vbn_up + 0.8, plane_top - 0.3, 0.3)
+    for y in (vbn_up + 1.2, (vbn_up + plane_top) / 2, plane_top - 0.6):
+        via3(x, y)
+
+# pd in from the right margin, vcm onto its crossing of the channel
+via2(pin_x["pd"], channel_pd)
+hline(MET2, channel_pd, pin_x["pd"], pd_x, 0.26)
+via2(pin_x["vcm"], vcm_y)
 
 # supply lines: up both margins and across the top, where the bias takes them, and labelled on
 # the side and top edges
