@@ -24,7 +24,7 @@ STRAP = 1.6
 SHIELD = 4.4
 HOLE = 1.05
 # the line that turns inwards lowest is innermost, so that no turn crosses another line
-MARGIN_LINES = {"fast_a": 23.0, "fast_b": 24.0, "st": 25.0, "pd": 23.0, "stb": 24.0}
+MARGIN_LINES = {"fast_b": 23.0, "fast_a": 24.0, "st": 25.0, "pd": 23.0, "stb": 24.0}
 MARGIN_BUFFERS = {"st": 8.0, "fast_a": 12.0, "fast_b": 16.0, "stb": 8.0}
 MARGIN_JOGS = {"st": -15.0, "fast_a": -14.2, "fast_b": -13.4, "stb": -15.0}
 POWER_LINES = {"vss": 27.0, "vdd": 29.5, "vrefp": 32.0, "vrefn": 34.5}
@@ -43,7 +43,6 @@ GATE_HIGH = -1.5
 TOP_ROW_GAP = 2.5
 X_STRAP_Y = 8.5
 X_CROSS_Y = 1.2
-PLANE_GAP = 0.5
 BIAS_GAP = 3.0
 BIAS_RESERVE = (100.0, 70.0)
 
@@ -645,30 +644,30 @@ for side, sign in SIDES.items():
     for x in (sign * (top_outer + 1.0), sign * (top_inner + 0.5)):
         stack(x, rails["vss"], 1, 4)
 
-# mode lines of the preamplifier, from the left margin
+# mode lines of the preamplifier, from the left margin. fast_b is taken from its met3 line along
+# the preamplifier's top edge on met2, under the shield, because a riser from its met4 line would
+# sit in a hole of the shield under the low x crossing.
 fast_pin = amp.shape("fast")
-fast_b_line = amp.shape("fast_b")
-channel_fast = core_top + 0.8
-channel_fast_b = core_top + 1.5
+fast_b_line = preamp.shape_at(MET4, preamp.pin("fast_b")[1])
+fast_b_gate = amp.trans * preamp.shape_at(MET3, db.DPoint(fast_b_line.center().x, fast_b_line.bottom + 0.2))
+channel_fast_b = core_top + 0.8
+channel_fast = core_top + 1.5
 channel_pd = core_top + 1.0
 x = fast_pin.center().x
-vline(MET2, x, fast_pin.top - 0.3, channel_fast, 0.26)
+vline(MET2, x, fast_pin.top - 0.3, channel_fast + 0.13, 0.26)
 hline(MET2, channel_fast, -(outer + MARGIN_LINES["fast_a"]), x + 0.13, 0.26)
-x = fast_b_line.center().x
-vline(MET4, x, fast_b_line.top - 0.3, channel_fast_b, 0.4)
-stack(x, channel_fast_b, 2, 4)
-hline(MET2, channel_fast_b, -(outer + MARGIN_LINES["fast_b"]), x, 0.26)
-plane_holes.append(db.DBox(x - 0.7, fast_b_line.top - 1.0, x + 0.7, channel_fast_b + 0.7))
+x = fast_b_gate.left + 2.75
+via2(x, fast_b_gate.center().y)
+vline(MET2, x, fast_b_gate.center().y, channel_fast_b + 0.13, 0.26)
+hline(MET2, channel_fast_b, -(outer + MARGIN_LINES["fast_b"]), x + 0.13, 0.26)
 
-# vbn out of the preamplifier's top on met4, into the channel on met3
+# vbn out of the preamplifier's top on met2 from the pass device's source, under fast_b's met3
 vbn_line = amp.shape("vbn")
 vbn_x = vbn_line.center().x
-vbn_low = vbn_line.top - 0.4
+vbn_low = vbn_line.top - 0.15
 vbn_up = core_top + 0.6
-via3(vbn_x, vbn_low)
-vline(MET4, vbn_x, vbn_low, vbn_up, 0.38)
-via3(vbn_x, vbn_up)
-plane_holes.append(db.DBox(vbn_x - 0.7, vbn_low, vbn_x + 0.7, vbn_up + 0.7))
+vline(MET2, vbn_x, vbn_low, vbn_up, 0.26)
+via2(vbn_x, vbn_up)
 
 # vcm across the channel on met2 between the rows' vcm lines
 vcm_y = row_origin + TOP_LEVELS["vcm"]
@@ -677,17 +676,23 @@ for sign in (-1, 1):
 hline(MET2, vcm_y, -(top_inner - 0.5), top_inner - 0.5, 0.26)
 
 # shield: a vss plane over the strip, and a strip under each x strap down to the inputs
-plane_bottom = core_top + PLANE_GAP
+# the plane meets the cores' own shields at their top edges; it keeps clear of the preamplifier's met4
+plane_bottom = core_top
 plane_top = row_origin + tgate.box.top + 1.0
 plane = db.Region(db.DBox(-(outer + POWER_LINES["vss"]), plane_bottom,
                           outer + POWER_LINES["vss"], plane_top).to_itype(layout.dbu))
 for side in SIDES:
     sign = SIDES[side]
     in_y = amp.shape(inputs[side]).center().y
-    plane += db.Region(db.DBox(sign * strap_x - SHIELD / 2, in_y - 1.5, sign * strap_x + SHIELD / 2,
+    # the strip reaches in to the preamplifier's edge, between the strap and its met4 lines
+    plane += db.Region(db.DBox(sign * (preamp_half + 0.5), in_y - 1.5, sign * (strap_x + SHIELD / 2),
                                plane_bottom + 0.1).to_itype(layout.dbu))
 for hole in plane_holes:
     plane -= db.Region(hole.to_itype(layout.dbu))
+preamp_met4 = db.Region()
+for polygon in preamp.metal[MET4]:
+    preamp_met4.insert((amp.trans * polygon).to_itype(layout.dbu))
+plane -= preamp_met4.sized(int(0.45 / layout.dbu))
 plane.merge()
 top.shapes(drawing.layer(MET4)).insert(plane)
 
