@@ -17,11 +17,10 @@ KIT = "sky130_fd_sc_hd__"
 SITE = 0.46
 ROW_HEIGHT = 2.72
 
-# clearances round the axis and the outer sides
-PREAMP_CLEARANCE = 3.2
-CORE_CLEARANCE = 4.0
+# the slot beside the preamplifier holds a column of turned switch units
+SLOT = 9.0
+SLOT_CLEARANCE = 0.9
 STRAP = 1.6
-SHIELD = 4.4
 HOLE = 1.05
 # the line that turns inwards lowest is innermost, so that no turn crosses another line
 MARGIN_LINES = {"fast_b": 23.0, "fast_a": 24.0, "st": 25.0, "pd": 23.0, "stb": 24.0}
@@ -39,10 +38,7 @@ BOTTOM = -24.0
 GATE_LOW = -16.0
 GATE_HIGH = -1.5
 
-# top strip above the cores
-TOP_ROW_GAP = 2.5
-X_STRAP_Y = 8.5
-X_CROSS_Y = 1.2
+# strip above the cores
 BIAS_GAP = 3.0
 BIAS_RESERVE = (100.0, 70.0)
 
@@ -173,8 +169,7 @@ bias = Child("build/gds/bias.gds", "bias") if os.path.exists("build/gds/bias.gds
 # floorplan
 # the cores stand either side of the axis, the p core mirrored so that both y exits face outwards
 preamp_half = max(-preamp.box.left, preamp.box.right)
-strap_x = preamp_half + PREAMP_CLEARANCE + STRAP / 2
-gap = strap_x + STRAP / 2 + CORE_CLEARANCE
+gap = preamp_half + SLOT
 core_offset = gap - cdac.box.left
 core_top = cdac.box.height()
 cores = {
@@ -558,91 +553,90 @@ hline(MET3, link_y, joined[0][0], joined[1][0], 0.33)
 port_line("sample_bottom_b", joined[0][0], link_y)
 
 
-# top strip: the top-plate switch rows, the x straps and their shield
-row_bottom = core_top + TOP_ROW_GAP
-row_origin = row_bottom - tgate.box.bottom
-top_rows = {
-    # outer to inner: a is the row's own x, b the other net
-    "p": [("xp", "vcm"), ("xp", "vcm"), ("xp", "xn"), ("xp", "xn")],
-    "n": [("xn", "vcm"), ("xn", "vcm"), ("xn", "xp"), ("xn", "xp")],
-}
+# top-plate switches: a column of four units a side in the slot beside the preamplifier, turned so
+# that their rails run up the slot to the strip above the cores. the column's own x line ends at
+# the preamplifier's input, and the other x comes across the preamplifier on met5.
+TOP_UNITS = [("own", "vcm"), ("own", "vcm"), ("own", "other"), ("own", "other")]
 TOP_LEVELS = {"own": IN_LEVEL, "vcm": 2.4, "other": 1.05}
-top_inner = 10.0
-top_outer = top_inner + 4 * unit_width
-line_points = {}
-for side, units in top_rows.items():
-    sign = SIDES[side]
-    for index, (a_net, b_net) in enumerate(units):
-        centre = sign * (top_outer - unit_width / 2 - index * unit_width)
-        trans = db.DTrans(db.DTrans.M90 if sign > 0 else db.DTrans.R0, db.DVector(centre, row_origin))
-        top.insert(db.DCellInstArray(tgate.cell.cell_index(), trans))
-        ax, bx = centre - sign * a_x, centre - sign * b_x
-        level_b = "vcm" if b_net == "vcm" else "other"
-        via2(ax, row_origin + TOP_LEVELS["own"])
-        via2(bx, row_origin + TOP_LEVELS[level_b])
-        line_points.setdefault((side, "own"), []).append(ax)
-        line_points.setdefault((side, level_b), []).append(bx)
-
-strap_y = core_top + X_STRAP_Y
-cross_y = core_top + X_CROSS_Y
-x_taps = {}
-for side in SIDES:
-    sign = SIDES[side]
-    own = line_points[side, "own"]
-    other = line_points[side, "other"]
-    inner_tap = sign * (top_inner + unit_width / 2)
-    y = row_origin + TOP_LEVELS["own"]
-    hline(MET3, y, min(own + [sign * strap_x]) - 0.2, max(own + [sign * strap_x]) + 0.2, 0.33)
-    y = row_origin + TOP_LEVELS["other"]
-    hline(MET3, y, min(other + [inner_tap]) - 0.2, max(other + [inner_tap]) + 0.2, 0.33)
-    y = row_origin + TOP_LEVELS["vcm"]
-    vcm_points = line_points[side, "vcm"]
-    hline(MET3, y, sign * (top_inner - 0.5), max(vcm_points, key=abs) + sign * 0.2, 0.33)
-    x_taps[side] = inner_tap
-
-# own x up to the strap at the strap's corner, other x by the crossings
-plane_holes = []
-for side in SIDES:
-    sign = SIDES[side]
-    x, y = sign * strap_x, row_origin + TOP_LEVELS["own"]
-    stack(x, y, 3, 5)
-    plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
-    x, y = x_taps[side], row_origin + TOP_LEVELS["other"]
-    stack(x, y, 3, 5)
-    plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
-
-# x straps: from each core's spine up, across to the strap line and down beside the preamplifier
 inputs = {"p": "inp", "n": "inn"}
+input_y = {side: amp.shape(inputs[side]).center().y for side in SIDES}
+column_bottom = max(input_y.values()) + 1.0
+column_top = column_bottom + 4 * unit_width
+column_x = preamp_half + SLOT_CLEARANCE - tgate.box.bottom
+turns = {"p": db.DTrans.M135, "n": db.DTrans.R270}
+line_x = {}
+for side, sign in SIDES.items():
+    for index, (a_net, b_net) in enumerate(TOP_UNITS):
+        centre_y = column_bottom + unit_width / 2 + index * unit_width
+        trans = db.DTrans(turns[side], db.DVector(sign * column_x, centre_y))
+        top.insert(db.DCellInstArray(tgate.cell.cell_index(), trans))
+        for terminal, level in ((a_x, TOP_LEVELS[a_net]), (b_x, TOP_LEVELS[b_net])):
+            point = trans * db.DPoint(terminal, level)
+            via2(point.x, point.y)
+    for net, level in TOP_LEVELS.items():
+        line_x[side, net] = sign * (column_x + level)
+
+# own x from the preamplifier's input up the column, other x and vcm along it
+plane_holes = []
+column_rails = {net: column_x + rail_y[net] for net in rail_y}
+for side, sign in SIDES.items():
+    x = line_x[side, "own"]
+    vline(MET3, x, input_y[side] - 0.15, column_top, 0.33)
+    hline(MET3, input_y[side], x, sign * (preamp_half - 0.3), 0.3)
+    vline(MET3, line_x[side, "other"], column_bottom, column_top, 0.33)
+    vline(MET3, line_x[side, "vcm"], column_bottom, core_top + 2.2, 0.33)
+
+# x leaves each core at its inner edge along the msb row strap nearest the preamplifier's input,
+# over the core's grounded dummy column, and drops onto the column's own x line
+spine_label = cdac.pin("top")[1]
+mesh = next(p for p in cdac.metal[MET5] if p.inside(spine_label))
+mesh_left = mesh.bbox().left
+window = db.DBox(mesh_left, cdac.box.bottom, mesh_left + 0.5, cdac.box.top)
+rows = [piece.to_dtype(0.001).bbox() for piece in
+        (db.Region(mesh.to_itype(0.001)) & db.Region(window.to_itype(0.001))).each()]
+exits = {}
 for side, core in cores.items():
     sign = SIDES[side]
-    spine = core.top_piece("top")
-    vline(MET5, spine.center().x, spine.top - 0.5, strap_y + STRAP / 2, spine.width())
-    hline(MET5, strap_y, spine.center().x, sign * (strap_x - STRAP / 2), STRAP)
-    in_y = amp.shape(inputs[side]).center().y
-    vline(MET5, sign * strap_x, in_y - STRAP / 2, strap_y + STRAP / 2, STRAP)
-    stack(sign * strap_x, in_y, 3, 5)
-    hline(MET3, in_y, sign * strap_x, sign * (preamp_half - 0.3), 0.3)
-    plane_holes.append(db.DBox(sign * strap_x - HOLE, in_y - HOLE, sign * strap_x + HOLE, in_y + HOLE))
+    strap = min((core.trans * row for row in rows), key=lambda b: abs(b.center().y - input_y[side]))
+    y = strap.center().y
+    x = line_x[side, "own"]
+    inner = strap.left if sign > 0 else strap.right
+    hline(MET5, y, x, inner + sign * 0.5, strap.height())
+    stack(x, y, 3, 5)
+    plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
+    exits[side] = y
 
-# crossings: xp over the top to the n row, xn low to the p row
-tap_n = x_taps["n"]
-hline(MET5, strap_y, -strap_x, tap_n + STRAP / 2, STRAP)
-vline(MET5, tap_n, row_origin + TOP_LEVELS["other"], strap_y, STRAP)
-tap_p = x_taps["p"]
-hline(MET5, cross_y, tap_p - STRAP / 2, strap_x, STRAP)
-vline(MET5, tap_p, cross_y, row_origin + TOP_LEVELS["other"], STRAP)
-
-# row rails: joined across the axis; en (st) from the left margin, en_b (stb) from the right,
-# vwell to vdd in both margins, vss to the shield
-rails = {net: row_origin + rail_y[net] for net in rail_y}
-hline(MET1, rails["vss"], -top_outer, top_outer, 0.26)
-hline(MET1, rails["en"], -(outer + MARGIN_LINES["st"]), top_outer, 0.26)
-hline(MET1, rails["en_b"], -top_outer, outer + MARGIN_LINES["stb"], 0.26)
-hline(MET1, rails["vwell"], -(outer + POWER_LINES["vdd"]), outer + POWER_LINES["vdd"], 0.26)
+# crossings above the exits: xp to the n column's other line, xn to the p column's
+CROSS_PITCH = 3.2
+cross_y = {"p": max(exits.values()) + 4.0, "n": max(exits.values()) + 4.0 + CROSS_PITCH}
+assert cross_y["n"] < column_top - 0.8
 for side, sign in SIDES.items():
-    stack(power_x[side, "vdd"], rails["vwell"], 1, 4)
-    for x in (sign * (top_outer + 1.0), sign * (top_inner + 0.5)):
-        stack(x, rails["vss"], 1, 4)
+    other = "n" if side == "p" else "p"
+    y = cross_y[side]
+    start, end = line_x[side, "own"], line_x[other, "other"]
+    hline(MET5, y, start, end, STRAP)
+    for x in (start, end):
+        stack(x, y, 3, 5)
+        plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
+
+# column rails up the slot: vss ties to the shield, en (st), en_b (stb) and vwell (vdd) to lines
+# along the strip above the cores
+strip_lines = {"en": core_top + 3.0, "en_b": core_top + 3.8, "vwell": core_top + 4.6}
+for side, sign in SIDES.items():
+    for net, x in column_rails.items():
+        x = sign * x
+        if net == "vss":
+            for y in (column_bottom + 1.0, column_top - 1.0):
+                stack(x, y, 1, 4)
+            continue
+        vline(MET1, x, column_bottom, strip_lines[net] + 0.16, 0.26)
+        via1(x, strip_lines[net])
+hline(MET2, strip_lines["en"], -(outer + MARGIN_LINES["st"]), column_rails["en"] + 0.16, 0.26)
+hline(MET2, strip_lines["en_b"], -column_rails["en_b"] - 0.16, outer + MARGIN_LINES["stb"], 0.26)
+hline(MET2, strip_lines["vwell"], power_x["p", "vdd"], power_x["n", "vdd"], 0.26)
+for side in SIDES:
+    stack(power_x[side, "vdd"], strip_lines["vwell"], 2, 4)
+rails = strip_lines
 
 # mode lines of the preamplifier, from the left margin. fast_b is taken from its met3 line along
 # the preamplifier's top edge on met2, under the shield, because a riser from its met4 line would
@@ -669,24 +663,21 @@ vbn_up = core_top + 0.6
 vline(MET2, vbn_x, vbn_low, vbn_up, 0.26)
 via2(vbn_x, vbn_up)
 
-# vcm across the channel on met2 between the rows' vcm lines
-vcm_y = row_origin + TOP_LEVELS["vcm"]
-for sign in (-1, 1):
-    via2(sign * (top_inner - 0.5), vcm_y)
-hline(MET2, vcm_y, -(top_inner - 0.5), top_inner - 0.5, 0.26)
+# vcm up both slots and across the axis channel on met2
+vcm_y = core_top + 2.2
+for side in SIDES:
+    via2(line_x[side, "vcm"], vcm_y)
+hline(MET2, vcm_y, line_x["p", "vcm"], line_x["n", "vcm"], 0.26)
 
-# shield: a vss plane over the strip, and a strip under each x strap down to the inputs
+# shield: a vss plane over the strip above the cores, and down each slot over the column and its lines
 # the plane meets the cores' own shields at their top edges; it keeps clear of the preamplifier's met4
 plane_bottom = core_top
-plane_top = row_origin + tgate.box.top + 1.0
+plane_top = core_top + 6.0
 plane = db.Region(db.DBox(-(outer + POWER_LINES["vss"]), plane_bottom,
                           outer + POWER_LINES["vss"], plane_top).to_itype(layout.dbu))
-for side in SIDES:
-    sign = SIDES[side]
-    in_y = amp.shape(inputs[side]).center().y
-    # the strip reaches in to the preamplifier's edge, between the strap and its met4 lines
-    plane += db.Region(db.DBox(sign * (preamp_half + 0.5), in_y - 1.5, sign * (strap_x + SHIELD / 2),
-                               plane_bottom + 0.1).to_itype(layout.dbu))
+for side, sign in SIDES.items():
+    plane += db.Region(db.DBox(sign * (preamp_half + 0.5), min(input_y.values()) - 1.5,
+                               sign * (gap - 0.45), plane_bottom + 0.1).to_itype(layout.dbu))
 for hole in plane_holes:
     plane -= db.Region(hole.to_itype(layout.dbu))
 preamp_met4 = db.Region()
@@ -775,8 +766,6 @@ for name, side, net in margin_buffers:
     hline(MET3, jog, x, line_x, 0.33)
     via2(line_x, jog)
     vline(MET2, line_x, jog, tops[net] + 0.13, 0.26)
-    if net in ("st", "stb"):
-        via1(line_x, tops[net])
     a_x0 = kit_cell(kind)[2]["A"][0].x
     x, y = pin_contact(kind, x0, "A", 1.19, grid(x0 + a_x0))
     if buffer["input"] == "fast":
