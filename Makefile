@@ -22,7 +22,8 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots gds lef layout-plot crossings residue logic-bench logic-reset flow
+.PHONY: all clean test convert pytest signoff plots gds lef layout-plot crossings residue logic-bench logic-reset flow \
+	converter-wiring
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds lef
 
 VENV := $(BUILD)/venv
@@ -107,6 +108,16 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
 	rm -f $@
 	CELL=$* $(MAGIC_BATCH) layout/lef.tcl > $(BUILD)/lef/$*.log 2>&1 </dev/null
 	test -s $@
+
+# top-level wiring of the drawn converter from its extraction and the blocks' own: x straps, gate
+# and logic lines to x, the area and the top-level nets' loads that spice/sar10.spice carries
+WIRED_NETS = $(shell awk '/^cw/ {print $$2}' spice/sar10.spice | paste -sd, -)
+converter-wiring: gds lef $(VENV)/ready
+	signoff extract signoff/converter.toml sar10
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(VENV)/bin/python scripts/converter_wiring.py $(BUILD)/extracted/sar10.spice $(BUILD)/lvs/sar10.spice \
+		$(foreach cell,$(DRAWN),--block $(cell)=$(BUILD)/extracted/$(cell).spice) \
+		--lef $(BUILD)/lef/sar10.lef --nets $(WIRED_NETS)
 
 # layout pictures for the design notes
 layout-plot: gds

@@ -285,3 +285,33 @@ Layout pictures named after a layer
 The first ``make layout-plot`` for every block stopped with "no cell", because the picture script
 took the top cell's name from the file and then reused that variable for its layer names. The
 cell name has a variable of its own.
+
+X straps of the converter over the top edge
+-------------------------------------------
+The first converter layout took X from each core's top edge up over the top-plate switch rows
+above the cores and down the slot to the preamplifier's input, about 170 um of met5 over the
+grounded met4 shield. The extraction read 59.7 and 58.7 fF of top-level wiring on xp and xn,
+against 30 fF each. The preamplifier's inputs lie 63 um below its top edge, so any route from
+the cores' top edges is over 120 um long. X now leaves each core at its inner edge along the MSB
+row strap nearest the input, over the core's grounded dummy column, and the top-plate switches
+stand as turned columns in the slots beside the inputs. The straps read 27.7 and 27.8 fF.
+
+Y switch placed from the wrong shape
+------------------------------------
+LVS of the first converter layout found Y of each side on its capacitors alone. The script took
+the Y exit's height from the centre of the core's labelled met5 shape, which is the whole Y mesh,
+so the Y switch stood far below its exit with nothing on its drain. The exit height is now read
+from the top_lsb label itself.
+
+References open between the converter's halves
+----------------------------------------------
+LVS also found vrefp and vrefn each in two pieces. Each core's rails reach the supply lines of
+its own margin, and only vdd and vss also crossed the converter in the rows. The four supply
+lines now run across the top edge as well, where the bias takes its supplies, so every supply is
+one net.
+
+Mode line under an x crossing
+-----------------------------
+fast_b first left the preamplifier through its met4 line and rose to the strip above the cores
+in a hole of the shield, under the xn crossing of the first layout, with 0.25 fF to xn. It now
+leaves on met2 from its met3 line along the preamplifier's top edge, under the shield.

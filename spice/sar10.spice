@@ -111,35 +111,37 @@ xpreamp xp xn pre_p pre_n vbn fast_a fast_b vdd vss preamp
 xlatch pre_p pre_n lclk latch_p latch_n vdd vss strongarm
 xbuf_comp latch_p vss vss vdd vdd comp sky130_fd_sc_hd__buf_1
 
-* wire load estimates
-cwvinp vinp vss 50f
-cwvinn vinn vss 50f
-cwrefp vrefp vss 100f
-cwrefn vrefn vss 100f
-cwvcm vcm vss 30f
-cwxp xp vss 20f
-cwxn xn vss 20f
-cwsb sb vss 40f
-cwsbb_p sbb_p vss 20f
-cwsbb_n sbb_n vss 20f
-cwst st vss 20f
-cwstb stb vss 20f
-cwlclk lclk vss 10f
+* top-level wire loads of the drawn converter: signoff extract signoff/converter.toml sar10, then
+* scripts/converter_wiring.py (make converter-wiring), each net's wiring less the blocks' own,
+* couplings lumped to vss
+cwvinp vinp vss 18.1f
+cwvinn vinn vss 18.1f
+cwrefp vrefp vss 239f
+cwrefn vrefn vss 168f
+cwvcm vcm vss 34.2f
+cwxp xp vss 27.7f
+cwxn xn vss 27.8f
+cwsb sb vss 7.1f
+cwsbb_p sbb_p vss 9.2f
+cwsbb_n sbb_n vss 8.9f
+cwst st vss 56.9f
+cwstb stb vss 65.8f
+cwlclk lclk vss 2.9f
 * mode lines, static
-cwpd pd vss 20f
-cwfast_a fast_a vss 10f
-cwfast_b fast_b vss 10f
+cwpd pd vss 37.6f
+cwfast_a fast_a vss 44.7f
+cwfast_b fast_b vss 43.2f
 * bottom-plate routes from the input switches to the core
-cwbp9 bp9 vss 5f
-cwbp8 bp8 vss 5f
-cwbp7 bp7 vss 5f
-cwbp6 bp6 vss 5f
-cwbp5 bp5 vss 5f
-cwbpt bpt vss 5f
-cwbn9 bn9 vss 5f
-cwbn8 bn8 vss 5f
-cwbn7 bn7 vss 5f
-cwbn6 bn6 vss 5f
-cwbn5 bn5 vss 5f
-cwbnt bnt vss 5f
+cwbp9 bp9 vss 9.7f
+cwbp8 bp8 vss 13.1f
+cwbp7 bp7 vss 12.1f
+cwbp6 bp6 vss 18.9f
+cwbp5 bp5 vss 22.1f
+cwbpt bpt vss 16.7f
+cwbn9 bn9 vss 9.7f
+cwbn8 bn8 vss 13.1f
+cwbn7 bn7 vss 12.1f
+cwbn6 bn6 vss 18.9f
+cwbn5 bn5 vss 22.1f
+cwbnt bnt vss 16.7f
 .ends sar10
