@@ -506,13 +506,70 @@ Area and reference charge
      - 9,781 um2
 
 The drawn blocks and the routed logic take 0.049 mm2 (areas from ``signoff run`` of each
-configuration and from the logic flow). The bias and the converter's top level are not drawn yet,
-so the converter's area is not known. Its budget is about 0.06 mm2. Floorplans and matching of
-the drawn blocks are in doc/layout.rst.
+configuration and from the logic flow). The converter drawn as one macro, with the bias, the
+switch banks and the buffer row, is 343.5 x 301.5 um (0.104 mm2, below), against a budget of
+about 0.05 mm2. Floorplans and matching are in doc/layout.rst.
 
 The references give 14.2 pC a conversion (power testbench at tt), which is 14.2 uA at 1 MS/s.
 A reference that serves 16 channels must therefore supply about 0.23 mA, with the switching
 transients of every channel at the same clock edges.
+
+Converter macro
+---------------
+
+.. image:: plots/sar10_layout.png
+   :width: 60 %
+
+The converter without its logic is one macro, ``sar10``, of 343.5 x 301.5 um (103,577 um2) with
+its abstract in ``build/lef/sar10.lef``. Its logic pins face the logic along the bottom edge on
+met2 at the 0.46 um routing pitch, so a routed logic block placed below it joins them with
+straight straps. Each supply is one net inside the macro and is pinned on both side edges and
+along the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Function
+   * - vinp, vinn
+     - left, right
+     - met3
+     - differential input
+   * - vrefp, vrefn, vdd, vss
+     - left, right and top
+     - met4 (sides), met3 (top)
+     - references and supply
+   * - p_pg5 to p_pg9, p_pgt, p_ng5 to p_ng9, p_ngt, p_d0 to p_d4
+     - bottom, left half
+     - met2
+     - P-side driver gates from the logic
+   * - n_pg5 to n_pg9, n_pgt, n_ng5 to n_ng9, n_ngt, n_d0 to n_d4
+     - bottom, right half
+     - met2
+     - N-side driver gates from the logic
+   * - sample_bottom, sample_bottom_b, latch_clk
+     - bottom, by the axis
+     - met2
+     - input switch phases and latch clock from the logic
+   * - comp
+     - bottom, by the axis
+     - met2
+     - comparator decision to the logic
+   * - sample_top, fast
+     - bottom, left end
+     - met2
+     - top-plate switch phase from the logic, mode
+   * - sample_top_b, pd
+     - bottom, right end
+     - met2
+     - top-plate switch phase from the logic, power-down
+
+The extracted macro converts the eight DC inputs of dc_codes exactly at tt, ss_hot, ss_cold and
+ff_cold (``signoff run signoff/converter.toml``). Its X straps carry 27.7 and 27.8 fF of
+top-level wiring, and no line of the logic that switches during a conversion has a capacitance
+to X in the extraction.
 
 Changes from the 2.5 V original
 -------------------------------

@@ -257,6 +257,131 @@ the schematic's 2.9 and 0.58 um2, and 2.06 fF of wiring from a to b. b carries a
 than a to vss, so two of the four top-plate short units at the top level are turned round, and xp
 and xn see the same load.
 
+Converter
+---------
+
+.. image:: plots/sar10_layout.png
+   :width: 80 %
+
+The whole converter, the subcircuit sar10 of ``spice/sar10.spice`` without its logic, is drawn as
+one macro by ``layout/sar10.py`` (top cell ``sar10``). The script places the drawn blocks' GDS
+and the kit's sky130_fd_sc_hd cells and wires them on fixed tracks. It reads each block's size
+and pin positions from the labels of its GDS when it runs, and the buffers and inverters from
+the schematic, so it follows the blocks when they change. The two Y switches are kit devices
+from Magic's generators (``layout/sar10_devices.tcl``). ``make gds`` writes
+``build/gds/sar10.gds``, and ``make lef`` its abstract.
+
+Floorplan
+~~~~~~~~~
+
+The macro is 343.5 x 301.5 um (103,577 um2). Everything is mirrored about a vertical axis, the
+P side on the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - Content
+   * - either side of the axis
+     - the two cdac cores, the P core mirrored, so that both Y exits face outwards and both MSB
+       fields face the axis
+   * - axis, top level with the cores' top edges
+     - the preamplifier, turned upside down so that vbn and its mode pins face the bias and its
+       outputs lie 43 um above its bottom edge
+   * - axis, below the preamplifier
+     - the latch turned round, its inputs facing the preamplifier's outputs (two met4 lines
+       beside the axis) and its clock and output facing the buffer row
+   * - slots between the preamplifier and the cores
+     - the top-plate switch units, a column of four a side turned so that their rails run up the
+       slot: two units to vcm and two shorts, the shorts of one side turned round against the
+       other's
+   * - under each core
+     - the ten input switch units of that side in a row, bit 9 next to the axis and the
+       termination unit outermost; vinp and vinn enter on met3 at the side edges
+   * - outside each core's outer edge
+     - the Y switch under the Y exit, with 20 x 30 um kept free above the exit for the trim bank,
+       then the sampling and mode lines and four supply lines (vss, vdd, vrefp, vrefn) on met4
+   * - strip above the cores, under a vss met4 plane
+     - st, stb and vdd to the switch columns, vcm across the axis, vbn, pd, fast_a and fast_b
+   * - axis, above the strip
+     - the bias; vbn, pd and vcm leave its bottom edge and run down the axis on met3, vbn between
+       two vss guard lines
+   * - bottom edge
+     - one row of kit cells with taps and fill: each driver-gate buffer under its core pin, the
+       sampling, latch-clock and comparator buffers on the axis, the top-plate and mode buffers
+       at the ends
+   * - pins
+     - the logic's lines on met2 at the bottom edge on the 0.46 um routing pitch, vinp and vinn on
+       the side edges, the four supplies on both side edges (met4) and along the top edge (met3)
+
+Routing and matching
+~~~~~~~~~~~~~~~~~~~~
+
+X leaves each core along the MSB row strap nearest the preamplifier's input, over the core's
+grounded dummy column, and drops at the slot onto the own-X line of the switch column, a met3
+line that ends in the preamplifier's input track. The shorts reach the other side's X over the
+preamplifier on met5, xp 4 um above the exits and xn 3.2 um higher. The met4 plane over the strip
+runs down each slot over the column, its lines and the X drops, and meets the cores' own shields
+at their top edges. Every X path of one side is the mirror image of the other's except the two
+crossings.
+
+Each driver-gate line rises from its buffer on met2, crosses the input switch row on met4 and
+enters the core's gate pin at its bottom edge on met2, so no gate line rises past the cores. The
+bottom-plate nets of bits 9, 8 and 7 reach the core's bus from the axis side, and those of bits 6,
+5 and the termination unit from the outer side, each on a met2 riser beside the core. The
+comparator output runs down the axis on met2 and the latch clock up it on met4, between the
+cores' bottom regions, far from X.
+
+Figures
+~~~~~~~
+
+Figures from the extracted converter (``signoff extract signoff/converter.toml sar10``) and the
+blocks' own extractions, through ``scripts/converter_wiring.py`` (``make converter-wiring``),
+which counts as top-level wiring what the converter's extraction carries on a net beyond the
+blocks' own extractions on the pins that the net joins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Extracted
+     - Budget
+   * - X top-level wiring, xp and xn
+     - 27.7 and 27.8 fF
+     - at most 30 fF each
+   * - difference between the two
+     - 0.10 fF
+     - at most 2 fF
+   * - largest capacitance from a gate or logic line that switches during a conversion to X
+     - none extracted (0 fF)
+     - at most 0.1 fF
+   * - the top-plate switches' own gates st and stb to X
+     - 1.24 and 3.69 fF, of which 1.1 and 3.2 fF inside the units
+     - none; they are static during the bit cycles
+   * - largest static mode line to X (fast_b, where xp crosses the preamplifier)
+     - 0.26 fF
+     - none; it changes only in power-down or reset
+   * - all wiring on X, the core's included
+     - 457.7 and 457.9 fF
+     -
+   * - area
+     - 103,577 um2 (343.5 x 301.5 um)
+     - about 0.05 mm2
+
+The area is twice the plan's. The bias is 66.8 x 107 um and stands above the cores on the axis,
+so the strip beside it is empty, and each outer margin holds 36 um for the Y switch, the trim
+bank's place and the supply lines. A lower and wider bias along the top edge would save most of
+the difference.
+
+The top-level wire loads at the end of ``spice/sar10.spice`` are the same run's figures for each
+net, lumped to vss, so ``signoff/sar10.toml`` simulates the drawn wiring with its top level on
+the schematic.
+
+``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (13 s), LVS
+(8 s), extraction (8 s), the LEF check (1 s) and dc_codes on the extracted converter at tt,
+ss_hot, ss_cold and ff_cold (356 s, two corners at a time), every code exact: 5 min 57 s wall and
+11.5 CPU-minutes in all.
+
 Abstracts
 ---------
 
