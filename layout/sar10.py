@@ -29,6 +29,8 @@ MARGIN_JOGS = {"st": -15.0, "fast_a": -14.2, "fast_b": -13.4, "stb": -15.0}
 POWER_LINES = {"vss": 27.0, "vdd": 29.5, "vrefp": 32.0, "vrefn": 34.5}
 POWER_WIDTH = 2.0
 OUTER = 36.0
+# room kept free above each y exit for the trim bank: distance from the core's outer edge, and
+# height above the exit
 TRIM = (1.0, 21.0, 2.5, 32.5)
 
 # rows below the cores
@@ -844,6 +846,15 @@ for side, sign in SIDES.items():
 for net, y in top_lines.items():
     hline(MET3, y, -(half_width - 0.2), half_width - 0.2, 1.0)
     pin(MET3, net, 0.0, y)
+
+# the trim bank's place holds nothing of the top level
+for side, core in cores.items():
+    sign = SIDES[side]
+    exit_y = core.pin("top_lsb")[1].y
+    place = db.DBox(sign * (outer + TRIM[0]), exit_y + TRIM[2], sign * (outer + TRIM[1]), exit_y + TRIM[3])
+    for spec in (LI, MET1, MET2, MET3, MET4, MET5):
+        shapes = db.Region(top.begin_shapes_rec(drawing.layer(spec)))
+        assert (shapes & db.Region(place.to_itype(layout.dbu))).is_empty(), (side, spec)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
