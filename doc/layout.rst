@@ -375,7 +375,8 @@ the difference.
 
 The top-level wire loads at the end of ``spice/sar10.spice`` are the same run's figures for each
 net, lumped to vss, so ``signoff/sar10.toml`` simulates the drawn wiring with its top level on
-the schematic.
+the schematic. With them, ``signoff sim signoff/sar10.toml dc_codes --corner ss_cold`` converts
+all eight inputs exactly.
 
 ``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (13 s), LVS
 (8 s), extraction (8 s), the LEF check (1 s) and dc_codes on the extracted converter at tt,

@@ -120,7 +120,9 @@ tools listed below on the image) and run:
 the converter's configuration beside the drawn blocks' own and took 21 minutes on 8 cores with
 the four drawn blocks extracted. The power and power_fast testbenches are the longest runs,
 about 11 and 7.5 minutes of one core, because the synthesised logic runs as 2,000 kit-cell
-transistors, and pd_current takes about 5 minutes. The convert testbench takes about 7 minutes,
+transistors, and pd_current takes about 5 minutes. The drawn converter's configuration
+(signoff/converter.toml) takes about 6 minutes and 11.5 CPU-minutes at `-j 2`, nearly all of it
+dc_codes at the four corners. The convert testbench takes about 7 minutes,
 pd_wake 3 to 4.5 minutes for each mode, the model about 2.3 minutes a corner and agreement about
 5, because it converts its own DC inputs, and the logic flow (`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
 crossings of the specification's ranges (doc/crossings.rst), and `make residue` the study of the
