@@ -22,7 +22,8 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots gds lef layout-plot crossings residue logic-bench logic-reset flow
+.PHONY: all clean test convert pytest signoff plots gds lef layout-plot crossings residue logic-bench logic-reset flow \
+	converter-wiring
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds lef
 
 VENV := $(BUILD)/venv
@@ -82,9 +83,9 @@ plots: all $(VENV)/ready
 # abstract of each written by Magic from its gds
 DRAWN := cdac preamp strongarm tgate bias
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
-lef: $(DRAWN:%=$(BUILD)/lef/%.lef)
-.SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds)
+gds: $(DRAWN:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/sar10.gds $(BUILD)/lvs/sar10.spice
+lef: $(DRAWN:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/sar10.lef
+.SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds) $(BUILD)/devices/sar10_devices.gds
 
 $(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 	mkdir -p $(BUILD)/devices
@@ -94,15 +95,33 @@ $(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py $(BUILD)/devices/%_devices.gds
 	$(PYTHON_EXE) $<
 
+# the whole converter places the drawn blocks' gds and the kit's cells
+$(BUILD)/gds/sar10.gds: $(DRAWN:%=$(BUILD)/gds/%.gds) spice/sar10.spice
+
+# its lvs schematic: the converter without the top-level wire estimates, which are ideal capacitors
+$(BUILD)/lvs/sar10.spice: spice/sar10.spice
+	mkdir -p $(BUILD)/lvs
+	grep -v '^cw' $< > $@
+
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
 	mkdir -p $(BUILD)/lef
 	rm -f $@
 	CELL=$* $(MAGIC_BATCH) layout/lef.tcl > $(BUILD)/lef/$*.log 2>&1 </dev/null
 	test -s $@
 
+# top-level wiring of the drawn converter from its extraction and the blocks' own: x straps, gate
+# and logic lines to x, the area and the top-level nets' loads that spice/sar10.spice carries
+WIRED_NETS = $(shell awk '/^cw/ {print $$2}' spice/sar10.spice | paste -sd, -)
+converter-wiring: gds lef $(VENV)/ready
+	signoff extract signoff/converter.toml sar10
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(VENV)/bin/python scripts/converter_wiring.py $(BUILD)/extracted/sar10.spice $(BUILD)/lvs/sar10.spice \
+		$(foreach cell,$(DRAWN),--block $(cell)=$(BUILD)/extracted/$(cell).spice) \
+		--lef $(BUILD)/lef/sar10.lef --nets $(WIRED_NETS)
+
 # layout pictures for the design notes
 layout-plot: gds
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) sar10; do \
 		$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
@@ -163,4 +182,4 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic_synth.json scripts/cells_to_spice.p
 
 clean:
 	rm -rf $(BUILD)/vlnggen $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.* $(BUILD)/sar_logic.spice \
-		$(BUILD)/devices $(BUILD)/gds $(BUILD)/lef
+		$(BUILD)/devices $(BUILD)/gds $(BUILD)/lef $(BUILD)/lvs
