@@ -131,11 +131,11 @@ TAIL_PITCH = 2.4
 TAIL_Y0 = 2.0
 tap_rows = [0.4, 25.3]
 SHORT1_Y = 29.4
-R1_Y = 45.6
-Q1_Y = R1_Y + 19.7
+R1_Y = 48.35
+Q1_Y = R1_Y + 22.45
 Q2_Y = Q1_Y + 11.0
-R2_Y = Q2_Y + 23.1
-SHORT2_Y = R2_Y + 21.8
+R2_Y = Q2_Y + 24.1
+SHORT2_Y = R2_Y + 22.8
 TOP_Y = SHORT2_Y + 3.4
 
 R1_PITCH = 1.17
@@ -270,8 +270,8 @@ def wire_load(stage, stripe_x, heads, signal_upward, tap_y, dummy_width):
 
 
 # first-stage load, mid1 heads at the top, shorts below
-# segments b to d are shorter than the fast-mode segment a, which sets the normal-mode
-# time constant on mid1 against the wiring there without moving the fast-mode gain
+# in both loads segments b to d are shorter than the fast-mode segment a, so that the
+# normal-mode time constant and the fast-mode gain are set apart
 r1_stripes = resistor_array("preamp_res1", R1_PITCH, R1_Y, "preamp_res1_short",
                             ("pb", "pc", "pd", "nb", "nc", "nd"))
 r1_x = {}
@@ -286,7 +286,7 @@ track = {
     "mid1p": Q1_TAP_LOW - 0.7, "mid1n": Q1_TAP_LOW - 1.4,
     "inp": Q1_TAP_LOW - 2.1, "inn": Q1_TAP_LOW - 2.8,
     "k1n": Q1_TAP_LOW - 3.5, "k1p": Q1_TAP_LOW - 4.2, "vdd1": Q1_TAP_LOW - 4.9,
-    "j1p": R1_Y - 10.5, "j1n": R1_Y - 11.2, "l1p": R1_Y - 11.9, "l1n": R1_Y - 12.6,
+    "j1p": R1_Y - 13.25, "j1n": R1_Y - 13.95, "l1p": R1_Y - 14.65, "l1n": R1_Y - 15.35,
 }
 wire_load(1, r1_x, r1_heads, True, tap_rows[1], 0.3)
 
@@ -375,8 +375,9 @@ q2 = quad("preamp_in2", "preamp_in2_dummy", Q2_Y, Q2_COLUMN, 1.21, 3.235,
           {"top": Q2_Y + 4.4, "bottom": Q2_Y - 4.4})
 
 # second-stage gate pads: outer pads of the upper row, inner pads of the lower row
-gate_x_outer = Q2_COLUMN + 1.275
-gate_x_inner = Q2_COLUMN - 1.275
+# the lines land on the pads' outer edge to clear the output vias on the 1 um drains
+gate_x_outer = Q2_COLUMN + 0.85
+gate_x_inner = Q2_COLUMN - 0.85
 mid1_lines = {
     # net: [(x, first-stage device, second-stage device, pad side)]
     "mid1p": [(-gate_x_outer, ("L", "B"), ("L", "A"), "left"), (gate_x_inner, ("R", "B"), ("R", "A"), "left")],
@@ -394,6 +395,11 @@ for net, lines in mid1_lines.items():
     head = r1_x[net[-1] + "a"][0]
     hline(MET3, track[net], min(xs + [head]), max(xs + [head]))
     via2(head, track[net])
+    # the outer gate line lands beside the head's via, so the two share their pads
+    for x in xs:
+        if abs(x - head) < 0.5:
+            hline(MET2, track[net], x, head, 0.37)
+            hline(MET3, track[net], x, head, 0.33)
     vline(MET2, head, track[net], r1_upper.center().y)
     via1(head, r1_upper.center().y)
 
@@ -442,7 +448,7 @@ for sign in (-1, 1):
             for strip in sources_of(device):
                 via1(x, strip.center().y, across=True)
                 ys.append(strip.center().y)
-    vline(MET2, x, max(ys) + 0.16, tail2_y)
+    vline(MET2, x, max(ys) + 0.16, tail2_y, 0.14)
     via2(x, tail2_y)
     hline(MET3, tail2_y, x, sign * TAIL2_X)
     stack(sign * TAIL2_X, tail2_y, 3, 4)
@@ -456,24 +462,30 @@ track.update({
     "outp": Q2_TAP_HIGH + 0.7, "vdd2": Q2_TAP_HIGH + 1.4,
     "outn": Q2_TAP_HIGH + 2.1, "k2p": Q2_TAP_HIGH + 2.8, "k2n": Q2_TAP_HIGH + 3.5,
 })
-r2_stripes = resistor_array("preamp_res2", R2_PITCH, R2_Y)
+r2_stripes = resistor_array("preamp_res2", R2_PITCH, R2_Y, "preamp_res2_short",
+                            ("pb", "pc", "pd", "nb", "nc", "nd"))
 r2_x = {}
 r2_heads = {}
 for role, x, upper, lower in r2_stripes:
     r2_x.setdefault(role, []).append(x)
     r2_heads[x] = (upper, lower)
 r2_upper, r2_lower = r2_heads[r2_x["pa"][0]]
-out_lines = {"outp": [(-2.22, ("L", "B")), (3.42, ("R", "B"))],
-             "outn": [(-3.42, ("L", "A")), (2.22, ("R", "A"))]}
+# minimum-width lines at 0.38 um either side of the source line, which the 1 um drains force
+out_lines = {"outp": [(-Q2_COLUMN - 0.38, ("L", "B")), (Q2_COLUMN - 0.38, ("R", "B"))],
+             "outn": [(-Q2_COLUMN + 0.38, ("L", "A")), (Q2_COLUMN + 0.38, ("R", "A"))]}
 for net, lines in out_lines.items():
     xs = []
+    head = r2_x[("p" if net == "outp" else "n") + "a"][0]
     for x, key in lines:
         drain = drain_of(q2[key])
-        via1(x, drain.center().y, across=True)
-        vline(MET2, x, drain.center().y, track[net])
-        via2(x, track[net])
+        via1(x, drain.center().y)
+        vline(MET2, x, drain.center().y, track[net], 0.14)
+        # a line ending beside its head's via joins it on met2, too close for a cut of its own
+        if abs(x - head) < 0.5:
+            hline(MET2, track[net], x, head, 0.37)
+        else:
+            via2(x, track[net])
         xs.append(x)
-    head = r2_x[("p" if net == "outp" else "n") + "a"][0]
     hline(MET3, track[net], min(xs + [head]), max(xs + [head]))
     via2(head, track[net])
     vline(MET2, head, track[net], r2_lower.center().y)
