@@ -113,14 +113,14 @@ over the LSB units and leaves at the side of the LSB group. X and Y metal never 
 The LSB group has no shield, because its channels carry LSB routes only, whose coupling to Y
 reaches X divided by 32, and a shield there raised Cpy above 80 fF.
 
-The preamplifier (27.6 x 129.2 um), the latch (11.1 x 20.3 um) and the switch unit
+The preamplifier (27.6 x 136.7 um), the latch (11.1 x 20.3 um) and the switch unit
 (4.9 x 7.2 um) are drawn too (doc/layout.rst). The preamplifier and the latch are each mirrored
 about a vertical axis, with their input pairs as cross-quads. The switch units abut in banks at
 a 4.9 um pitch. The converter's top level, the bias and the placement of the blocks are not drawn
 yet. The wire from the preamplifier's output taps to the latch's inputs carries no estimate in
 spice/sar10.spice, so it assumes the latch placed against those taps. stage_tau holds with
-0.04 ns to spare at ss_cold, about 0.3 fF on each output, so that wire must stay that short or
-the second stage's load must fall first.
+0.38 ns to spare at ss_hot, about 3 fF on each output at the second stage's normal-mode load of
+about 110 kohm, so that wire must stay within about 3 fF.
 
 Input common mode
 -----------------
@@ -166,13 +166,18 @@ Comparator and bias
 -------------------
 
 The preamplifier has two resistively loaded stages with NMOS input pairs, 32/0.5 um in the first
-stage and 8/0.5 um in the second. Each tail is four nfet_01v8 units of 11/1 um (eleven fingers),
-mirrored from vbn at about 10 uA each. Each load is a string of four res_high_po segments. In the
-first stage the segment at the output is 0.69 x 15.5 um (7.8 kohm), the fast mode's whole load,
-and the three that the normal mode adds are 0.69 x 11.5 um, shorter than the first because the
-drawn first-stage nodes carry about 12 fF of wiring. In the second stage all four are
-0.35 x 26.5 um (27.4 kohm). The second stage takes most of the drop, because the first stage's
-output carries the second pair's Miller capacitance. The StrongARM latch has a 2/0.15 um input
+stage and 4/0.5 um (four 1 um fingers) in the second. Each tail is four nfet_01v8 units of
+11/1 um (eleven fingers), mirrored from vbn at about 10 uA each. Each load is a string of four
+res_high_po segments. The segment at the output is the fast mode's whole load, 0.69 x 21 um
+(10.5 kohm) in the first stage and 0.35 x 28.5 um (29.5 kohm) in the second. The three segments
+that the normal mode adds are shorter, 0.69 x 14.5 um and 0.35 x 24.8 um, so that each stage's
+normal-mode time constant and its fast-mode gain are set apart. The second stage takes most of
+the drop. The first stage takes enough that the second pair keeps its headroom at fast devices,
+1.62 V and 125 C, where the bias runs about 50 % above its typical current and the second pair's
+gate-source voltage is lowest. There the second pair has 0.21 V from drain to source in the
+normal mode (comp_noise at ff_cold with ``--at temp=125,vdd=1.62``, drawn blocks extracted).
+The second pair is small because its gate and Miller capacitance load the first stage's output,
+which also carries about 12 fF of drawn wiring. The StrongARM latch has a 2/0.15 um input
 pair, small because it loads the second stage's 110 kohm output, and drives one equal inverter
 from each of its nodes. The inverters set a NOR SR latch that holds the decision while latch_clk
 is low.
@@ -219,12 +224,11 @@ A resistively loaded stage has a gain of (gm/Id) Id R, which the drop across the
 its time constant R C grows as the current falls. The normal mode therefore runs one tail unit a
 stage on four load segments in series, and the fast mode switches in the other three units and
 shorts the three outer segments with a pfet_01v8 4/0.15 um at their supply end (about 1 kohm at
-ss). The second stage keeps the same drop and output common mode in both modes. The first
-stage's normal-mode segments are shorter, so its normal-mode load (the 15.5 um segment and three
-of 11.5 um, about 25 kohm by their lengths) is about a fifth below the 31 kohm that its fast-mode
-load of 7.8 kohm at four times the current amounts to, and so is its drop. The preamplifier draws 20.4 uA in the normal mode and 80.6 uA in the fast mode at tt,
-and 12.7 to 22.7 uA and 50.0 to 89.8 uA over the corners (preamp_ua and preamp_fast_ua of
-comp_noise, drawn blocks extracted). The three fast-mode
+ss). The normal-mode segments are shorter than the fast-mode one in both stages, so each
+normal-mode load is below four times the fast-mode load, about 0.82 of it in the first stage and
+0.90 in the second by their lengths, and so is its drop. The preamplifier draws 20.3 uA in the
+normal mode and 80.1 uA in the fast mode at tt, and 12.6 to 22.7 uA and 49.7 to 89.3 uA over the
+corners (preamp_ua and preamp_fast_ua of comp_noise, drawn blocks extracted). The three fast-mode
 units take their gates from vbn through an nfet_01v8_lvt pass device on fast, and a pull-down
 on fast_b holds them off in the normal mode. fast reaches the preamplifier through a buf_1 and
 fast_b from an inv_1 in spice/sar10.spice.

@@ -266,11 +266,25 @@ Normal-mode gain at the fast hot crossing
 -----------------------------------------
 With the drawn blocks, the crossings run read a normal-mode preamplifier gain of 10.3 at
 ff_hot_low (ff devices, 1.62 V, 125 C, low resistors), against 27.2 on the previous revision. The
-bias runs 45 % above its typical current there, and the second pair has 0.10 V from drain to
-source (outputs at 0.81 V, tail at 0.71 V). This is not fixed. The four sign-off corners keep a
-gain of 20.9 to 36.0, every code converts exactly at that crossing, and doc/crossings.rst keeps
-the figures. A second-stage drop that follows the bias less, or a first stage whose output sits
-lower without a longer time constant, would be the direction.
+bias runs 45 % above its typical current there, and the second pair had 0.10 V from drain to
+source (outputs at 0.81 V, tail at 0.71 V). The first stage took only 0.18 V of drop, because its
+output carried about 90 fF, half of it the second pair's gate and Miller capacitance, and a larger
+drop would have lengthened its time constant. The second pair is now 4/0.5 um in 1 um fingers,
+which frees the first stage to take a larger drop on longer segments (21 and 14.5 um), and the
+second stage's normal-mode segments are shorter (24.8 um), with its fast-mode segment longer
+(28.5 um) to hold the fast-mode gain. The gain at that crossing is 28.9 with 0.21 V on the second
+pair, and the row preamp_gain_hot_low holds it in signoff/sar10.toml. doc/attempts/preamp_headroom.rst
+keeps every attempt.
+
+Second pair's output lines too close on 1 um drains
+---------------------------------------------------
+The first drawing with the narrower second pair failed DRC: met2 spacing between an output line
+and the pa load head's line (0.125 um), a met3 notch of 0.015 um where a mid1 line's via stood
+0.43 um from its load head's via, and via2 cuts 0.095 um apart where an output line ended beside
+its head. The old line positions lay outside the 1 um drains. The output lines and the source
+line of each column are now 0.14 um wide at 0.38 um spacing, the two output lines of each column
+were exchanged so that none runs beside the other net's head line, and a line that ends beside
+its own head's via shares one pad with it instead of a cut of its own.
 
 Planted switch fault out of reach of the converter
 --------------------------------------------------

@@ -194,7 +194,7 @@ bottom edge it holds:
      - cross-quad of two-finger units with 8 um fingers, two units a device, column L with A
        over B, column R with B over A, and a dummy finger at both ends of each stack
    * - second-stage pair
-     - the same cross-quad with two-finger units of 2 um fingers that share their drain
+     - the same cross-quad with two-finger units of 1 um fingers that share their drain
    * - second-stage load and shorts
      - ten 0.35 um stripes in the same order, then the two second-stage switches
 
@@ -204,12 +204,15 @@ second-stage pair, where a strap from the latch lands. The vdd track of the seco
 between the two output tracks, because coupling between outp and outn counts twice in the
 second stage's differential time constant.
 
-The first-stage nodes (mid1p, mid1n) set the normal-mode time constant, and the first drawing
-put 12 fF of wiring and junction on each, mostly to vss, to tail1 and from the large pair's own
-strips. stage_tau then read 3.08 ns at ss_hot against 2.6 ns. The three normal-mode segments of
-each first-stage load are therefore 0.69 x 11.5 um against the fast-mode segment's 15.5 um, in
-the schematic and the layout alike, which lowers the normal-mode gain a little and leaves the
-fast mode as it was. The failures page keeps the record.
+The first-stage nodes (mid1p, mid1n) carry about 12 fF of wiring and junction each, mostly to
+vss, to tail1 and from the large pair's own strips, beside the second pair's gates. In each
+load the fast-mode segment at the output is the long one (0.69 x 21 um in the first stage,
+0.35 x 28.5 um in the second) and the three normal-mode segments are shorter (14.5 and 24.8 um),
+in the schematic and the layout alike. The 1 um drains of the second pair leave room for three
+met2 lines a column, so each column's source line and its two output lines are 0.14 um wide,
+0.38 um apart, and the mid1 lines land on the outer edge of the gate pads. Where an output line
+or a mid1 line ends beside the via of its own load head, the two share one met2 and met3 pad.
+The failures page keeps the record of both drawings.
 
 StrongARM latch
 ---------------

@@ -75,13 +75,15 @@ The last four rows are those of the drawn blocks' own configurations (signoff/cd
 preamp.toml, strongarm.toml and tgate.toml), each with its block extracted and the other blocks
 on their schematics. Every drawn block passes DRC in KLayout and Magic, LVS against its schematic
 and signoff's check of its LEF abstract (doc/layout.rst). The cdac core is 112.8 x 154.5 um a
-side, the preamplifier 27.6 x 129.2 um, the latch 11.1 x 20.3 um and the switch unit
-4.9 x 7.2 um (28 instances). Seven planted faults in tests/faults/ must be caught: a unit of bit 8
+side, the preamplifier 27.6 x 136.7 um, the latch 11.1 x 20.3 um and the switch unit
+4.9 x 7.2 um (28 instances). Eight planted faults in tests/faults/ must be caught: a unit of bit 8
 wired to bit 7 in the cdac layout and a finger of the preamplifier's input cross-quad with its
 drain on the other side (both LVS), a switch-unit PMOS typed 1 um wide in its schematic (LVS
-against the drawn unit), an open bias start-up branch and a start-up sense device on the wrong
-node that keeps the bias off after power-down (both bias_startup), and a result register that
-stores the code before the last decision and a wake-up without its count (both logic_bench).
+against the drawn unit), a bridge capacitor whose side is typed 8.30 um in place of 8.03 um in
+the cdac's schematic and drawing alike (the model's dnl), an open bias start-up branch and a
+start-up sense device on the wrong node that keeps the bias off after power-down (both
+bias_startup), and a result register that stores the code before the last decision and a
+wake-up without its count (both logic_bench).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
 ![model spectrum at the worst corner](doc/plots/model_spectrum.png)
