@@ -52,12 +52,15 @@ crossing named on the command line.
 Results
 -------
 
-Every figure below comes from ``make crossings`` on this revision, with the four drawn blocks
-(cdac, preamplifier, latch and switch unit) extracted as in signoff/sar10.toml, the bias and the
-top level on their schematics, the preamplifier in its normal mode and the bias with its
-power-down switches. No row of the specification was missed at any crossing, and dc_codes
-converted all eight codes exactly at every one. The preamplifier's normal-mode gain at ff_hot_low
-is below the project's own bound, as described after the table.
+The figures below come from ``make crossings`` with the four drawn blocks (cdac, preamplifier,
+latch and switch unit) extracted as in signoff/sar10.toml, the bias and the top level on their
+schematics, the preamplifier in its normal mode and the bias with its power-down switches. The
+preamplifier was then redrawn for its headroom at ff_hot_low, and its rows (comp_delay and
+comp_noise at every crossing, dc_codes at ff_hot_low) come from ``signoff sim`` runs of each
+testbench at each crossing on the redrawn block. The bias and sampling rows and dc_codes at the
+other three crossings are from the ``make crossings`` run before the redrawing. No row of the
+specification was missed at any crossing, and dc_codes converted all eight codes exactly at every
+one.
 
 .. list-table::
    :header-rows: 1
@@ -108,38 +111,38 @@ is below the project's own bound, as described after the table.
    * - preamp, strongarm
      - decision_ns (comp_delay)
      - 30 ns
-     - 1.12
-     - 1.08
-     - 1.02
-     - 0.35
+     - 0.99
+     - 1.05
+     - 1.00
+     - 0.34
    * - preamp, strongarm
      - input_noise_uv (comp_noise), normal mode
      - 400 uV
-     - 277
-     - 248
-     - 196
-     - 158
+     - 242
+     - 260
+     - 205
+     - 166
    * - preamp
      - stage_tau_ns (comp_noise), normal mode
      - 2.6 ns
-     - 2.11
-     - 1.90
-     - 1.87
-     - 2.52
+     - 1.74
+     - 1.61
+     - 1.58
+     - 2.16
    * - preamp
      - preamp_gain (comp_noise), normal mode
      - 20 to 60
-     - 10.3
-     - 24.0
-     - 21.2
-     - 36.8
+     - 28.9
+     - 26.4
+     - 22.6
+     - 40.1
    * - preamp
      - preamp_gain_fast (comp_noise)
      - 20 to 40
-     - 21.8
+     - 24.7
      - 23.3
-     - 21.2
-     - 34.3
+     - 22.3
+     - 37.9
    * - converter
      - max_error_lsb (dc_codes), normal mode
      - 1 LSB
@@ -152,14 +155,16 @@ In dc_codes all eight codes (4, 1020, 161, 862, 302, 701, 509 and 514) were exac
 crossing. The start-up branch of the bias ended below 0.001 nA in every bias_startup run. The
 comp_noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
-At ff_hot_low the normal-mode gain of the preamplifier is 10.3, against the 20 to 60 that
-signoff/sar10.toml holds at the four sign-off corners (this configuration holds only the
-specification's rows). The bias there runs 45 % above its typical current, and an operating
-point of the same comp_noise run reads the second stage's outputs at 0.81 V and its tail at
-0.71 V, so the second pair works with 0.10 V across it, at the edge of saturation with its body
-effect. The first stage's output sits at 1.44 V. The previous revision, with 15.5 um
-normal-mode segments in the first stage and only the cdac drawn, read a gain of 27.2 at this
-crossing. Its larger first-stage drop held that node lower, but no run has separated that change
-from the drawn blocks. The converter still converts exactly at ff_hot_low, and the fast mode keeps
-a gain of 21.8. This is an open weakness of the normal mode at fast, hot, low-supply conditions,
-not yet designed out.
+At ff_hot_low the bias runs about 50 % above its typical current, which raises both stages'
+drops, and the second pair's gate-source voltage is at its lowest. Before the redrawing the
+second pair had 0.10 V from drain to source there and the normal-mode gain was 10.3. With the
+second pair at 4/0.5 um and the first stage taking a larger drop (doc/attempts/preamp_headroom.rst),
+the pair keeps 0.21 V (an operating point from a copy of comp_noise that prints it) and the gain
+is 28.9, which the row preamp_gain_hot_low of
+signoff/sar10.toml now holds (at ff_cold with ``at = {temp = [125], vdd = 1.62}``, the same
+conditions). The figures of that run equal those of this configuration's ff_hot_low to the last
+digit printed.
+
+The fast-mode gain at ff_cold_rc_high, 37.9, is inside the project's bound of 40 but not 10 %
+inside it. The fast-mode gain spreads by a factor of 1.70 from ss_cold_rc_low to ff_cold_rc_high,
+more than the factor of 1.64 that a 10 % margin at both ends of 20 to 40 allows.
