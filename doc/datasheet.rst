@@ -92,7 +92,7 @@ power with the logic as kit-cell transistors and the four drawn blocks extracted
      - 0
      - normal, 1 MS/s
      - 14 MHz
-     - 77.0 uW
+     - 76.9 uW
      - power
    * - 0
      - 1
@@ -225,13 +225,13 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - recovery_codes
    * - power
      - at most 400 uW
-     - 77.0 uW in the normal mode
+     - 76.9 uW in the normal mode
      - tt
      - extracted, logic as transistors
      - power
    * - normal-mode power (project's goal)
      - at most 80 uW
-     - 77.0 uW
+     - 76.9 uW
      - tt
      - extracted, logic as transistors
      - power
@@ -285,7 +285,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - bias_startup
    * - comp_delay
      - at most 30 ns at 0.9 mV
-     - 1.04 ns (ss_cold) and 1.03 ns (ss_hot)
+     - 1.01 ns (ss_cold) and 1.01 ns (ss_hot)
      - ss_hot, ss_cold
      - extracted
      - comp_delay
@@ -297,26 +297,32 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - comp_offset
    * - comp_noise
      - at most 400 uV rms
-     - 161 to 245 uV rms (ss_hot), an estimate from .noise
+     - 170 to 256 uV rms (ss_hot), an estimate from .noise
      - all four
      - extracted
      - comp_noise
    * - stage_tau (project's own)
      - at most 2.6 ns
-     - 1.88 to 2.56 ns (ss_cold), second stage, normal mode
+     - 1.58 to 2.22 ns (ss_hot), second stage, normal mode
      - all four
      - extracted
      - comp_noise
    * - preamp_gain (project's own)
      - 20 to 60
-     - 20.9 (ss_cold) to 36.0 (ff_cold), normal mode
+     - 22.6 (ss_cold) to 38.7 (ff_cold), normal mode
      - all four
      - extracted
      - comp_noise
    * - preamp_gain_fast (project's own)
      - 20 to 40
-     - 21.0 (ss_cold) to 32.8 (ff_cold), fast mode
+     - 23.0 (ss_cold) to 35.0 (ff_cold), fast mode
      - all four
+     - extracted
+     - comp_noise
+   * - preamp_gain_hot_low (project's own)
+     - 20 to 60
+     - 28.9, normal mode
+     - ff_cold at 125 C and 1.62 V
      - extracted
      - comp_noise
    * - dnl
@@ -393,7 +399,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - cdac_weights
    * - comp_offset (preamp)
      - within 10 mV at mean plus and minus 3 sigma
-     - -7.10 to +6.49 mV
+     - -6.26 to +5.62 mV
      - tt, 30 samples
      - extracted preamplifier
      - comp_offset
@@ -491,9 +497,9 @@ Area and reference charge
      - 2
      - 34,908 um2
    * - preamplifier
-     - 27.6 x 129.2 um
+     - 27.6 x 136.7 um
      - 1
-     - 3,565 um2
+     - 3,772 um2
    * - StrongARM latch
      - 11.1 x 20.3 um
      - 1
@@ -507,7 +513,7 @@ Area and reference charge
      - 1
      - 9,781 um2
 
-The drawn blocks and the routed logic take 0.049 mm2 (areas from ``signoff run`` of each
+The drawn blocks and the routed logic take 0.050 mm2 (areas from ``signoff run`` of each
 configuration and from the logic flow). The bias and the converter's top level are not drawn yet,
 so the converter's area is not known. Its budget is about 0.06 mm2. Floorplans and matching of
 the drawn blocks are in doc/layout.rst.

@@ -39,8 +39,8 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | fast_codes (stretch, 2 MS/s) | at most 1 LSB | 0 LSB, all eight codes exact in the fast mode | all four | extracted | fast_codes |
 | recovery_codes (project's own) | at most 1 LSB | 0 LSB, codes 383, 767 and 895 exact in both modes | all four | extracted | recovery_codes |
 | recovery_codes_exact (printed) | 0 LSB | 0 LSB | all four | extracted | recovery_codes |
-| power | at most 400 uW | 77.0 uW in the normal mode | tt | extracted, logic as transistors | power |
-| normal-mode power (project's goal) | at most 80 uW | 77.0 uW | tt | extracted, logic as transistors | power |
+| power | at most 400 uW | 76.9 uW in the normal mode | tt | extracted, logic as transistors | power |
+| normal-mode power (project's goal) | at most 80 uW | 76.9 uW | tt | extracted, logic as transistors | power |
 | power_fast (reported) | none | 213.7 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
 | reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.3 pC into VREFN), 13.2 pC in the fast mode | tt | extracted | power, power_fast |
 | pd_supply (project's own) | at most 1 uA | 0.010 uA | tt | extracted, logic as transistors | pd_current |
@@ -49,12 +49,13 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | wake_time (project's own) | at most 5 us | 4.20 us at 14 MHz | all four | extracted | pd_wake |
 | valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
 | bias_startup | at most 10 us | 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls | all four | schematic (bias) | bias_startup |
-| comp_delay | at most 30 ns at 0.9 mV | 1.04 ns (ss_cold) and 1.03 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
+| comp_delay | at most 30 ns at 0.9 mV | 1.01 ns (ss_cold) and 1.01 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
 | comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.54 to +6.28 mV (sigma 2.14 mV) | tt, 30 samples | extracted | comp_offset |
-| comp_noise | at most 400 uV rms | 161 to 245 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
-| stage_tau (project's own) | at most 2.6 ns | 1.88 to 2.56 ns (ss_cold), second stage, normal mode | all four | extracted | comp_noise |
-| preamp_gain (project's own) | 20 to 60 | 20.9 (ss_cold) to 36.0 (ff_cold), normal mode | all four | extracted | comp_noise |
-| preamp_gain_fast (project's own) | 20 to 40 | 21.0 (ss_cold) to 32.8 (ff_cold), fast mode | all four | extracted | comp_noise |
+| comp_noise | at most 400 uV rms | 170 to 256 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
+| stage_tau (project's own) | at most 2.6 ns | 1.58 to 2.22 ns (ss_hot), second stage, normal mode | all four | extracted | comp_noise |
+| preamp_gain (project's own) | 20 to 60 | 22.6 (ss_cold) to 38.7 (ff_cold), normal mode | all four | extracted | comp_noise |
+| preamp_gain_hot_low (project's own) | 20 to 60 | 28.9, normal mode | ff_cold at 125 C and 1.62 V | extracted | comp_noise |
+| preamp_gain_fast (project's own) | 20 to 40 | 23.0 (ss_cold) to 35.0 (ff_cold), fast mode | all four | extracted | comp_noise |
 | dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma, 3,000 draws | all four | model | model |
 | dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | all four | model | model |
 | missing_codes | 0 | 0 | all four | model | model |
@@ -67,7 +68,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | route_violations | 0 | 0 | one routing | routed logic | logic_flow |
 | slew_violations (project's own) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted cdac | cdac_weights |
-| comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -7.10 to +6.49 mV | tt, 30 samples | extracted preamplifier | comp_offset |
+| comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -6.26 to +5.62 mV | tt, 30 samples | extracted preamplifier | comp_offset |
 | comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.96 ns (ss_cold) and 1.26 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
 | sampling_tau (tgate) | at most 7 ns at mid-scale | 1.16 (ff_cold) to 3.62 ns (ss_cold) | all four | extracted switch unit | sampling |
 
