@@ -291,7 +291,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - comp_delay
    * - comp_offset
      - within 10 mV at mean plus and minus 3 sigma
-     - -6.54 to +6.28 mV (sigma 2.14 mV)
+     - -6.69 to +6.34 mV (sigma 2.17 mV)
      - tt, 30 samples
      - extracted
      - comp_offset
@@ -423,10 +423,10 @@ simulate all four drawn blocks extracted. Every drawn block passes DRC in KLayou
 against its schematic and signoff's check of its LEF abstract.
 
 The comparator's systematic offset (comp_offset at each corner without mismatch, the latch on its
-schematic) is 0.09 mV at tt, ss_cold and ff_cold and 0.03 mV at ss_hot with the preamplifier
-extracted (the comp_offset_systematic row of signoff/preamp.toml), against 0.03 mV at every
-corner with it on its schematic (``signoff sim signoff/preamp.toml comp_offset --samples 0
---schematic``). The bisection resolves 0.06 mV, so the drawing moves the systematic offset by one
+schematic) is 0.09 mV at every corner with the preamplifier extracted (the
+comp_offset_systematic row of signoff/preamp.toml), against 0.03 mV at tt, ss_hot and ss_cold and
+-0.03 mV at ff_cold with it on its schematic (``signoff sim signoff/preamp.toml comp_offset
+--samples 0 --schematic``). The bisection resolves 0.06 mV, so the drawing moves the systematic offset by one
 step at most.
 
 Eight planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger

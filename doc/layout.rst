@@ -36,10 +36,10 @@ replaced none.
      - 1,561 fF
      - core_dnl 0.021 to 0.042 LSB (at most 0.1)
    * - preamp
-     - 27.6 x 129.2 um
-     - 3,565 um2
-     - 280 fF
-     - comp_offset -7.10 to +6.49 mV at mean plus and minus 3 sigma, 30 samples at tt (within
+     - 27.6 x 136.7 um
+     - 3,772 um2
+     - 287 fF
+     - comp_offset -6.26 to +5.62 mV at mean plus and minus 3 sigma, 30 samples at tt (within
        10 mV)
    * - strongarm
      - 11.1 x 20.3 um
@@ -70,8 +70,8 @@ datasheet. The table below compares each block's figure extracted and on its sch
      - Schematic
    * - comp_offset systematic (preamp.toml, no mismatch)
      - tt, ss_hot, ss_cold, ff_cold
-     - 0.09, 0.03, 0.09, 0.09 mV
-     - 0.03 mV at each
+     - 0.09 mV at each
+     - 0.03, 0.03, 0.03, -0.03 mV
    * - comp_delay (strongarm.toml)
      - ss_hot, ss_cold
      - 1.26, 0.96 ns

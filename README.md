@@ -50,7 +50,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
 | bias_startup | at most 10 us | 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls | all four | schematic (bias) | bias_startup |
 | comp_delay | at most 30 ns at 0.9 mV | 1.01 ns (ss_cold) and 1.01 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
-| comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.54 to +6.28 mV (sigma 2.14 mV) | tt, 30 samples | extracted | comp_offset |
+| comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.69 to +6.34 mV (sigma 2.17 mV) | tt, 30 samples | extracted | comp_offset |
 | comp_noise | at most 400 uV rms | 170 to 256 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
 | stage_tau (project's own) | at most 2.6 ns | 1.58 to 2.22 ns (ss_hot), second stage, normal mode | all four | extracted | comp_noise |
 | preamp_gain (project's own) | 20 to 60 | 22.6 (ss_cold) to 38.7 (ff_cold), normal mode | all four | extracted | comp_noise |
