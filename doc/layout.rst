@@ -287,3 +287,9 @@ the project and must fail LVS:
      - the right-hand column of the first-stage cross-quad with its drains on each other's line,
        so that a unit under inp drives mid1p
      - LVS, signoff/preamp.toml
+
+A third fault, cdac_bridge_side_transposed, types the bridge's side as 8.30 um in place of
+8.03 um in spice/cdac.spice and layout/cdac_devices.tcl alike, so LVS still matches. signoff/sar10.toml
+rebuilds the core in the copy (``make build/gds/cdac.gds``) and its dnl row of the model must fail.
+On a patched copy, ``signoff sim signoff/sar10.toml model --corner tt`` read a DNL of 2.18 LSB with
+31 missing codes and an SNDR of 53.6 dB.

@@ -74,3 +74,11 @@ the second pair's tail and gives it its headroom back, while the second stage's 
 normal-mode segments keep its time constant. The fast mode runs the second pair at four times the
 current density, where its gain follows the pair's width more closely, so the fast-mode segments
 were lengthened to hold the fast gain.
+
+The other rows that the preamplifier bears on were rerun on the drawing of attempt 6 and are met:
+supply power 76.9 uW at tt against the 80 uW goal (``signoff sim signoff/sar10.toml power --corner
+tt``), comp_offset -6.26 to +5.62 mV on the drawn preamplifier alone (``signoff run
+signoff/preamp.toml``, 30 samples at tt, with DRC, LVS and the LEF check) and -6.69 to +6.34 mV
+with all four blocks drawn, comp_delay 1.01 ns at ss_hot and ss_cold, comp_noise 170 to 256 uV
+rms, recovery_codes and dc_codes exact at ss_cold and ff_cold, and the model at ss_hot (DNL
+0.197 LSB, SNDR 59.89 dB).
