@@ -98,7 +98,7 @@ power with the logic as kit-cell transistors and the four drawn blocks extracted
      - 1
      - fast, 2 MS/s
      - 28 MHz
-     - 213.7 uW
+     - 212.7 uW
      - power_fast
    * - 1
      - x
@@ -237,7 +237,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - power
    * - power_fast (reported)
      - none
-     - 213.7 uW in the fast mode at 2 MS/s
+     - 212.7 uW in the fast mode at 2 MS/s
      - tt
      - extracted, logic as transistors
      - power_fast

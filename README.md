@@ -41,7 +41,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | recovery_codes_exact (printed) | 0 LSB | 0 LSB | all four | extracted | recovery_codes |
 | power | at most 400 uW | 76.9 uW in the normal mode | tt | extracted, logic as transistors | power |
 | normal-mode power (project's goal) | at most 80 uW | 76.9 uW | tt | extracted, logic as transistors | power |
-| power_fast (reported) | none | 213.7 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
+| power_fast (reported) | none | 212.7 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
 | reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.3 pC into VREFN), 13.2 pC in the fast mode | tt | extracted | power, power_fast |
 | pd_supply (project's own) | at most 1 uA | 0.010 uA | tt | extracted, logic as transistors | pd_current |
 | pd_supply_hot (reported) | none | 0.037 uA | ss_hot | extracted, logic as transistors | pd_current |
