@@ -345,7 +345,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - model
    * - sndr
      - at least 56 dB
-     - 59.94 dB (ss_hot) to 60.42 dB (ff_cold), worst of 32 draws
+     - 59.89 dB (ss_hot) to 60.39 dB (ff_cold), worst of 32 draws
      - all four
      - model
      - model
@@ -440,9 +440,9 @@ wake-up without its count (both logic_bench).
 
 The model's SNDR is set by quantization. At the worst draw of each corner, leaving out the
 comparator and kT/C noise raises it by 0.5 to 1.0 dB, and leaving out the mismatch, the random
-offset or the tracking error by at most 0.2 dB each. The comparator's input noise is 161 to
-245 uV rms in the normal mode and kT/C on the top plates 35 to 45 uV rms. The third harmonic is
-at most -75.5 dBc (ss_cold, where the tracking time constant spreads most).
+offset or the tracking error by at most 0.2 dB each. The comparator's input noise is 170 to
+256 uV rms in the normal mode and kT/C on the top plates 35 to 45 uV rms. The third harmonic is
+at most -74.4 dBc (ss_cold, where the tracking time constant spreads most).
 
 The model leaves out one difference from the transistors, the sampling instant. The model
 samples at the clock edge, and the transistors about 0.4 to 0.5 ns later, when the top-plate

@@ -59,7 +59,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma, 3,000 draws | all four | model | model |
 | dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | all four | model | model |
 | missing_codes | 0 | 0 | all four | model | model |
-| sndr | at least 56 dB | 59.94 dB (ss_hot) to 60.42 dB (ff_cold), worst of 32 draws | all four | model | model |
+| sndr | at least 56 dB | 59.89 dB (ss_hot) to 60.39 dB (ff_cold), worst of 32 draws | all four | model | model |
 | agreement | at most 1 LSB | 0 LSB, the eight DC codes alike | all four | model against extracted | agreement |
 | logic_bench | 0 failures | 0 failures in 128 conversions, 11 abandoned by pd, 13 wake-ups, 14 and 28 MHz | none (RTL) | Icarus Verilog | logic_bench |
 | logic_reset | 0 unknown outputs | 0 in 4,363 checks | none (RTL) | Icarus Verilog | logic_reset |
