@@ -93,13 +93,13 @@ power with the logic as kit-cell transistors and the four drawn blocks extracted
      - 0
      - normal, 1 MS/s
      - 14 MHz
-     - 77.0 uW
+     - 76.9 uW
      - power
    * - 0
      - 1
      - fast, 2 MS/s
      - 28 MHz
-     - 213.7 uW
+     - 212.7 uW
      - power_fast
    * - 1
      - x
@@ -252,19 +252,19 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - recovery_codes
    * - power
      - at most 400 uW
-     - 77.0 uW in the normal mode
+     - 76.9 uW in the normal mode
      - tt
      - extracted, logic as transistors
      - power
    * - normal-mode power (project's goal)
      - at most 80 uW
-     - 77.0 uW
+     - 76.9 uW
      - tt
      - extracted, logic as transistors
      - power
    * - power_fast (reported)
      - none
-     - 213.7 uW in the fast mode at 2 MS/s
+     - 212.7 uW in the fast mode at 2 MS/s
      - tt
      - extracted, logic as transistors
      - power_fast
@@ -312,38 +312,44 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - bias_startup
    * - comp_delay
      - at most 30 ns at 0.9 mV
-     - 1.04 ns (ss_cold) and 1.03 ns (ss_hot)
+     - 1.01 ns (ss_cold) and 1.01 ns (ss_hot)
      - ss_hot, ss_cold
      - extracted
      - comp_delay
    * - comp_offset
      - within 10 mV at mean plus and minus 3 sigma
-     - -6.54 to +6.28 mV (sigma 2.14 mV)
+     - -6.69 to +6.34 mV (sigma 2.17 mV)
      - tt, 30 samples
      - extracted
      - comp_offset
    * - comp_noise
      - at most 400 uV rms
-     - 161 to 245 uV rms (ss_hot), an estimate from .noise
+     - 170 to 256 uV rms (ss_hot), an estimate from .noise
      - all four
      - extracted
      - comp_noise
    * - stage_tau (project's own)
      - at most 2.6 ns
-     - 1.88 to 2.56 ns (ss_cold), second stage, normal mode
+     - 1.58 to 2.22 ns (ss_hot), second stage, normal mode
      - all four
      - extracted
      - comp_noise
    * - preamp_gain (project's own)
      - 20 to 60
-     - 20.9 (ss_cold) to 36.0 (ff_cold), normal mode
+     - 22.6 (ss_cold) to 38.7 (ff_cold), normal mode
      - all four
      - extracted
      - comp_noise
    * - preamp_gain_fast (project's own)
      - 20 to 40
-     - 21.0 (ss_cold) to 32.8 (ff_cold), fast mode
+     - 23.0 (ss_cold) to 35.0 (ff_cold), fast mode
      - all four
+     - extracted
+     - comp_noise
+   * - preamp_gain_hot_low (project's own)
+     - 20 to 60
+     - 28.9, normal mode
+     - ff_cold at 125 C and 1.62 V
      - extracted
      - comp_noise
    * - dnl
@@ -366,7 +372,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - model
    * - sndr
      - at least 56 dB
-     - 59.94 dB (ss_hot) to 60.42 dB (ff_cold), worst of 32 draws
+     - 59.89 dB (ss_hot) to 60.39 dB (ff_cold), worst of 32 draws
      - all four
      - model
      - model
@@ -420,7 +426,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - cdac_weights
    * - comp_offset (preamp)
      - within 10 mV at mean plus and minus 3 sigma
-     - -7.10 to +6.49 mV
+     - -6.26 to +5.62 mV
      - tt, 30 samples
      - extracted preamplifier
      - comp_offset
@@ -450,25 +456,27 @@ simulate all four drawn blocks extracted. Every drawn block passes DRC in KLayou
 against its schematic and signoff's check of its LEF abstract.
 
 The comparator's systematic offset (comp_offset at each corner without mismatch, the latch on its
-schematic) is 0.09 mV at tt, ss_cold and ff_cold and 0.03 mV at ss_hot with the preamplifier
-extracted (the comp_offset_systematic row of signoff/preamp.toml), against 0.03 mV at every
-corner with it on its schematic (``signoff sim signoff/preamp.toml comp_offset --samples 0
---schematic``). The bisection resolves 0.06 mV, so the drawing moves the systematic offset by one
+schematic) is 0.09 mV at every corner with the preamplifier extracted (the
+comp_offset_systematic row of signoff/preamp.toml), against 0.03 mV at tt, ss_hot and ss_cold and
+-0.03 mV at ff_cold with it on its schematic (``signoff sim signoff/preamp.toml comp_offset
+--samples 0 --schematic``). The bisection resolves 0.06 mV, so the drawing moves the systematic offset by one
 step at most.
 
-Seven planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger
+Eight planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger
 of the preamplifier's first-stage cross-quad with its drain on the other side (both LVS), a PMOS
-of the switch unit typed 1 um wide in its schematic (LVS against the drawn unit), an open
-start-up branch in the bias and a start-up sense device on the wrong node, which keeps the bias
-off after power-down (both bias_startup, each planted in the bias's schematic and drawing
-alike), a result register that stores the code before the last decision and a wake-up without
-its count (both logic_bench).
+of the switch unit typed 1 um wide in its schematic (LVS against the drawn unit), a bridge
+capacitor whose side is typed 8.30 um in place of 8.03 um in the cdac's schematic and drawing
+alike (dnl of the model, 2.18 LSB with 31 missing codes at tt), an open start-up branch in the
+bias and a start-up sense device on the wrong node, which keeps the bias off after power-down
+(both bias_startup, each planted in the bias's schematic and drawing alike), a result register
+that stores the code before the last decision and a wake-up without its count (both
+logic_bench).
 
 The model's SNDR is set by quantization. At the worst draw of each corner, leaving out the
 comparator and kT/C noise raises it by 0.5 to 1.0 dB, and leaving out the mismatch, the random
-offset or the tracking error by at most 0.2 dB each. The comparator's input noise is 161 to
-245 uV rms in the normal mode and kT/C on the top plates 35 to 45 uV rms. The third harmonic is
-at most -75.5 dBc (ss_cold, where the tracking time constant spreads most).
+offset or the tracking error by at most 0.2 dB each. The comparator's input noise is 170 to
+256 uV rms in the normal mode and kT/C on the top plates 35 to 45 uV rms. The third harmonic is
+at most -74.4 dBc (ss_cold, where the tracking time constant spreads most).
 
 The model leaves out one difference from the transistors, the sampling instant. The model
 samples at the clock edge, and the transistors about 0.4 to 0.5 ns later, when the top-plate
@@ -523,9 +531,9 @@ Area and reference charge
      - 2
      - 34,908 um2
    * - preamplifier
-     - 27.6 x 129.2 um
+     - 27.6 x 136.7 um
      - 1
-     - 3,565 um2
+     - 3,772 um2
    * - StrongARM latch
      - 11.1 x 20.3 um
      - 1

@@ -36,10 +36,10 @@ replaced none.
      - 1,561 fF
      - core_dnl 0.021 to 0.042 LSB (at most 0.1)
    * - preamp
-     - 27.6 x 129.2 um
-     - 3,565 um2
-     - 280 fF
-     - comp_offset -7.10 to +6.49 mV at mean plus and minus 3 sigma, 30 samples at tt (within
+     - 27.6 x 136.7 um
+     - 3,772 um2
+     - 287 fF
+     - comp_offset -6.26 to +5.62 mV at mean plus and minus 3 sigma, 30 samples at tt (within
        10 mV)
    * - strongarm
      - 11.1 x 20.3 um
@@ -75,8 +75,8 @@ datasheet. The table below compares each block's figure extracted and on its sch
      - Schematic
    * - comp_offset systematic (preamp.toml, no mismatch)
      - tt, ss_hot, ss_cold, ff_cold
-     - 0.09, 0.03, 0.09, 0.09 mV
-     - 0.03 mV at each
+     - 0.09 mV at each
+     - 0.03, 0.03, 0.03, -0.03 mV
    * - comp_delay (strongarm.toml)
      - ss_hot, ss_cold
      - 1.26, 0.96 ns
@@ -207,7 +207,7 @@ bottom edge it holds:
      - cross-quad of two-finger units with 8 um fingers, two units a device, column L with A
        over B, column R with B over A, and a dummy finger at both ends of each stack
    * - second-stage pair
-     - the same cross-quad with two-finger units of 2 um fingers that share their drain
+     - the same cross-quad with two-finger units of 1 um fingers that share their drain
    * - second-stage load and shorts
      - ten 0.35 um stripes in the same order, then the two second-stage switches
 
@@ -217,12 +217,15 @@ second-stage pair, where a strap from the latch lands. The vdd track of the seco
 between the two output tracks, because coupling between outp and outn counts twice in the
 second stage's differential time constant.
 
-The first-stage nodes (mid1p, mid1n) set the normal-mode time constant, and the first drawing
-put 12 fF of wiring and junction on each, mostly to vss, to tail1 and from the large pair's own
-strips. stage_tau then read 3.08 ns at ss_hot against 2.6 ns. The three normal-mode segments of
-each first-stage load are therefore 0.69 x 11.5 um against the fast-mode segment's 15.5 um, in
-the schematic and the layout alike, which lowers the normal-mode gain a little and leaves the
-fast mode as it was. The failures page keeps the record.
+The first-stage nodes (mid1p, mid1n) carry about 12 fF of wiring and junction each, mostly to
+vss, to tail1 and from the large pair's own strips, beside the second pair's gates. In each
+load the fast-mode segment at the output is the long one (0.69 x 21 um in the first stage,
+0.35 x 28.5 um in the second) and the three normal-mode segments are shorter (14.5 and 24.8 um),
+in the schematic and the layout alike. The 1 um drains of the second pair leave room for three
+met2 lines a column, so each column's source line and its two output lines are 0.14 um wide,
+0.38 um apart, and the mid1 lines land on the outer edge of the gate pads. Where an output line
+or a mid1 line ends beside the via of its own load head, the two share one met2 and met3 pad.
+The failures page keeps the record of both drawings.
 
 StrongARM latch
 ---------------
@@ -532,3 +535,9 @@ passes and the converter's bias_startup row, which simulates the extracted bias,
    * - bias_startup_after_pd
      - the start-up sense device's gate on pg in place of nb, in both alike
      - bias_startup, signoff/sar10.toml
+
+The bridge fault, cdac_bridge_side_transposed, types the bridge's side as 8.30 um in place of
+8.03 um in spice/cdac.spice and layout/cdac_devices.tcl alike, so LVS still matches. signoff/sar10.toml
+rebuilds the core in the copy (``make build/gds/cdac.gds``) and its dnl row of the model must fail.
+On a patched copy, ``signoff sim signoff/sar10.toml model --corner tt`` read a DNL of 2.18 LSB with
+31 missing codes and an SNDR of 53.6 dB.
