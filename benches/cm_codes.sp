@@ -17,7 +17,7 @@ sar10 cm_codes: four dc inputs at input common modes of 0.8 and 1.0 v, 14 MHz
 * so the first five conversions are left out of the judgement and x reaches its steady range
 .param lsb={2*(vrefp-vrefn)/1024} low=0.8 high=1.0
 .func half(code) {(code+0.5-512)*lsb/2}
-.func step(index) {(14*index-10)*period+5n}
+.func step(index) {wake_shift+(14*index-10)*period+5n}
 vinp_s vinp_s 0 pwl(0 {low+half(1019)}
 + {step(5)} {low+half(1019)} {step(5)+1n} {low+half(4)}
 + {step(6)} {low+half(4)} {step(6)+1n} {low+half(1019)}
@@ -44,13 +44,15 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xconv.xadc.xp) v(xconv.xadc.xn)
-tran 0.5n 13.2u
+let stop = 13.2e-6 + wake_shift
+tran 0.5n $&stop
 
 * range of x over the judged conversions
-meas tran xp_max max v(xconv.xadc.xp) from=5u
-meas tran xn_max max v(xconv.xadc.xn) from=5u
-meas tran xp_min min v(xconv.xadc.xp) from=5u
-meas tran xn_min min v(xconv.xadc.xn) from=5u
+let judged = 5e-6 + wake_shift
+meas tran xp_max max v(xconv.xadc.xp) from=$&judged
+meas tran xn_max max v(xconv.xadc.xn) from=$&judged
+meas tran xp_min min v(xconv.xadc.xp) from=$&judged
+meas tran xn_min min v(xconv.xadc.xn) from=$&judged
 let x_max_v = xp_max
 if xn_max > x_max_v
   let x_max_v = xn_max

@@ -22,13 +22,15 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xconv.xadc.yp) v(xconv.xadc.yn)
-tran 0.5n 16.4u
+let stop = 16.4e-6 + wake_shift
+let first = 1.2e-6 + wake_shift
+tran 0.5n $&stop
 
 * lsb top plates over whole conversions
-meas tran y_p_min_v min v(xconv.xadc.yp) from=1.2u to=16.4u
-meas tran y_p_max_v max v(xconv.xadc.yp) from=1.2u to=16.4u
-meas tran y_n_min_v min v(xconv.xadc.yn) from=1.2u to=16.4u
-meas tran y_n_max_v max v(xconv.xadc.yn) from=1.2u to=16.4u
+meas tran y_p_min_v min v(xconv.xadc.yp) from=$&first to=$&stop
+meas tran y_p_max_v max v(xconv.xadc.yp) from=$&first to=$&stop
+meas tran y_n_min_v min v(xconv.xadc.yn) from=$&first to=$&stop
+meas tran y_n_max_v max v(xconv.xadc.yn) from=$&first to=$&stop
 
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 * eight dc inputs at ideal code centres, stepped 5 ns after the input switches open
 .param lsb={2*(vrefp-vrefn)/1024} cm={(vrefp+vrefn)/2}
 .func half(code) {(code+0.5-512)*lsb/2}
-.func step(index) {(14*index-10)*period+5n}
+.func step(index) {wake_shift+(14*index-10)*period+5n}
 vinp_s vinp_s 0 pwl(0 {cm+half(4)}
 + {step(1)} {cm+half(4)} {step(1)+1n} {cm+half(1020)}
 + {step(2)} {cm+half(1020)} {step(2)+1n} {cm+half(161)}

@@ -17,7 +17,8 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 0.25n 4.1u
+let stop = 4.1e-6 + wake_shift
+tran 0.25n $&stop
 set wr_singlescale
 set wr_vecnames
 linearize v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)

@@ -8,22 +8,28 @@ sar10 pd_current: supply and reference currents in power-down with the clock sto
 
 .param period={1/14meg}
 
-* supply, references and reset as in supplies.spice, whose clock never stops
+* supply, references, reset and the wake-up count's clock burst as in supplies.spice, whose clock
+* never stops
+.param reset_release={1.2*period} burst_period=10n burst_edges=44
+.param clock_start={reset_release+burst_edges*burst_period+period/2}
+.param wake_shift={clock_start-period/2}
+.csparam wake_shift={wake_shift}
 vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.5
 vrefp_s vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 10
 vrefn_s vrefn_s 0 {vrefn}
 rrefn vrefn_s vrefn 10
-vrst_s rst_s 0 pwl(0 0 {1.2*period} 0 {1.2*period+1n} {vdd})
+vrst_s rst_s 0 pwl(0 0 {reset_release} 0 {reset_release+1n} {vdd})
 rrst rst_s rst_n 50
 
 * clock stopped low after 32 cycles, 1.25 cycles after pd rises
-vclk_s clk_s 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period} 32)
+vclk_burst clk_s clk_run pulse(0 {vdd} {reset_release+burst_period/2} 1n 1n {burst_period/2-1n} {burst_period} {burst_edges})
+vclk_s clk_run 0 pulse(0 {vdd} {clock_start} 1n 1n {period/2-1n} {period} 32)
 rclk clk_s clk 50
 
 * two whole conversions, then pd in the tracking phase of the third
-vpd_s pd_s 0 pwl(0 0 {30.75*period} 0 {30.75*period+1n} {vdd})
+vpd_s pd_s 0 pwl(0 0 {wake_shift+30.75*period} 0 {wake_shift+30.75*period+1n} {vdd})
 rpd pd_s pd 50
 vfast_s fast_s 0 0
 rfast fast_s fast 50
@@ -41,15 +47,16 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 .control
 save i(vsupply) i(vrefp_s) i(vrefn_s) v(xconv.xadc.vbn) v(valid)
 * steps of up to 5 ns let the idle tail run quickly, and trtol still holds them short on every edge
-tran 0.5n 4.7u 0 5n
+let finish = 4.7e-6 + wake_shift
+tran 0.5n $&finish 0 5n
 
 * the second valid shows that the latch has been clocked, and a run without it gives no figure
 let half_vdd = @vsupply[dc]/2
 meas tran second_valid when v(valid)=$&half_vdd rise=2
 
 * window 1.5 to 2.5 us after pd rises
-let start = 30.75/14e6 + 1.5e-6
-let stop = 30.75/14e6 + 2.5e-6
+let start = wake_shift + 30.75/14e6 + 1.5e-6
+let stop = wake_shift + 30.75/14e6 + 2.5e-6
 meas tran supply_avg avg i(vsupply) from=$&start to=$&stop
 meas tran refp_avg avg i(vrefp_s) from=$&start to=$&stop
 meas tran refn_avg avg i(vrefn_s) from=$&start to=$&stop

@@ -17,11 +17,12 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save i(vsupply) i(vrefp_s) i(vrefn_s) v(xconv.xadc.vbn) v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 0.5n 1.575u
+let finish = 1.575e-6 + wake_shift
+tran 0.5n $&finish
 
 * conversions 1 and 2, each from the clock edge that starts its cycle 0
-let start = 14.5/28e6
-let stop = 42.5/28e6
+let start = 14.5/28e6 + wake_shift
+let stop = 42.5/28e6 + wake_shift
 meas tran supply_charge integ i(vsupply) from=$&start to=$&stop
 meas tran refp_charge integ i(vrefp_s) from=$&start to=$&stop
 meas tran refn_charge integ i(vrefn_s) from=$&start to=$&stop

@@ -15,7 +15,7 @@ sar10 recovery_codes: dc inputs a quarter lsb below a transition after a kept bi
 * kept bit (384, 768, 896) lies just above the input
 .param lsb={2*(vrefp-vrefn)/1024} cm={(vrefp+vrefn)/2}
 .func half(code) {(code+0.75-512)*lsb/2}
-.func step(index) {(14*index-10)*period+5n}
+.func step(index) {wake_shift+(14*index-10)*period+5n}
 vinp_s vinp_s 0 pwl(0 {cm+half(383)}
 + {step(1)} {cm+half(383)} {step(1)+1n} {cm+half(767)}
 + {step(2)} {cm+half(767)} {step(2)+1n} {cm+half(895)})
@@ -32,9 +32,11 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
 let fast = @vfast_s[dc]
 if fast > 0
-  tran 0.25n 1.6u
+  let stop = 1.6e-6 + wake_shift
+  tran 0.25n $&stop
 else
-  tran 0.5n 3.15u
+  let stop = 3.15e-6 + wake_shift
+  tran 0.5n $&stop
 end
 
 set wr_singlescale

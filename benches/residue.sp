@@ -22,7 +22,8 @@ xconv vinp vinn vrefp vrefn clk rst_n data0 data1 data2 data3 data4 data5 data6 
 
 .control
 save v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xconv.xadc.xp) v(xconv.xadc.xn) v(xconv.xadc.lclk) v(clk) v(vinp_s) v(vinn_s)
-tran 0.25n 24.4u
+let stop = 24.4e-6 + wake_shift
+tran 0.25n $&stop
 set wr_singlescale
 set wr_vecnames
 linearize v(valid) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xconv.xadc.xp) v(xconv.xadc.xn) v(xconv.xadc.lclk) v(clk) v(vinp_s) v(vinn_s)

@@ -369,3 +369,12 @@ carry none, so their drain junctions are missing from the buffers and the logic.
 testbenches simulate the extracted cdac (capacitance only), which serves both sides. Wire loads
 at the top level (X, the bottom plates outside the core, the references, VCM and the switch
 phases) are estimates and are marked so in spice/sar10.spice.
+
+Every code testbench starts with rst_n low and releases it after 1.2 clock periods, so each run
+begins with the 48-edge wake-up count. In benches/supplies.spice the first 44 of those edges
+come from a burst at 100 MHz, and the conversion clock takes over four edges before the first
+sample. The count then takes 0.44 us of each run in place of 3.2 us at 14 MHz, which keeps the
+longest runs (power and power_fast) within the CI time. While the count runs the converter only
+tracks, and the bias is at its operating point from the start. The count at the conversion
+clock, and after a supply ramp, is covered by pd_wake and the logic testbench. pd_current has
+the same burst ahead of a clock that stops.
