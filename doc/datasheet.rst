@@ -112,7 +112,7 @@ data[9:0] is cleared, so the read-out must take the last code before it raises p
 high the bias is off, the preamplifier's tails carry no current, the latch is held in reset and
 the array tracks the input. The VCM divider stays on, so 2 uA still flow between the references
 (pd_current). After pd falls the logic waits 48 rising clock edges before its first sample, long
-enough for the bias to restart (61 to 69 ns at every corner, bias_startup). The first valid code
+enough for the bias to restart (60 to 73 ns at every corner, bias_startup). The first valid code
 comes on the 59th edge.
 
 .. list-table::
@@ -279,7 +279,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - pd_wake
    * - bias_startup
      - at most 10 us
-     - 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls
+     - 1.20 to 1.81 us after a supply ramp (ss_cold), 60 to 73 ns after pd falls
      - all four
      - schematic
      - bias_startup
@@ -405,7 +405,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - comp_offset
    * - comp_delay (strongarm)
      - at most 30 ns at 0.9 mV
-     - 0.96 ns (ss_cold) and 1.26 ns (ss_hot)
+     - 0.95 ns (ss_cold) and 1.27 ns (ss_hot)
      - ss_hot, ss_cold
      - extracted latch
      - comp_delay

@@ -242,7 +242,7 @@ comp_noise testbench. The recovery_codes testbench converts the cases that need 
 
 In power-down the bias turns off. The mirror gate is pulled to vdd, vbn and the core's NMOS gate
 to vss, and a series NMOS on pd_b breaks the start-up branch. The start-up node stays high, so
-the start-up fires as soon as pd falls and the bias restarts in 61 to 69 ns (bias_startup). With
+the start-up fires as soon as pd falls and the bias restarts in 60 to 73 ns (bias_startup). With
 vbn at vss the preamplifier's tails carry no current, and the logic holds latch_clk low, so the
 StrongARM stays precharged. The VCM divider runs from the references and stays on, so VCM is
 valid at wake-up.

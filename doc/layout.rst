@@ -45,7 +45,7 @@ replaced none.
      - 11.1 x 20.3 um
      - 226 um2
      - 52 fF
-     - comp_delay 0.96 ns (ss_cold) and 1.26 ns (ss_hot) at 0.9 mV (at most 30 ns)
+     - comp_delay 0.95 ns (ss_cold) and 1.27 ns (ss_hot) at 0.9 mV (at most 30 ns)
    * - tgate
      - 4.9 x 7.2 um
      - 35 um2
@@ -74,8 +74,8 @@ datasheet. The table below compares each block's figure extracted and on its sch
      - 0.03, 0.03, 0.03, -0.03 mV
    * - comp_delay (strongarm.toml)
      - ss_hot, ss_cold
-     - 1.26, 0.96 ns
-     - 0.61, 0.42 ns
+     - 1.27, 0.95 ns
+     - 0.65, 0.44 ns
    * - sampling tau_090_ns (tgate.toml)
      - tt, ss_hot, ss_cold, ff_cold
      - 1.74, 2.76, 3.62, 1.16 ns

@@ -48,7 +48,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | wake_codes (project's own) | at most 1 LSB | 0 LSB in both modes | all four | extracted | pd_wake |
 | wake_time (project's own) | at most 5 us | 4.20 us at 14 MHz | all four | extracted | pd_wake |
 | valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
-| bias_startup | at most 10 us | 1.21 to 1.81 us after a supply ramp (ss_cold), 61 to 69 ns after pd falls | all four | schematic (bias) | bias_startup |
+| bias_startup | at most 10 us | 1.20 to 1.81 us after a supply ramp (ss_cold), 60 to 73 ns after pd falls | all four | schematic (bias) | bias_startup |
 | comp_delay | at most 30 ns at 0.9 mV | 1.01 ns (ss_cold) and 1.01 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
 | comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.69 to +6.34 mV (sigma 2.17 mV) | tt, 30 samples | extracted | comp_offset |
 | comp_noise | at most 400 uV rms | 170 to 256 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
@@ -69,7 +69,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | slew_violations (project's own) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted cdac | cdac_weights |
 | comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -6.26 to +5.62 mV | tt, 30 samples | extracted preamplifier | comp_offset |
-| comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.96 ns (ss_cold) and 1.26 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
+| comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.95 ns (ss_cold) and 1.27 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
 | sampling_tau (tgate) | at most 7 ns at mid-scale | 1.16 (ff_cold) to 3.62 ns (ss_cold) | all four | extracted switch unit | sampling |
 
 The last four rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
