@@ -289,7 +289,9 @@ the project and must fail LVS:
      - LVS, signoff/preamp.toml
 
 A third fault, cdac_bridge_side_transposed, types the bridge's side as 8.30 um in place of
-8.03 um in spice/cdac.spice and layout/cdac_devices.tcl alike, so LVS still matches. signoff/sar10.toml
-rebuilds the core in the copy (``make build/gds/cdac.gds``) and its dnl row of the model must fail.
-On a patched copy, ``signoff sim signoff/sar10.toml model --corner tt`` read a DNL of 2.18 LSB with
-31 missing codes and an SNDR of 53.6 dB.
+8.03 um in spice/cdac.spice and layout/cdac_devices.tcl alike, so LVS still matches.
+signoff/sar10.toml rebuilds the core in the copy (``make build/gds/cdac.gds``), and the model's
+dnl row must fail. A faults-only ``signoff run`` of the model bench with this fault read a DNL of
+2.17 to 2.18 LSB at the four corners, against 0.18 to 0.20 LSB on the clean copy, and
+``signoff sim signoff/sar10.toml model --corner tt`` on a patched copy also read 31 missing codes
+and an SNDR of 53.6 dB.
