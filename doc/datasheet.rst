@@ -429,14 +429,14 @@ comp_offset_systematic row of signoff/preamp.toml), against 0.03 mV at tt, ss_ho
 --samples 0 --schematic``). The bisection resolves 0.06 mV, so the drawing moves the systematic offset by one
 step at most.
 
-Eight planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger
-of the preamplifier's first-stage cross-quad with its drain on the other side (both LVS), a PMOS
-of the switch unit typed 1 um wide in its schematic (LVS against the drawn unit), a bridge
-capacitor whose side is typed 8.30 um in place of 8.03 um in the cdac's schematic and drawing
-alike (dnl of the model, 2.17 to 2.18 LSB with 31 missing codes), an open start-up branch in the
-bias and a start-up sense device on the wrong node, which keeps the bias off after power-down
-(both bias_startup), a result register that stores the code before the last decision and a
-wake-up without its count (both logic_bench).
+Eight planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger of
+the preamplifier's first-stage cross-quad with its drain on the other side (both LVS), a PMOS of the
+switch unit typed 1 um wide in its schematic (LVS against the drawn unit), a bridge capacitor whose
+side is typed 8.30 um in place of 8.03 um in the cdac's schematic and drawing alike (dnl of the
+model, 2.17 to 2.18 LSB at the four corners, with 31 missing codes at tt), an open start-up branch
+in the bias and a start-up sense device on the wrong node, which keeps the bias off after power-down
+(both bias_startup), a result register that stores the code before the last decision and a wake-up
+without its count (both logic_bench).
 
 The model's SNDR is set by quantization. At the worst draw of each corner, leaving out the
 comparator and kT/C noise raises it by 0.5 to 1.0 dB, and leaving out the mismatch, the random

@@ -208,12 +208,12 @@ reset.
      - 0
      - normal, 1 MS/s
      - 14 MHz
-     - one tail unit a stage (20.4 uA), four load segments
+     - one tail unit a stage (20.3 uA), four load segments
    * - 0
      - 1
      - fast, 2 MS/s
      - 28 MHz
-     - four tail units a stage (80.6 uA), one load segment
+     - four tail units a stage (80.1 uA), one load segment
    * - 1
      - x
      - power-down
