@@ -175,7 +175,8 @@ normal-mode time constant and its fast-mode gain are set apart. The second stage
 the drop. The first stage takes enough that the second pair keeps its headroom at fast devices,
 1.62 V and 125 C, where the bias runs about 50 % above its typical current and the second pair's
 gate-source voltage is lowest. There the second pair has 0.21 V from drain to source in the
-normal mode (comp_noise at ff_cold with ``--at temp=125,vdd=1.62``, drawn blocks extracted).
+normal mode (an operating point from a copy of comp_noise that prints it, drawn blocks
+extracted), and preamp_gain_hot_low holds the gain.
 The second pair is small because its gate and Miller capacitance load the first stage's output,
 which also carries about 12 fF of drawn wiring. The StrongARM latch has a 2/0.15 um input
 pair, small because it loads the second stage's 110 kohm output, and drives one equal inverter
