@@ -189,7 +189,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - Testbench
    * - convert
      - at most 1 LSB
-     - 0.31 LSB, largest code error against the fitted sine
+     - 0.63 LSB, largest code error against the fitted sine
      - tt
      - extracted
      - convert
@@ -470,7 +470,7 @@ without noise, and stay within 0.10 LSB.
    :width: 60 %
 
 The convert testbench converts 16 samples of a -1 dBFS 100 kHz sine back to back at tt, and every
-code lies within 0.31 LSB of the fitted sine. The input time constant (source, input switch and
+code lies within 0.63 LSB of the fitted sine. The input time constant (source, input switch and
 half the top-plate short, switch units and core extracted) is at most 3.89 ns at mid-scale
 (ss_cold), and its spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) is 0.33 ns at tt, 0.80 ns at
 ss_hot, 1.99 ns at ss_cold and 0.04 ns at ff_cold.

@@ -33,7 +33,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 
 | Row | Limit | Figure | Corners | From | Testbench |
 |---|---|---|---|---|---|
-| convert | at most 1 LSB | 0.31 LSB, largest code error against the fitted sine | tt | extracted | convert |
+| convert | at most 1 LSB | 0.63 LSB, largest code error against the fitted sine | tt | extracted | convert |
 | dc_codes | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted | dc_codes |
 | cm_codes (project's own) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | all four | extracted | cm_codes |
 | fast_codes (stretch, 2 MS/s) | at most 1 LSB | 0 LSB, all eight codes exact in the fast mode | all four | extracted | fast_codes |
