@@ -142,22 +142,22 @@ counts as error.
      - Lowest X
    * - tt
      - 0 LSB
-     - 1.431 V
-     - 0.337 V
+     - 1.429 V
+     - 0.341 V
    * - ss_hot
      - 0 LSB
-     - 1.423 V
-     - 0.417 V
+     - 1.421 V
+     - 0.420 V
    * - ss_cold
      - 0 LSB
-     - 1.425 V
-     - 0.341 V
+     - 1.423 V
+     - 0.344 V
    * - ff_cold
      - 0 LSB
-     - 1.434 V
-     - 0.268 V
+     - 1.432 V
+     - 0.278 V
 
-The figures are from ``signoff sim`` with the extracted core. X rises at most 34 mV above VREFP
+The figures are from ``signoff sim`` with the extracted core. X rises at most 32 mV above VREFP
 there (64 mV on the schematic, whose top plate has less parasitic capacitance), and a run at
 ss_hot on the schematic with the wells of the top-plate and short switches at VREFP also
 converted exactly. The wells are at VDD all the same, so that no junction on X is forward-biased.
