@@ -216,7 +216,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - Testbench
    * - convert
      - at most 1 LSB
-     - 0.31 LSB, largest code error against the fitted sine
+     - 0.63 LSB, largest code error against the fitted sine
      - tt
      - extracted
      - convert
@@ -432,7 +432,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - comp_offset
    * - comp_delay (strongarm)
      - at most 30 ns at 0.9 mV
-     - 0.96 ns (ss_cold) and 1.26 ns (ss_hot)
+     - 0.95 ns (ss_cold) and 1.27 ns (ss_hot)
      - ss_hot, ss_cold
      - extracted latch
      - comp_delay
@@ -462,15 +462,14 @@ comp_offset_systematic row of signoff/preamp.toml), against 0.03 mV at tt, ss_ho
 --samples 0 --schematic``). The bisection resolves 0.06 mV, so the drawing moves the systematic offset by one
 step at most.
 
-Eight planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger
-of the preamplifier's first-stage cross-quad with its drain on the other side (both LVS), a PMOS
-of the switch unit typed 1 um wide in its schematic (LVS against the drawn unit), a bridge
-capacitor whose side is typed 8.30 um in place of 8.03 um in the cdac's schematic and drawing
-alike (dnl of the model, 2.18 LSB with 31 missing codes at tt), an open start-up branch in the
-bias and a start-up sense device on the wrong node, which keeps the bias off after power-down
-(both bias_startup, each planted in the bias's schematic and drawing alike), a result register
-that stores the code before the last decision and a wake-up without its count (both
-logic_bench).
+Eight planted faults are caught: a unit of bit 8 wired to bit 7 in the cdac layout and a finger of
+the preamplifier's first-stage cross-quad with its drain on the other side (both LVS), a PMOS of the
+switch unit typed 1 um wide in its schematic (LVS against the drawn unit), a bridge capacitor whose
+side is typed 8.30 um in place of 8.03 um in the cdac's schematic and drawing alike (dnl of the
+model, 2.17 to 2.18 LSB at the four corners, with 31 missing codes at tt), an open start-up branch
+in the bias and a start-up sense device on the wrong node, which keeps the bias off after power-down
+(both bias_startup, each planted in the bias's schematic and drawing alike), a result register that stores the code before the last decision and a wake-up
+without its count (both logic_bench).
 
 The model's SNDR is set by quantization. At the worst draw of each corner, leaving out the
 comparator and kT/C noise raises it by 0.5 to 1.0 dB, and leaving out the mismatch, the random
@@ -504,7 +503,7 @@ without noise, and stay within 0.10 LSB.
    :width: 60 %
 
 The convert testbench converts 16 samples of a -1 dBFS 100 kHz sine back to back at tt, and every
-code lies within 0.31 LSB of the fitted sine. The input time constant (source, input switch and
+code lies within 0.63 LSB of the fitted sine. The input time constant (source, input switch and
 half the top-plate short, switch units and core extracted) is at most 3.89 ns at mid-scale
 (ss_cold), and its spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) is 0.33 ns at tt, 0.80 ns at
 ss_hot, 1.99 ns at ss_cold and 0.04 ns at ff_cold.

@@ -142,22 +142,22 @@ counts as error.
      - Lowest X
    * - tt
      - 0 LSB
-     - 1.431 V
-     - 0.337 V
+     - 1.429 V
+     - 0.341 V
    * - ss_hot
      - 0 LSB
-     - 1.423 V
-     - 0.417 V
+     - 1.421 V
+     - 0.420 V
    * - ss_cold
      - 0 LSB
-     - 1.425 V
-     - 0.341 V
+     - 1.423 V
+     - 0.344 V
    * - ff_cold
      - 0 LSB
-     - 1.434 V
-     - 0.268 V
+     - 1.432 V
+     - 0.278 V
 
-The figures are from ``signoff sim`` with the extracted core. X rises at most 34 mV above VREFP
+The figures are from ``signoff sim`` with the extracted core. X rises at most 32 mV above VREFP
 there (64 mV on the schematic, whose top plate has less parasitic capacitance), and a run at
 ss_hot on the schematic with the wells of the top-plate and short switches at VREFP also
 converted exactly. The wells are at VDD all the same, so that no junction on X is forward-biased.
@@ -175,7 +175,8 @@ normal-mode time constant and its fast-mode gain are set apart. The second stage
 the drop. The first stage takes enough that the second pair keeps its headroom at fast devices,
 1.62 V and 125 C, where the bias runs about 50 % above its typical current and the second pair's
 gate-source voltage is lowest. There the second pair has 0.21 V from drain to source in the
-normal mode (comp_noise at ff_cold with ``--at temp=125,vdd=1.62``, drawn blocks extracted).
+normal mode (an operating point from a copy of comp_noise that prints it, drawn blocks
+extracted), and preamp_gain_hot_low holds the gain.
 The second pair is small because its gate and Miller capacitance load the first stage's output,
 which also carries about 12 fF of drawn wiring. The StrongARM latch has a 2/0.15 um input
 pair, small because it loads the second stage's 110 kohm output, and drives one equal inverter
@@ -208,12 +209,12 @@ reset.
      - 0
      - normal, 1 MS/s
      - 14 MHz
-     - one tail unit a stage (20.4 uA), four load segments
+     - one tail unit a stage (20.3 uA), four load segments
    * - 0
      - 1
      - fast, 2 MS/s
      - 28 MHz
-     - four tail units a stage (80.6 uA), one load segment
+     - four tail units a stage (80.1 uA), one load segment
    * - 1
      - x
      - power-down
@@ -242,7 +243,7 @@ comp_noise testbench. The recovery_codes testbench converts the cases that need 
 
 In power-down the bias turns off. The mirror gate is pulled to vdd, vbn and the core's NMOS gate
 to vss, and a series NMOS on pd_b breaks the start-up branch. The start-up node stays high, so
-the start-up fires as soon as pd falls and the bias restarts in 61 to 69 ns (bias_startup). With
+the start-up fires as soon as pd falls and the bias restarts in 60 to 73 ns (bias_startup). With
 vbn at vss the preamplifier's tails carry no current, and the logic holds latch_clk low, so the
 StrongARM stays precharged. The VCM divider runs from the references and stays on, so VCM is
 valid at wake-up.

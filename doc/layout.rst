@@ -45,7 +45,7 @@ replaced none.
      - 11.1 x 20.3 um
      - 226 um2
      - 52 fF
-     - comp_delay 0.96 ns (ss_cold) and 1.26 ns (ss_hot) at 0.9 mV (at most 30 ns)
+     - comp_delay 0.95 ns (ss_cold) and 1.27 ns (ss_hot) at 0.9 mV (at most 30 ns)
    * - tgate
      - 4.9 x 7.2 um
      - 35 um2
@@ -79,8 +79,8 @@ datasheet. The table below compares each block's figure extracted and on its sch
      - 0.03, 0.03, 0.03, -0.03 mV
    * - comp_delay (strongarm.toml)
      - ss_hot, ss_cold
-     - 1.26, 0.96 ns
-     - 0.61, 0.42 ns
+     - 1.27, 0.95 ns
+     - 0.65, 0.44 ns
    * - sampling tau_090_ns (tgate.toml)
      - tt, ss_hot, ss_cold, ff_cold
      - 1.74, 2.76, 3.62, 1.16 ns
@@ -537,7 +537,9 @@ passes and the converter's bias_startup row, which simulates the extracted bias,
      - bias_startup, signoff/sar10.toml
 
 The bridge fault, cdac_bridge_side_transposed, types the bridge's side as 8.30 um in place of
-8.03 um in spice/cdac.spice and layout/cdac_devices.tcl alike, so LVS still matches. signoff/sar10.toml
-rebuilds the core in the copy (``make build/gds/cdac.gds``) and its dnl row of the model must fail.
-On a patched copy, ``signoff sim signoff/sar10.toml model --corner tt`` read a DNL of 2.18 LSB with
-31 missing codes and an SNDR of 53.6 dB.
+8.03 um in spice/cdac.spice and layout/cdac_devices.tcl alike, so LVS still matches.
+signoff/sar10.toml rebuilds the core in the copy (``make build/gds/cdac.gds``), and the model's
+dnl row must fail. A faults-only ``signoff run`` of the model bench with this fault read a DNL of
+2.17 to 2.18 LSB at the four corners, against 0.18 to 0.20 LSB on the clean copy, and
+``signoff sim signoff/sar10.toml model --corner tt`` on a patched copy also read 31 missing codes
+and an SNDR of 53.6 dB.

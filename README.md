@@ -36,7 +36,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 
 | Row | Limit | Figure | Corners | From | Testbench |
 |---|---|---|---|---|---|
-| convert | at most 1 LSB | 0.31 LSB, largest code error against the fitted sine | tt | extracted | convert |
+| convert | at most 1 LSB | 0.63 LSB, largest code error against the fitted sine | tt | extracted | convert |
 | dc_codes | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted | dc_codes |
 | cm_codes (project's own) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | all four | extracted | cm_codes |
 | fast_codes (stretch, 2 MS/s) | at most 1 LSB | 0 LSB, all eight codes exact in the fast mode | all four | extracted | fast_codes |
@@ -73,7 +73,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | slew_violations (project's own) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted cdac | cdac_weights |
 | comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -6.26 to +5.62 mV | tt, 30 samples | extracted preamplifier | comp_offset |
-| comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.96 ns (ss_cold) and 1.26 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
+| comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.95 ns (ss_cold) and 1.27 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
 | sampling_tau (tgate) | at most 7 ns at mid-scale | 1.16 (ff_cold) to 3.62 ns (ss_cold) | all four | extracted switch unit | sampling |
 | bias_startup (bias) | at most 10 us | 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 74 to 81 ns after pd falls | all four | extracted bias | bias_startup |
 | dc_codes (converter) | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted converter, top-level wiring included | dc_codes |
