@@ -41,12 +41,12 @@ model.
    * - R3
      - serious
      - With sigma 2.5 mV and 2 mV of systematic offset, about 30 % of 30-sample runs miss 10 mV.
-     - Preamplifier input pair 32/0.5 um, latch offset divided by a preamplifier gain of 21 to 36
+     - Preamplifier input pair 32/0.5 um, latch offset divided by a preamplifier gain of 22.6 to 38.7
        in the normal mode. The loads became 0.69 and 0.35 um wide segments with the modes (R19),
        against the 1.41 um of the plan's offset budget, and the offset run still holds 10 mV with
        the preamplifier and the latch drawn.
      - comp_offset, 30 samples at tt in the normal mode, drawn preamplifier and latch extracted
-       (-6.54 to +6.28 mV, sigma 2.14 mV); comp_delay at ss_hot and ss_cold.
+       (-6.69 to +6.34 mV, sigma 2.17 mV); comp_delay at ss_hot and ss_cold.
    * - R4
      - serious
      - Sampling on both sub-arrays drives Y to -0.07 V and 1.84 V at a full-scale input.
@@ -191,13 +191,14 @@ model.
        about 3.7 ns at ss_cold, because each segment carries 6.2 fF at each end, so a kept bit
        followed by a trial just above the input does not recover in the 27 ns left. comp_delay's
        step left the preamplifier 31 ns and would not show it.
-     - Narrow segments (0.69 x 15.5 um in the first stage, 0.35 x 26.5 um in the second) with the
-       drop mostly in the second stage; comp_delay's step moves 3 ns after the rising edge and
-       settles in 5.7 ns; a recovery_codes testbench.
-     - stage_tau (comp_noise, each stage from its own nodes) at most 2.47 ns (ss_hot, first
-       stage) against 2.6 ns; recovery_codes exact at every corner in both modes; comp_delay
-       0.42 and 0.64 ns at ss_cold and ss_hot with the step settled in 5.66 and 5.71 ns;
-       dc_codes and fast_codes exact at every corner.
+     - Narrow segments (0.69 um wide, 21 and 14.5 um long in the first stage; 0.35 um wide, 28.5
+       and 24.8 um long in the second) with the drop mostly in the second stage and a second
+       pair of 4/0.5 um; comp_delay's step moves 3 ns after the rising edge and settles in
+       5.7 ns; a recovery_codes testbench.
+     - stage_tau (comp_noise, each stage from its own nodes) at most 2.22 ns (ss_hot, second
+       stage) against 2.6 ns with the drawn blocks extracted; recovery_codes exact at every
+       corner in both modes; comp_delay 1.01 ns at ss_cold and ss_hot; dc_codes and fast_codes
+       exact at every corner.
    * - R20
      - serious
      - With the older model set's MIM figure (2.8 %·um) a bridge trim alone lowers the largest
@@ -211,8 +212,9 @@ model.
      - In the normal mode the pairs move toward weak inversion, so the gain rises above the fast
        mode's 20 to 40.
      - Gain of 20 to 60 in the normal mode and 20 to 40 in the fast mode, measured in both.
-     - preamp_gain 29.8 to 38.1 and preamp_gain_fast 24.6 to 29.2 (comp_noise, every corner,
-       schematic), both rows of the project's own.
+     - preamp_gain 22.6 to 38.7 (28.9 at ff, 1.62 V and 125 C, the row preamp_gain_hot_low) and
+       preamp_gain_fast 23.0 to 35.0 (comp_noise, every corner, drawn blocks extracted), rows of
+       the project's own.
    * - R22
      - minor
      - With pd high and the clock stopped from time zero, the operating point leaves the NOR SR
