@@ -223,18 +223,18 @@ for side, core in cores.items():
 preamp_vss = preamp.shape_at(MET4, preamp.pin("vss")[1])
 preamp_vdd = preamp.shape_at(MET4, preamp.pin("vdd")[1])
 amp_lines = {"vss": abs(preamp_vss.center().x), "vdd": abs(preamp_vdd.center().x)}
+latch_supply_y = {net: latch_y - strongarm.pin(net)[1].y for net in ("vss", "vdd")}
 for side, core in cores.items():
     sign = SIDES[side]
     for net in ("vss", "vdd"):
         y = core.shape(net).center().y
         x = sign * amp_lines[net]
         hline(MET3, y, sign * (gap + 0.5), x, 1.0)
-        vline(MET4, x, y - 0.3, amp.box.bottom + 0.5, 0.6)
+        vline(MET4, x, min(y, latch_supply_y[net]) - 0.3, amp.box.bottom + 0.5, 0.6)
         via3(x, y)
 
 # latch supplies out to the preamplifier's lines
-for net, local_y in (("vss", strongarm.pin("vss")[1].y), ("vdd", strongarm.pin("vdd")[1].y)):
-    y = latch_y - local_y
+for net, y in latch_supply_y.items():
     reach = strongarm.shape_at(MET1, strongarm.pin(net)[1]).right
     for sign in (-1, 1):
         x = sign * amp_lines[net]
@@ -608,10 +608,11 @@ for side, core in cores.items():
     plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
     exits[side] = y
 
-# crossings above the exits: xp to the n column's other line, xn to the p column's
+# crossings below the exits, between them and the preamplifier's inputs: xp to the n column's
+# other line, xn to the p column's
 CROSS_PITCH = 3.2
-cross_y = {"p": max(exits.values()) + 4.0, "n": max(exits.values()) + 4.0 + CROSS_PITCH}
-assert cross_y["n"] < column_top - 0.8
+cross_y = {"p": min(exits.values()) - 4.0, "n": min(exits.values()) - 4.0 - CROSS_PITCH}
+assert cross_y["n"] > column_bottom + 0.8
 for side, sign in SIDES.items():
     other = "n" if side == "p" else "p"
     y = cross_y[side]
