@@ -613,9 +613,11 @@ along the top edge.
      - top-plate switch phase from the logic, power-down
 
 The extracted macro converts the eight DC inputs of dc_codes exactly at tt, ss_hot, ss_cold and
-ff_cold (``signoff run signoff/converter.toml``). Its X straps carry 27.7 and 27.8 fF of
-top-level wiring, and no line of the logic that switches during a conversion has a capacitance
-to X in the extraction.
+ff_cold when the inputs are stepped after the wake-up count that follows a reset, in a scratch copy
+of the deck. The deck as it stands steps them earlier and returns four codes of eight, each exact
+(``signoff run signoff/converter.toml``). Its X straps carry 27.7 fF of top-level wiring each,
+and no line of the logic that switches during a conversion has a capacitance to X in the
+extraction.
 
 Changes from the 2.5 V original
 -------------------------------

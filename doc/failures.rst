@@ -375,3 +375,28 @@ Mode line under an x crossing
 fast_b first left the preamplifier through its met4 line and rose to the strip above the cores
 in a hole of the shield, under the xn crossing of the first layout, with 0.25 fF to xn. It now
 leaves on met2 from its met3 line along the preamplifier's top edge, under the shield.
+
+X crossings above the switch column
+-----------------------------------
+The redrawn preamplifier is 7.45 um taller and its inputs lie 5.5 um further from its top edge,
+so the top-plate switch columns, which start 1 um above the inputs, moved down with them. The
+shorts' crossings, 4 and 7.2 um above the X exits, then lay above the columns' other-X lines, and
+layout/sar10.py stopped at its check. The crossings now run below the exits, between them and the
+inputs, so every X path keeps its length and the straps read 27.7 fF each as before.
+
+Latch vdd open under the taller preamplifier
+--------------------------------------------
+With the preamplifier taller, the latch below it moved down by the same 7.45 um and its vdd pin
+fell below the cores' vdd rail, where the preamplifier's vdd line to the latch ended. LVS found
+the latch's PMOS bodies and sources as a net of their own. The preamplifier's supply lines now
+reach down to the lower of the core rail and the latch's pin.
+
+dc_codes and the wake-up count after a reset
+--------------------------------------------
+Once the logic ran its wake-up count after rst_n rises, dc_codes returned four conversions of
+eight at every corner, and the post script failed. The deck still steps its inputs from the
+fourth clock cycle, so the first four inputs pass before the first sample, 48 edges after the
+release, and the run ends after four valid codes. Those four (302, 701, 509 and 514) were exact at
+tt, ss_hot, ss_cold and ff_cold on the extracted converter. The deck's input steps and run length
+must follow the count. A scratch copy of the deck with every step 56 cycles later and the run
+4 us longer converted all eight inputs exactly at the four corners.

@@ -405,7 +405,7 @@ P side on the left.
        fields face the axis
    * - axis, top level with the cores' top edges
      - the preamplifier, turned upside down so that vbn and its mode pins face the bias and its
-       outputs lie 43 um above its bottom edge
+       outputs lie about 44 um above its bottom edge
    * - axis, below the preamplifier
      - the latch turned round, its inputs facing the preamplifier's outputs (two met4 lines
        beside the axis) and its clock and output facing the buffer row
@@ -438,7 +438,8 @@ Routing and matching
 X leaves each core along the MSB row strap nearest the preamplifier's input, over the core's
 grounded dummy column, and drops at the slot onto the own-X line of the switch column, a met3
 line that ends in the preamplifier's input track. The shorts reach the other side's X over the
-preamplifier on met5, xp 4 um above the exits and xn 3.2 um higher. The met4 plane over the strip
+preamplifier on met5, between the exits and the inputs, xp 4 um below the exits and xn 3.2 um
+lower. The met4 plane over the strip
 runs down each slot over the column, its lines and the X drops, and meets the cores' own shields
 at their top edges. Every X path of one side is the mirror image of the other's except the two
 crossings.
@@ -465,22 +466,22 @@ blocks' own extractions on the pins that the net joins.
      - Extracted
      - Budget
    * - X top-level wiring, xp and xn
-     - 27.7 and 27.8 fF
+     - 27.7 and 27.7 fF
      - at most 30 fF each
    * - difference between the two
-     - 0.10 fF
+     - below 0.01 fF
      - at most 2 fF
    * - largest capacitance from a gate or logic line that switches during a conversion to X
      - none extracted (0 fF)
      - at most 0.1 fF
    * - the top-plate switches' own gates st and stb to X
-     - 1.24 and 3.69 fF, of which 1.1 and 3.2 fF inside the units
+     - 1.24 and 3.70 fF, of which 1.1 and 3.2 fF inside the units
      - none; they are static during the bit cycles
    * - largest static mode line to X (fast_b, where xp crosses the preamplifier)
      - 0.26 fF
      - none; it changes only in power-down or reset
    * - all wiring on X, the core's included
-     - 457.7 and 457.9 fF
+     - 457.7 and 457.8 fF
      -
    * - area
      - 103,577 um2 (343.5 x 301.5 um)
@@ -493,13 +494,20 @@ the difference.
 
 The top-level wire loads at the end of ``spice/sar10.spice`` are the same run's figures for each
 net, lumped to vss, so ``signoff/sar10.toml`` simulates the drawn wiring with its top level on
-the schematic. With them, ``signoff sim signoff/sar10.toml dc_codes --corner ss_cold`` converts
-all eight inputs exactly.
+the schematic. With them, ``signoff sim signoff/sar10.toml dc_codes --corner ss_cold`` returns
+four codes of eight, each exact, for the reason given below. The delayed copy of the deck
+converts all eight inputs exactly there.
 
-``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (13 s), LVS
-(8 s), extraction (8 s), the LEF check (1 s) and dc_codes on the extracted converter at tt,
-ss_hot, ss_cold and ff_cold (356 s, two corners at a time), every code exact: 5 min 57 s wall and
-11.5 CPU-minutes in all.
+``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (13 s), LVS (9 s),
+extraction (9 s) and the LEF check (1 s), and fails dc_codes (378 s, two corners at a time), in
+6 min 18 s wall and 12.1 CPU-minutes in all. A reset now runs the logic's wake-up count, so the
+first sample comes 48 edges after rst_n rises, while the deck still steps its inputs from the
+fourth cycle. The first four inputs therefore pass unconverted and the run ends after four valid
+codes (302, 701, 509 and 514), which are exact at tt, ss_hot, ss_cold and ff_cold. A scratch copy
+of the deck with every input step 56 cycles later and a 12.2 us run converts all eight inputs
+exactly at the four corners on the extracted converter (``signoff sim`` with
+``signoff/converter.toml``'s bench pointed at the copy, 8 min 31 s wall). The deck itself is
+unchanged so far.
 
 Abstracts
 ---------

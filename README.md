@@ -76,7 +76,7 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.96 ns (ss_cold) and 1.26 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
 | sampling_tau (tgate) | at most 7 ns at mid-scale | 1.16 (ff_cold) to 3.62 ns (ss_cold) | all four | extracted switch unit | sampling |
 | bias_startup (bias) | at most 10 us | 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 74 to 81 ns after pd falls | all four | extracted bias | bias_startup |
-| dc_codes (converter) | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted converter, top-level wiring included | dc_codes |
+| dc_codes (converter) | at most 1 LSB | not met: four codes of eight, each exact, as the deck steps its inputs before the wake-up count after a reset ends. All eight exact with the inputs 56 cycles later (scratch copy of the deck) | all four | extracted converter, top-level wiring included | dc_codes |
 
 The five rows above the last are those of the drawn blocks' own configurations (signoff/cdac.toml,
 preamp.toml, strongarm.toml, tgate.toml and bias.toml), each with its block extracted and the other blocks
@@ -99,7 +99,7 @@ cores, the preamplifier and latch, 28 switch units, the Y switches, the bias and
 buffer row) drawn as one macro by layout/sar10.py, 343.5 x 301.5 um, and dc_codes simulated on
 its extraction with the logic in d_cosim. It passes DRC in KLayout and Magic, LVS against
 spice/sar10.spice without its wire loads (build/lvs/sar10.spice) and the LEF check. Its X straps
-carry 27.7 and 27.8 fF of top-level wiring, and the wire loads at the end of spice/sar10.spice
+carry 27.7 fF of top-level wiring each, and the wire loads at the end of spice/sar10.spice
 are that extraction's (`make converter-wiring`, doc/layout.rst).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
@@ -132,7 +132,7 @@ the converter's configuration beside the drawn blocks' own and took 21 minutes o
 the four drawn blocks extracted. The power and power_fast testbenches are the longest runs,
 about 11 and 7.5 minutes of one core, because the synthesised logic runs as 2,000 kit-cell
 transistors, and pd_current takes about 5 minutes. The drawn converter's configuration
-(signoff/converter.toml) takes about 6 minutes and 11.5 CPU-minutes at `-j 2`, nearly all of it
+(signoff/converter.toml) takes about 6.3 minutes and 12 CPU-minutes at `-j 2`, nearly all of it
 dc_codes at the four corners. The convert testbench takes about 7 minutes,
 pd_wake 3 to 4.5 minutes for each mode, the model about 2.3 minutes a corner and agreement about
 5, because it converts its own DC inputs, and the logic flow (`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
