@@ -400,3 +400,11 @@ release, and the run ends after four valid codes. Those four (302, 701, 509 and 
 tt, ss_hot, ss_cold and ff_cold on the extracted converter. The deck's input steps and run length
 must follow the count. A scratch copy of the deck with every step 56 cycles later and the run
 4 us longer converted all eight inputs exactly at the four corners.
+
+Shield neck between two holes
+-----------------------------
+When the X crossings were first taken under the preamplifier's fast_b line, the hole round the
+outer via stack of xp's crossing left 2.68 um of the slot's met4 plane to the hole round the
+stack on xp's own line, and Magic's DRC flagged met4.5a at that hole's corner. On xn's row the
+two holes left a 0.03 um sliver. The outer stack now stands where the neck is 3.03 um wide, and
+the plane is opened by 0.15 um after its holes are cut, which drops any sliver.

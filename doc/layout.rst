@@ -439,10 +439,18 @@ X leaves each core along the MSB row strap nearest the preamplifier's input, ove
 grounded dummy column, and drops at the slot onto the own-X line of the switch column, a met3
 line that ends in the preamplifier's input track. The shorts reach the other side's X over the
 preamplifier on met5, between the exits and the inputs, xp 4 um below the exits and xn 3.2 um
-lower. The met4 plane over the strip
-runs down each slot over the column, its lines and the X drops, and meets the cores' own shields
-at their top edges. Every X path of one side is the mirror image of the other's except the two
-crossings.
+lower. The met4 plane over the strip runs down each slot over the column, its lines and the X
+drops, and meets the cores' own shields at their top edges. Every X path of one side is the
+mirror image of the other's except the two crossings.
+
+The preamplifier's fast_b line runs its whole length on met4 beside its P edge, outside its vdd,
+vss, vbn and vbnf lines, so every met5 crossing would pass over it. Each crossing therefore
+drops to met2 1.8 um outside fast_b and rises again 1.05 um inside vbnf, and a vss met3 plate,
+2.9 um wide, lies between the met2 run and the five lines. The plate is tied to the
+preamplifier's vss line and to a strip of the slot's plane that reaches up to the preamplifier
+between the outer stack and fast_b. Both crossings pass under on the P side, so each X carries
+one such run and the two straps stay within 0.4 fF. The attempts are recorded in
+``doc/attempts/converter_gate_to_x.rst``.
 
 Each driver-gate line rises from its buffer on met2, crosses the input switch row on met4 and
 enters the core's gate pin at its bottom edge on met2, so no gate line rises past the cores. The
@@ -466,22 +474,23 @@ blocks' own extractions on the pins that the net joins.
      - Extracted
      - Budget
    * - X top-level wiring, xp and xn
-     - 27.7 and 27.7 fF
+     - 28.6 and 28.3 fF
      - at most 30 fF each
    * - difference between the two
-     - below 0.01 fF
+     - 0.37 fF
      - at most 2 fF
    * - largest capacitance from a gate or logic line that switches during a conversion to X
      - none extracted (0 fF)
      - at most 0.1 fF
    * - the top-plate switches' own gates st and stb to X
-     - 1.24 and 3.70 fF, of which 1.1 and 3.2 fF inside the units
+     - 1.27 and 3.70 fF, of which 1.1 and 3.2 fF inside the units
      - none; they are static during the bit cycles
-   * - largest static mode line to X (fast_b, where xp crosses the preamplifier)
-     - 0.26 fF
-     - none; it changes only in power-down or reset
+   * - largest static mode line to X (fast_b)
+     - 0.098 fF to xp, of which 0.069 fF inside the preamplifier (fast_b over its inp track), and
+       0.026 fF to xn
+     - at most 0.1 fF, as for any gate or logic line
    * - all wiring on X, the core's included
-     - 457.7 and 457.8 fF
+     - 458.7 and 458.4 fF
      -
    * - area
      - 103,577 um2 (343.5 x 301.5 um)
@@ -498,15 +507,15 @@ the schematic. With them, ``signoff sim signoff/sar10.toml dc_codes --corner ss_
 four codes of eight, each exact, for the reason given below. The delayed copy of the deck
 converts all eight inputs exactly there.
 
-``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (13 s), LVS (9 s),
-extraction (9 s) and the LEF check (1 s), and fails dc_codes (378 s, two corners at a time), in
-6 min 18 s wall and 12.1 CPU-minutes in all. A reset now runs the logic's wake-up count, so the
+``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (15 s), LVS (10 s),
+extraction (10 s) and the LEF check (2 s), and fails dc_codes (388 s, two corners at a time), in
+6 min 29 s wall and 12.2 CPU-minutes in all. A reset now runs the logic's wake-up count, so the
 first sample comes 48 edges after rst_n rises, while the deck still steps its inputs from the
 fourth cycle. The first four inputs therefore pass unconverted and the run ends after four valid
 codes (302, 701, 509 and 514), which are exact at tt, ss_hot, ss_cold and ff_cold. A scratch copy
 of the deck with every input step 56 cycles later and a 12.2 us run converts all eight inputs
 exactly at the four corners on the extracted converter (``signoff sim`` with
-``signoff/converter.toml``'s bench pointed at the copy, 8 min 31 s wall). The deck itself is
+``signoff/converter.toml``'s bench pointed at the copy, 7 min 23 s wall). The deck itself is
 unchanged so far.
 
 Abstracts

@@ -613,14 +613,36 @@ for side, core in cores.items():
 CROSS_PITCH = 3.2
 cross_y = {"p": min(exits.values()) - 4.0, "n": min(exits.values()) - 4.0 - CROSS_PITCH}
 assert cross_y["n"] > column_bottom + 0.8
+
+# fast_b runs the preamplifier's length on met4 outside its p-side supply and bias lines, so each
+# crossing passes under all five on met2 below a vss met3 plate, and the slot's plane reaches up
+# to the preamplifier between the outer stack and fast_b
+crossed = [amp.trans * polygon.bbox() for polygon in preamp.metal[MET4]]
+crossed = [b for b in crossed if b.right < 0 and b.bottom < cross_y["n"] and b.top > cross_y["p"]]
+under_outer = min(b.left for b in crossed) - 1.8
+under_inner = max(b.right for b in crossed) + 1.05
+vss_line = amp.trans * preamp_vss
+plane_extras = []
 for side, sign in SIDES.items():
     other = "n" if side == "p" else "p"
     y = cross_y[side]
     start, end = line_x[side, "own"], line_x[other, "other"]
-    hline(MET5, y, start, end, STRAP)
+    hline(MET5, y, min(start, end), under_outer, STRAP)
+    hline(MET5, y, under_inner, max(start, end), STRAP)
     for x in (start, end):
         stack(x, y, 3, 5)
         plane_holes.append(db.DBox(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
+    hline(MET2, y, under_outer, under_inner, 0.3)
+    for x in (under_outer, under_inner):
+        stack(x, y, 2, 5)
+    # the outer hole leaves 3 um of plane to the own line's hole, because Magic's met4.5a flags a
+    # narrower neck between two holes
+    plane_holes.append(db.DBox(under_outer - 1.0, y - HOLE, under_outer + 0.9, y + HOLE))
+    plane_extras.append(db.DBox(-(preamp_half + 0.6), y - 1.6, -(preamp_half - 0.5), y + 1.6))
+    shield_left, shield_right = under_outer + 0.55, under_inner - 0.55
+    box(MET3, shield_left, y - 1.45, shield_right, y + 1.45)
+    via3(vss_line.center().x, y)
+    via3(under_outer + 1.125, y)
 
 # column rails up the slot: vss ties to the shield, en (st), en_b (stb) and vwell (vdd) to lines
 # along the strip above the cores
@@ -681,8 +703,14 @@ plane = db.Region(db.DBox(-(outer + POWER_LINES["vss"]), plane_bottom,
 for side, sign in SIDES.items():
     plane += db.Region(db.DBox(sign * (preamp_half + 0.5), min(input_y.values()) - 1.5,
                                sign * (gap - 0.45), plane_bottom + 0.1).to_itype(layout.dbu))
+for extra in plane_extras:
+    plane += db.Region(extra.to_itype(layout.dbu))
 for hole in plane_holes:
     plane -= db.Region(hole.to_itype(layout.dbu))
+
+# slivers between neighbouring holes are dropped
+opening = int(0.15 / layout.dbu)
+plane = plane.sized(-opening).sized(opening)
 preamp_met4 = db.Region()
 for polygon in preamp.metal[MET4]:
     preamp_met4.insert((amp.trans * polygon).to_itype(layout.dbu))

@@ -119,18 +119,18 @@ cwvinn vinn vss 18.1f
 cwrefp vrefp vss 239f
 cwrefn vrefn vss 168f
 cwvcm vcm vss 36.3f
-cwxp xp vss 27.7f
-cwxn xn vss 27.7f
+cwxp xp vss 28.6f
+cwxn xn vss 28.3f
 cwsb sb vss 7.1f
 cwsbb_p sbb_p vss 9.2f
 cwsbb_n sbb_n vss 8.9f
-cwst st vss 58.1f
+cwst st vss 58.2f
 cwstb stb vss 67.6f
 cwlclk lclk vss 2.3f
 * mode lines, static
 cwpd pd vss 37.6f
 cwfast_a fast_a vss 44.7f
-cwfast_b fast_b vss 43.3f
+cwfast_b fast_b vss 43.8f
 * bottom-plate routes from the input switches to the core
 cwbp9 bp9 vss 9.7f
 cwbp8 bp8 vss 13.1f

@@ -99,7 +99,7 @@ cores, the preamplifier and latch, 28 switch units, the Y switches, the bias and
 buffer row) drawn as one macro by layout/sar10.py, 343.5 x 301.5 um, and dc_codes simulated on
 its extraction with the logic in d_cosim. It passes DRC in KLayout and Magic, LVS against
 spice/sar10.spice without its wire loads (build/lvs/sar10.spice) and the LEF check. Its X straps
-carry 27.7 fF of top-level wiring each, and the wire loads at the end of spice/sar10.spice
+carry 28.6 and 28.3 fF of top-level wiring, and the wire loads at the end of spice/sar10.spice
 are that extraction's (`make converter-wiring`, doc/layout.rst).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
@@ -132,7 +132,7 @@ the converter's configuration beside the drawn blocks' own and took 21 minutes o
 the four drawn blocks extracted. The power and power_fast testbenches are the longest runs,
 about 11 and 7.5 minutes of one core, because the synthesised logic runs as 2,000 kit-cell
 transistors, and pd_current takes about 5 minutes. The drawn converter's configuration
-(signoff/converter.toml) takes about 6.3 minutes and 12 CPU-minutes at `-j 2`, nearly all of it
+(signoff/converter.toml) takes about 6.5 minutes and 12 CPU-minutes at `-j 2`, nearly all of it
 dc_codes at the four corners. The convert testbench takes about 7 minutes,
 pd_wake 3 to 4.5 minutes for each mode, the model about 2.3 minutes a corner and agreement about
 5, because it converts its own DC inputs, and the logic flow (`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
