@@ -111,7 +111,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
 
 # top-level wiring of the drawn converter from its extraction and the blocks' own: x straps, gate
 # and logic lines to x, the area and the top-level nets' loads that spice/sar10.spice carries
-WIRED_NETS = $(shell awk '/^cw/ {print $$2}' spice/sar10.spice | paste -sd, -)
+WIRED_NETS = $(shell awk '/^cw/ && !seen[$$2]++ {print $$2}' spice/sar10.spice | paste -sd, -)
 converter-wiring: gds lef $(VENV)/ready
 	signoff extract signoff/converter.toml sar10
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done

@@ -41,6 +41,11 @@ xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 vpre_supply vdd vdd_pre 0
 xpre inp inn prep pren vbn fast fast_b vdd_pre 0 preamp
 xlatch prep pren clk outp outn vdd 0 strongarm
+* output lines to the latch in the drawn converter, outside both blocks' own extractions
+* (signoff extract signoff/converter.toml sar10 with the blocks' extractions subtracted)
+cwprep prep 0 3.1f
+cwpren pren 0 3.0f
+cwpre prep pren 0.95f
 xoutbuf outp 0 0 vdd vdd comp_out sky130_fd_sc_hd__buf_1
 
 .nodeset v(outp)=0 v(outn)={vdd}

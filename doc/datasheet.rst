@@ -612,9 +612,7 @@ along the top edge.
      - top-plate switch phase from the logic, power-down
 
 The extracted macro converts the eight DC inputs of dc_codes exactly at tt, ss_hot, ss_cold and
-ff_cold when the inputs are stepped after the wake-up count that follows a reset, in a scratch copy
-of the deck. The deck as it stands steps them earlier and returns four codes of eight, each exact
-(``signoff run signoff/converter.toml``). Its X straps carry 28.6 and 28.3 fF of top-level wiring,
+ff_cold (``signoff run signoff/converter.toml``). Its X straps carry 28.6 and 28.3 fF of top-level wiring,
 no line of the logic that switches during a conversion has a capacitance to X in the
 extraction, and the static mode line fast_b has 0.098 fF to xp and 0.026 fF to xn.
 

@@ -116,11 +116,12 @@ reaches X divided by 32, and a shield there raised Cpy above 80 fF.
 The preamplifier (27.6 x 136.7 um), the latch (11.1 x 20.3 um) and the switch unit
 (4.9 x 7.2 um) are drawn too (doc/layout.rst). The preamplifier and the latch are each mirrored
 about a vertical axis, with their input pairs as cross-quads. The switch units abut in banks at
-a 4.9 um pitch. The converter's top level, the bias and the placement of the blocks are not drawn
-yet. The wire from the preamplifier's output taps to the latch's inputs carries no estimate in
-spice/sar10.spice, so it assumes the latch placed against those taps. stage_tau holds with
-0.38 ns to spare at ss_hot, about 3 fF on each output at the second stage's normal-mode load of
-about 110 kohm, so that wire must stay within about 3 fF.
+a 4.9 um pitch. The bias and the whole converter are drawn as well, the converter as one macro
+that places every block (doc/layout.rst). In the converter the latch sits below the
+preamplifier, and its inputs are reached by two met4 lines of about 45 um from the output tracks,
+5.8 um apart. They add about 3 fF to each output and 0.95 fF between them, which the
+differential output sees twice, so comp_noise and spice/sar10.spice carry that load and stage_tau
+holds with 0.03 ns to spare at ss_hot.
 
 Input common mode
 -----------------
@@ -170,7 +171,7 @@ stage and 4/0.5 um (four 1 um fingers) in the second. Each tail is four nfet_01v
 11/1 um (eleven fingers), mirrored from vbn at about 10 uA each. Each load is a string of four
 res_high_po segments. The segment at the output is the fast mode's whole load, 0.69 x 21 um
 (10.5 kohm) in the first stage and 0.35 x 28.5 um (29.5 kohm) in the second. The three segments
-that the normal mode adds are shorter, 0.69 x 14.5 um and 0.35 x 24.8 um, so that each stage's
+that the normal mode adds are shorter, 0.69 x 14.5 um and 0.35 x 22.4 um, so that each stage's
 normal-mode time constant and its fast-mode gain are set apart. The second stage takes most of
 the drop. The first stage takes enough that the second pair keeps its headroom at fast devices,
 1.62 V and 125 C, where the bias runs about 50 % above its typical current and the second pair's

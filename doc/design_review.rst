@@ -192,7 +192,7 @@ model.
        followed by a trial just above the input does not recover in the 27 ns left. comp_delay's
        step left the preamplifier 31 ns and would not show it.
      - Narrow segments (0.69 um wide, 21 and 14.5 um long in the first stage; 0.35 um wide, 28.5
-       and 24.8 um long in the second) with the drop mostly in the second stage and a second
+       and 22.4 um long in the second) with the drop mostly in the second stage and a second
        pair of 4/0.5 um; comp_delay's step moves 3 ns after the rising edge and settles in
        5.7 ns; a recovery_codes testbench.
      - stage_tau (comp_noise, each stage from its own nodes) at most 2.22 ns (ss_hot, second

@@ -271,7 +271,7 @@ source (outputs at 0.81 V, tail at 0.71 V). The first stage took only 0.18 V of 
 output carried about 90 fF, half of it the second pair's gate and Miller capacitance, and a larger
 drop would have lengthened its time constant. The second pair is now 4/0.5 um in 1 um fingers,
 which frees the first stage to take a larger drop on longer segments (21 and 14.5 um), and the
-second stage's normal-mode segments are shorter (24.8 um), with its fast-mode segment longer
+second stage's normal-mode segments are shorter (24.8 um, later 22.4 um), with its fast-mode segment longer
 (28.5 um) to hold the fast-mode gain. The gain at that crossing is 28.9 with 0.21 V on the second
 pair, and the row preamp_gain_hot_low holds it in signoff/sar10.toml. doc/attempts/preamp_headroom.rst
 keeps every attempt.
@@ -397,9 +397,11 @@ Once the logic ran its wake-up count after rst_n rises, dc_codes returned four c
 eight at every corner, and the post script failed. The deck still steps its inputs from the
 fourth clock cycle, so the first four inputs pass before the first sample, 48 edges after the
 release, and the run ends after four valid codes. Those four (302, 701, 509 and 514) were exact at
-tt, ss_hot, ss_cold and ff_cold on the extracted converter. The deck's input steps and run length
-must follow the count. A scratch copy of the deck with every step 56 cycles later and the run
-4 us longer converted all eight inputs exactly at the four corners.
+tt, ss_hot, ss_cold and ff_cold on the extracted converter. Every code testbench (dc_codes,
+fast_codes, cm_codes, recovery_codes, convert, power, power_fast and pd_current) now shifts its
+input steps, measurement windows and run length by the count, and benches/supplies.spice clocks
+the first 44 edges of the count from a 100 MHz burst, so that the count adds 0.44 us to each run
+and not 3.2 us (doc/design.rst).
 
 Shield neck between two holes
 -----------------------------
@@ -408,3 +410,14 @@ outer via stack of xp's crossing left 2.68 um of the slot's met4 plane to the ho
 stack on xp's own line, and Magic's DRC flagged met4.5a at that hole's corner. On xn's row the
 two holes left a 0.03 um sliver. The outer stack now stands where the neck is 3.03 um wide, and
 the plane is opened by 0.15 um after its holes are cut, which drops any sliver.
+
+Preamplifier outputs to the latch in the drawn converter
+--------------------------------------------------------
+The converter's wire list did not include pre_p and pre_n, and comp_noise took the latch as
+placed against the preamplifier's output taps. In the drawn converter the two met4 lines from the
+output tracks to the latch inputs are about 45 um long and ran 0.6 um apart, so they added
+6.5 fF to each output as lumped to ground, most of it their coupling to each other, which the
+differential output sees twice. With that load comp_noise read stage_tau 2.88 ns at ss_hot. The
+lines now leave from their own output labels 5.8 um apart, the second stage's normal-mode
+segments are 22.4 um in place of 24.8 um, and comp_noise and spice/sar10.spice carry the lines'
+extracted load with their mutual coupling kept apart (doc/attempts/preamp_headroom.rst).

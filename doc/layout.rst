@@ -220,7 +220,7 @@ second stage's differential time constant.
 The first-stage nodes (mid1p, mid1n) carry about 12 fF of wiring and junction each, mostly to
 vss, to tail1 and from the large pair's own strips, beside the second pair's gates. In each
 load the fast-mode segment at the output is the long one (0.69 x 21 um in the first stage,
-0.35 x 28.5 um in the second) and the three normal-mode segments are shorter (14.5 and 24.8 um),
+0.35 x 28.5 um in the second) and the three normal-mode segments are shorter (14.5 and 22.4 um),
 in the schematic and the layout alike. The 1 um drains of the second pair leave room for three
 met2 lines a column, so each column's source line and its two output lines are 0.14 um wide,
 0.38 um apart, and the mid1 lines land on the outer edge of the gate pads. Where an output line
@@ -407,8 +407,9 @@ P side on the left.
      - the preamplifier, turned upside down so that vbn and its mode pins face the bias and its
        outputs lie about 44 um above its bottom edge
    * - axis, below the preamplifier
-     - the latch turned round, its inputs facing the preamplifier's outputs (two met4 lines
-       beside the axis) and its clock and output facing the buffer row
+     - the latch turned round, its inputs facing the preamplifier's outputs (two met4 lines 5.8 um
+       apart that close in to the latch inputs only in the gap above it) and its clock and output
+       facing the buffer row
    * - slots between the preamplifier and the cores
      - the top-plate switch units, a column of four a side turned so that their rails run up the
        slot: two units to vcm and two shorts, the shorts of one side turned round against the
@@ -492,6 +493,9 @@ blocks' own extractions on the pins that the net joins.
    * - all wiring on X, the core's included
      - 458.7 and 458.4 fF
      -
+   * - preamplifier outputs to the latch, pre_p and pre_n
+     - 3.1 and 3.0 fF to other nets, 0.95 fF between the two
+     - none; comp_noise carries it in stage_tau
    * - area
      - 103,577 um2 (343.5 x 301.5 um)
      - about 0.05 mm2
@@ -503,20 +507,13 @@ the difference.
 
 The top-level wire loads at the end of ``spice/sar10.spice`` are the same run's figures for each
 net, lumped to vss, so ``signoff/sar10.toml`` simulates the drawn wiring with its top level on
-the schematic. With them, ``signoff sim signoff/sar10.toml dc_codes --corner ss_cold`` returns
-four codes of eight, each exact, for the reason given below. The delayed copy of the deck
-converts all eight inputs exactly there.
+the schematic. With them, ``signoff sim signoff/sar10.toml dc_codes --corner ss_cold`` converts
+all eight inputs exactly.
 
-``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (15 s), LVS (10 s),
-extraction (10 s) and the LEF check (2 s), and fails dc_codes (388 s, two corners at a time), in
-6 min 29 s wall and 12.2 CPU-minutes in all. A reset now runs the logic's wake-up count, so the
-first sample comes 48 edges after rst_n rises, while the deck still steps its inputs from the
-fourth cycle. The first four inputs therefore pass unconverted and the run ends after four valid
-codes (302, 701, 509 and 514), which are exact at tt, ss_hot, ss_cold and ff_cold. A scratch copy
-of the deck with every input step 56 cycles later and a 12.2 us run converts all eight inputs
-exactly at the four corners on the extracted converter (``signoff sim`` with
-``signoff/converter.toml``'s bench pointed at the copy, 7 min 23 s wall). The deck itself is
-unchanged so far.
+``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (12 s), LVS (8 s),
+extraction (8 s), the LEF check (1 s) and dc_codes on the extracted converter, exact at tt,
+ss_hot, ss_cold and ff_cold (352 s, two corners at a time), in 5 min 53 s wall and 11.7
+CPU-minutes in all (SIGNOFF PASS).
 
 Abstracts
 ---------

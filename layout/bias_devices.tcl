@@ -24,23 +24,7 @@ device bias_divider_res sky130_fd_pr__res_high_po_0p35 w 0.35 l 62 guard 0
 device bias_cap sky130_fd_pr__cap_mim_m3_1 w 20 l 20
 
 # tap pieces, laid end to end along the tap rows
-load bias_ptap -silent
-box values 0 0 1um 0.17um
-sky130::subconn_draw
-lappend names bias_ptap
-
-load bias_ntap -silent
-box values 0 0 1um 0.17um
-paint nsc
-box grow e 0.08um
-box grow w 0.08um
-paint li
-box grow e 0.04um
-box grow w 0.04um
-paint nsd
-box values -0.3um -0.3um 1.3um 0.47um
-paint nwell
-lappend names bias_ntap
+tap_pieces bias
 
 write_devices bias
 quit -noprompt

@@ -10,6 +10,27 @@ proc device {name generator args} {
     lappend names $name
 }
 
+proc tap_pieces {block} {
+    global names
+    load ${block}_ptap -silent
+    box values 0 0 1um 0.17um
+    sky130::subconn_draw
+    lappend names ${block}_ptap
+
+    load ${block}_ntap -silent
+    box values 0 0 1um 0.17um
+    paint nsc
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+    box values -0.3um -0.3um 1.3um 0.47um
+    paint nwell
+    lappend names ${block}_ntap
+}
+
 proc write_devices {block} {
     global names
     cellname create ${block}_devices

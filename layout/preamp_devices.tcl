@@ -16,7 +16,7 @@ device preamp_off sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1
 device preamp_res1 sky130_fd_pr__res_high_po_0p69 w 0.69 l 21 guard 0
 device preamp_res1_short sky130_fd_pr__res_high_po_0p69 w 0.69 l 14.5 guard 0
 device preamp_res2 sky130_fd_pr__res_high_po_0p35 w 0.35 l 28.5 guard 0
-device preamp_res2_short sky130_fd_pr__res_high_po_0p35 w 0.35 l 24.8 guard 0
+device preamp_res2_short sky130_fd_pr__res_high_po_0p35 w 0.35 l 22.4 guard 0
 device preamp_short sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 1
 
 # substrate tap piece, laid end to end along the rows

@@ -242,15 +242,22 @@ for net, y in latch_supply_y.items():
         stack(x, y, 1, 4)
 
 
-# preamplifier outputs down to the latch inputs on met4 beside the axis
+# preamplifier outputs down to the latch inputs on met4, each from its own output label so that
+# the two lines run 5.8 um apart over the preamplifier. Side by side at 0.6 um they coupled
+# 4 fF to each other, which the differential output sees twice and which took stage_tau past
+# 2.6 ns. They close in to the latch inputs only in the gap above the latch.
 for out, into, sign in (("outp", "inp", -1), ("outn", "inn", 1)):
     x = sign * 0.45
     _, out_point = amp.pin(out)
+    wide = out_point.x
     into_y = latch_y - strongarm.pin(into)[1].y
     out_y = amp.shape(out).center().y
-    via3(x, out_y)
-    centred(MET3, x, out_y, 0.5, 0.32)
-    vline(MET4, x, into_y, out_y, 0.3)
+    jog_y = amp.box.bottom - LATCH_GAP / 2
+    via3(wide, out_y)
+    centred(MET3, wide, out_y, 0.5, 0.32)
+    vline(MET4, wide, jog_y - 0.15, out_y, 0.3)
+    hline(MET4, jog_y, wide, x, 0.3)
+    vline(MET4, x, into_y, jog_y + 0.15, 0.3)
     via3(x, into_y)
     centred(MET3, x, into_y, 0.38, 0.64)
     via2(x, into_y)

@@ -9,23 +9,7 @@ foreach {type width} $fets {
 }
 
 # tap pieces, laid end to end along the tap rows
-load strongarm_ptap -silent
-box values 0 0 1um 0.17um
-sky130::subconn_draw
-lappend names strongarm_ptap
-
-load strongarm_ntap -silent
-box values 0 0 1um 0.17um
-paint nsc
-box grow e 0.08um
-box grow w 0.08um
-paint li
-box grow e 0.04um
-box grow w 0.04um
-paint nsd
-box values -0.3um -0.3um 1.3um 0.47um
-paint nwell
-lappend names strongarm_ntap
+tap_pieces strongarm
 
 write_devices strongarm
 quit -noprompt

@@ -24,13 +24,13 @@ xtail1d tail1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=11 ad=1.74 as=1.7
 xin2p outn mid1p tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate and miller load on mid1; offset divided by first gain
 xin2n outp mid1n tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate and miller load on mid1; offset divided by first gain
 xload2pa outp j2p vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 29.5 kohm, the fast load; narrowest width, least capacitance
-xload2pb j2p k2p vss sky130_fd_pr__res_high_po w=0.35 l=24.8 $ normal mode adds three; 24.8 um holds the time constant on out
-xload2pc k2p l2p vss sky130_fd_pr__res_high_po w=0.35 l=24.8 $ normal mode adds three; 24.8 um holds the time constant on out
-xload2pd l2p vdd vss sky130_fd_pr__res_high_po w=0.35 l=24.8 $ normal mode adds three; 24.8 um holds the time constant on out
+xload2pb j2p k2p vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ normal mode adds three; 22.4 um holds the time constant with the converter's output lines on out
+xload2pc k2p l2p vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ normal mode adds three; 22.4 um holds the time constant with the converter's output lines on out
+xload2pd l2p vdd vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ normal mode adds three; 22.4 um holds the time constant with the converter's output lines on out
 xload2na outn j2n vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 29.5 kohm, the fast load; narrowest width, least capacitance
-xload2nb j2n k2n vss sky130_fd_pr__res_high_po w=0.35 l=24.8 $ normal mode adds three; 24.8 um holds the time constant on out
-xload2nc k2n l2n vss sky130_fd_pr__res_high_po w=0.35 l=24.8 $ normal mode adds three; 24.8 um holds the time constant on out
-xload2nd l2n vdd vss sky130_fd_pr__res_high_po w=0.35 l=24.8 $ normal mode adds three; 24.8 um holds the time constant on out
+xload2nb j2n k2n vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ normal mode adds three; 22.4 um holds the time constant with the converter's output lines on out
+xload2nc k2n l2n vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ normal mode adds three; 22.4 um holds the time constant with the converter's output lines on out
+xload2nd l2n vdd vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ normal mode adds three; 22.4 um holds the time constant with the converter's output lines on out
 xshort2p j2p fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the first stage
 xshort2n j2n fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the first stage
 xtail2a tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=11 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ 10 ua from the 3 ua bias leg; the one unit of the normal mode

@@ -127,6 +127,11 @@ cwsbb_n sbb_n vss 8.9f
 cwst st vss 58.2f
 cwstb stb vss 67.6f
 cwlclk lclk vss 2.3f
+* preamplifier outputs to the latch, from the same extraction with their coupling to each other
+* kept apart, because the differential output sees it twice
+cwpre_p pre_p vss 3.1f
+cwpre_n pre_n vss 3.0f
+cwpre pre_p pre_n 0.95f
 * mode lines, static
 cwpd pd vss 37.6f
 cwfast_a fast_a vss 44.7f

@@ -82,3 +82,46 @@ signoff/preamp.toml``, 30 samples at tt, with DRC, LVS and the LEF check) and -6
 with all four blocks drawn, comp_delay 1.01 ns at ss_hot and ss_cold, comp_noise 170 to 256 uV
 rms, recovery_codes and dc_codes exact at ss_cold and ff_cold, and the model at ss_hot (DNL
 0.197 LSB, SNDR 59.89 dB).
+
+The drawn converter
+-------------------
+
+The figures above have the latch against the preamplifier's output taps, with no wire between
+them. In the drawn converter the latch sits below the preamplifier and its inputs are reached by
+two met4 lines of about 45 um from the output tracks. Their wiring outside both blocks' own
+extractions was read from ``signoff extract signoff/converter.toml sar10`` through
+scripts/converter_wiring.py, and comp_noise now carries it on its outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 48 16
+
+   * - Attempt
+     - Change
+     - Figures (normal mode)
+     - Run
+   * - 7
+     - the lines as first drawn, 0.6 um apart beside the axis: 6.5 fF to ground on each output
+       as the wiring script lumps it, of which about 3.9 fF is the two lines' coupling to each
+       other
+     - stage_tau 2.88 ns (ss_hot) and 2.82 ns (ss_cold) with 6.5 fF to ground on each output.
+       Missed
+     - ``signoff sim signoff/sar10.toml comp_noise --corner ss_hot,ss_cold``
+   * - 8
+     - each line run from its own output label, 5.8 um apart, closing in to the latch inputs
+       only in the gap above the latch: 3.1 and 3.0 fF to ground and 0.95 fF between them
+     - stage_tau 2.63 ns at ss_hot with 4.1 fF to ground on each output. Missed
+     - ``signoff sim signoff/sar10.toml comp_noise`` at the four corners
+   * - 9
+     - as 8, and the second stage's three normal-mode segments shortened from 24.8 to 22.4 um
+       (the fast-mode segment unchanged), with the coupling between the lines kept apart in the
+       testbench
+     - stage_tau 1.86 to 2.57 ns (ss_hot); gain 22.6 (ss_cold) to 31.7, 29.0 at ff_hot_low; fast
+       gain 24.3 to 31.1. Met, but stage_tau keeps 1.3 % of margin, not 10 %
+     - ``signoff sim signoff/sar10.toml comp_noise`` at the four corners and at ff_cold with
+       ``--at temp=125,vdd=1.62``
+
+A time constant 10 % inside 2.6 ns with the drawn lines would need the second stage's load
+another 9 % lower, which takes the gain at ss_cold below 22, the other 10 % margin. Both margins
+together need less capacitance on the output node: a latch placed against the output tracks
+inside the preamplifier's outline, or output tracks at the preamplifier's edge.
