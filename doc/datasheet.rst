@@ -93,19 +93,19 @@ power with the logic as kit-cell transistors and the four drawn blocks extracted
      - 0
      - normal, 1 MS/s
      - 14 MHz
-     - 76.9 uW
+     - 75.4 uW
      - power
    * - 0
      - 1
      - fast, 2 MS/s
      - 28 MHz
-     - 212.7 uW
+     - 208.4 uW
      - power_fast
    * - 1
      - x
      - power-down
      - may stop
-     - 0.010 uA (0.037 uA at ss_hot)
+     - 0.010 uA (0.039 uA at ss_hot)
      - pd_current
 
 pd takes effect without a clock. A conversion in progress is abandoned, valid stays low and
@@ -187,15 +187,13 @@ rises.
 Performance
 -----------
 
-Every figure below comes from ``signoff sim`` runs of this revision, one testbench at one corner
-at a time, and ``.ci/run`` repeats them in ``signoff run``. "Extracted" means that the cdac
-(both sides), the preamplifier, the latch and every switch unit are their drawn layouts'
-extracted netlists (capacitance only), while the bias, the Y switches and the logic-to-analog
-buffers are schematics with junction areas, and the top-level wires carry estimated loads
-(doc/layout.rst). The bias is drawn too, and signoff/sar10.toml simulates it extracted.
-bias_startup was rerun that way at every corner and pd_wake at ss_cold (wake_codes 0 LSB,
-wake_time 4.20 us at 14 MHz and 2.10 us at 28 MHz), while the other rows come from runs with the
-bias on its schematic. The code
+Every figure below comes from the ``.ci/run`` of commit 0500509 on a clean clone, which runs
+every row at every corner in ``signoff run``, except where a row names another run. "Extracted"
+means that the cdac (both sides), the preamplifier, the latch, every switch unit and the bias are
+their drawn layouts' extracted netlists (capacitance only), while the Y switches and the
+logic-to-analog buffers are schematics with junction areas, and the top-level wires carry the
+loads of the drawn converter's extraction (doc/layout.rst). The last row simulates the whole
+drawn converter extracted. The code
 testbenches run the SAR
 logic in d_cosim (Verilator), and the power, power_fast and pd_current testbenches run the
 synthesised logic as kit-cell transistors. Every testbench runs in the normal mode with pd low,
@@ -216,7 +214,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - Testbench
    * - convert
      - at most 1 LSB
-     - 0.63 LSB, largest code error against the fitted sine
+     - 0.20 LSB, largest code error against the fitted sine
      - tt
      - extracted
      - convert
@@ -252,19 +250,19 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - recovery_codes
    * - power
      - at most 400 uW
-     - 76.9 uW in the normal mode
+     - 75.4 uW in the normal mode
      - tt
      - extracted, logic as transistors
      - power
    * - normal-mode power (project's goal)
      - at most 80 uW
-     - 76.9 uW
+     - 75.4 uW
      - tt
      - extracted, logic as transistors
      - power
    * - power_fast (reported)
      - none
-     - 212.7 uW in the fast mode at 2 MS/s
+     - 208.4 uW in the fast mode at 2 MS/s
      - tt
      - extracted, logic as transistors
      - power_fast
@@ -282,10 +280,16 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - pd_current
    * - pd_supply_hot (reported)
      - none
-     - 0.037 uA
+     - 0.039 uA
      - ss_hot
      - extracted, logic as transistors
      - pd_current
+   * - power_up (project's own)
+     - at most 1 LSB
+     - 0 LSB in both modes, after a 1 us supply ramp with rst_n released 0.1 us later
+     - all four
+     - extracted
+     - pd_wake
    * - wake_codes (project's own)
      - at most 1 LSB
      - 0 LSB in both modes
@@ -318,37 +322,37 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - comp_delay
    * - comp_offset
      - within 10 mV at mean plus and minus 3 sigma
-     - -6.69 to +6.34 mV (sigma 2.17 mV)
+     - -6.18 to +7.21 mV
      - tt, 30 samples
      - extracted
      - comp_offset
    * - comp_noise
      - at most 400 uV rms
-     - 170 to 256 uV rms (ss_hot), an estimate from .noise
+     - 172 to 242 uV rms (ss_hot), an estimate from .noise
      - all four
      - extracted
      - comp_noise
    * - stage_tau (project's own)
      - at most 2.6 ns
-     - 1.58 to 2.22 ns (ss_hot), second stage, normal mode
+     - 1.86 to 2.57 ns (ss_hot), second stage, normal mode, with the drawn lines to the latch
      - all four
      - extracted
      - comp_noise
    * - preamp_gain (project's own)
      - 20 to 60
-     - 22.6 (ss_cold) to 38.7 (ff_cold), normal mode
+     - 22.6 (ss_cold) to 31.7 (ff_cold), normal mode
      - all four
      - extracted
      - comp_noise
    * - preamp_gain_fast (project's own)
      - 20 to 40
-     - 23.0 (ss_cold) to 35.0 (ff_cold), fast mode
+     - 24.3 (ss_cold) to 31.1 (ff_cold), fast mode
      - all four
      - extracted
      - comp_noise
    * - preamp_gain_hot_low (project's own)
      - 20 to 60
-     - 28.9, normal mode
+     - 29.0, normal mode
      - ff_cold at 125 C and 1.62 V
      - extracted
      - comp_noise
@@ -372,7 +376,7 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - model
    * - sndr
      - at least 56 dB
-     - 59.89 dB (ss_hot) to 60.39 dB (ff_cold), worst of 32 draws
+     - 59.98 dB (ss_hot) to 60.38 dB (ff_cold), worst of 32 draws
      - all four
      - model
      - model
@@ -426,33 +430,40 @@ same corner (doc/model.rst). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 1
      - cdac_weights
    * - comp_offset (preamp)
      - within 10 mV at mean plus and minus 3 sigma
-     - -6.26 to +5.62 mV
+     - -8.01 to +6.89 mV
      - tt, 30 samples
      - extracted preamplifier
      - comp_offset
    * - comp_delay (strongarm)
      - at most 30 ns at 0.9 mV
-     - 0.95 ns (ss_cold) and 1.27 ns (ss_hot)
+     - 0.94 ns (ss_cold) and 1.15 ns (ss_hot)
      - ss_hot, ss_cold
      - extracted latch
      - comp_delay
    * - sampling_tau (tgate)
      - at most 7 ns at mid-scale
-     - 1.16 (ff_cold) to 3.62 ns (ss_cold)
+     - 1.17 (ff_cold) to 3.63 ns (ss_cold)
      - all four
      - extracted switch unit
      - sampling
    * - bias_startup (bias)
      - at most 10 us
-     - 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 74 to 81 ns after pd falls
+     - 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 75 to 81 ns after pd falls
      - all four
      - extracted bias
      - bias_startup
+   * - dc_codes (converter)
+     - at most 1 LSB
+     - 0 LSB, all eight codes exact
+     - all four
+     - extracted converter, top-level wiring included
+     - dc_codes
 
-The last five rows are those of the drawn blocks' own configurations (signoff/cdac.toml,
+The five rows above the last are those of the drawn blocks' own configurations (signoff/cdac.toml,
 preamp.toml, strongarm.toml, tgate.toml and bias.toml). Each simulates its block extracted and every other
 block on its schematic, so their figures differ a little from the converter's rows above, which
-simulate all four drawn blocks extracted. Every drawn block passes DRC in KLayout and Magic, LVS
+simulate all five drawn blocks extracted. The last row is that of signoff/converter.toml, the
+whole converter drawn as one macro and extracted. Every drawn block passes DRC in KLayout and Magic, LVS
 against its schematic and signoff's check of its LEF abstract.
 
 The comparator's systematic offset (comp_offset at each corner without mismatch, the latch on its
@@ -503,7 +514,7 @@ without noise, and stay within 0.10 LSB.
    :width: 60 %
 
 The convert testbench converts 16 samples of a -1 dBFS 100 kHz sine back to back at tt, and every
-code lies within 0.63 LSB of the fitted sine. The input time constant (source, input switch and
+code lies within 0.20 LSB of the fitted sine. The input time constant (source, input switch and
 half the top-plate short, switch units and core extracted) is at most 3.89 ns at mid-scale
 (ss_cold), and its spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V) is 0.33 ns at tt, 0.80 ns at
 ss_hot, 1.99 ns at ss_cold and 0.04 ns at ff_cold.

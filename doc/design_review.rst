@@ -264,5 +264,8 @@ model.
    * - R28
      - minor
      - The new testbenches would add more than 100 CPU-minutes to CI, about 55 minutes against 30.
-     - The power-up case opens the pd_wake deck instead of a transient of its own.
-     - RESULT_R28
+     - The power-up case opens the pd_wake deck instead of a transient of its own. The wake-up
+       count that every code testbench now runs after its reset takes its first 44 edges from a
+       100 MHz burst, so it adds 0.44 us to each run.
+     - ``.ci/run`` on a clean clone of 0500509: 33.5 minutes on 8 cores, over the 30-minute
+       budget (signoff/pending, doc/attempts/ci_time.rst).

@@ -39,18 +39,18 @@ replaced none.
      - 27.6 x 136.7 um
      - 3,772 um2
      - 287 fF
-     - comp_offset -6.26 to +5.62 mV at mean plus and minus 3 sigma, 30 samples at tt (within
+     - comp_offset -8.01 to +6.89 mV at mean plus and minus 3 sigma, 30 samples at tt (within
        10 mV)
    * - strongarm
      - 11.1 x 20.3 um
      - 226 um2
      - 52 fF
-     - comp_delay 0.95 ns (ss_cold) and 1.27 ns (ss_hot) at 0.9 mV (at most 30 ns)
+     - comp_delay 0.94 ns (ss_cold) and 1.15 ns (ss_hot) at 0.9 mV (at most 30 ns)
    * - tgate
      - 4.9 x 7.2 um
      - 35 um2
      - 11.3 fF
-     - sampling_tau 1.16 (ff_cold) to 3.62 ns (ss_cold) at mid-scale (at most 7 ns)
+     - sampling_tau 1.17 (ff_cold) to 3.63 ns (ss_cold) at mid-scale (at most 7 ns)
    * - bias
      - 66.8 x 107.0 um
      - 7,145 um2

@@ -423,9 +423,9 @@ At the older models' 2.8 %·um the same array reads about 1.07 LSB with one miss
 mean plus three sigma, six times the mismatch part of the combined models' figure. The
 combined models are the ones that every run simulates.
 
-The SNDR figures below come from ``signoff sim signoff/sar10.toml model`` at each corner, with
-the project's venv on PATH. They are the model's, on the extracted cdac's weights and on the
-figures of the comparator and sampling testbenches with the four drawn blocks extracted, with
+The SNDR figures below come from the model bench of the ``.ci/run`` of commit 0500509 at each
+corner. They are the model's, on the extracted cdac's weights and on the figures of the
+comparator and sampling testbenches with the five drawn blocks extracted, with
 the comparator in the normal mode. sndr_db is the worst of 32 draws, and the parts are the worst
 draw's SNDR with one part switched off.
 
@@ -443,51 +443,51 @@ draw's SNDR with one part switched off.
      - ktc_noise_uv
      - tau_spread_ns
    * - tt
-     - 60.25
-     - 60.34
-     - -84.6
-     - 9.72
-     - 60.88
-     - 60.24
-     - 198
+     - 60.22
+     - 60.32
+     - -85.2
+     - 9.71
+     - 60.87
+     - 60.21
+     - 203
      - 41.6
      - 0.33
    * - ss_hot
-     - 59.94
-     - 60.05
-     - -85.8
+     - 59.98
+     - 60.08
+     - -86.3
      - 9.67
      - 60.92
-     - 60.09
-     - 245
+     - 60.10
+     - 242
      - 45.1
      - 0.80
    * - ss_cold
-     - 60.16
-     - 60.25
-     - -75.5
-     - 9.70
-     - 60.76
-     - 60.34
-     - 195
+     - 60.19
+     - 60.28
+     - -75.7
+     - 9.71
+     - 60.75
+     - 60.36
+     - 190
      - 34.5
-     - 1.99
+     - 2.00
    * - ff_cold
-     - 60.42
-     - 60.52
-     - -83.1
+     - 60.38
+     - 60.46
+     - -86.0
      - 9.74
-     - 60.90
-     - 60.57
-     - 161
+     - 60.92
+     - 60.45
+     - 172
      - 39.1
      - 0.04
 
 Quantisation (60.96 dB alone) dominates at every corner. Noise (comparator and kT/C) costs 0.5 to
 1.0 dB, and mismatch, offset and tracking cost at most 0.25 dB each. The tracking error makes the
 largest third harmonic at ss_cold, where tau spreads most, and it stays below -75 dBc. The
-code-density test of the worst draw reads a DNL of -0.11 (tt), -0.10 (ss_hot), -0.08 (ss_cold)
-and +0.14 LSB (ff_cold), and an INL within 0.10 LSB.
+code-density test of the worst draw reads a DNL of -0.11 (tt), -0.10 (ss_hot), -0.07 (ss_cold)
+and +0.15 LSB (ff_cold), and an INL within 0.10 LSB.
 
 Model against transistors on a sine
 -----------------------------------

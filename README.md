@@ -22,48 +22,47 @@ at tt between read-out bursts.
 
 ## Results
 
-The table is the datasheet's (doc/datasheet.rst). Every figure comes from `signoff sim` runs of
-this revision, one testbench at one corner at a time, and `make test` runs every row again at
-every corner. "Extracted" means that the four drawn blocks (the cdac core, the preamplifier, the
-StrongARM latch and the transmission-gate switch unit) are their layouts' extracted netlists
-(capacitance only), while the bias and the top level are schematics with estimated loads on the
-top-level wires. The bias is now drawn too, and signoff/sar10.toml simulates it extracted. Of the
-converter's rows, bias_startup was rerun that way at every corner and pd_wake at ss_cold
-(wake_codes 0 LSB and wake_time 4.20 us at 14 MHz, 2.10 us at 28 MHz), while the other rows
-come from runs with the bias on its schematic; the code testbenches run the logic in d_cosim, and the power, power_fast and
-pd_current testbenches run it as kit-cell transistors. Every testbench runs in the normal mode with pd low, except the
-fast-mode runs. The model takes its parameters from block simulations at the same corner.
+The table is the datasheet's (doc/datasheet.rst). Every figure comes from the `.ci/run` of commit
+0500509 on a clean clone (`make test`, every row at every corner), except where a row names
+another run. "Extracted" means that the five drawn blocks (the cdac core, the preamplifier, the
+StrongARM latch, the transmission-gate switch unit and the bias) are their layouts' extracted
+netlists (capacitance only), while the converter's top level is the schematic spice/sar10.spice
+with the wire loads of the drawn converter's extraction. The last row simulates the whole drawn
+converter extracted. The code testbenches run the logic in d_cosim, and the power, power_fast
+and pd_current testbenches run it as kit-cell transistors. Every testbench runs in the normal
+mode with pd low, except the fast-mode runs. The model takes its parameters from block
+simulations at the same corner.
 
 | Row | Limit | Figure | Corners | From | Testbench |
 |---|---|---|---|---|---|
-| convert | at most 1 LSB | 0.63 LSB, largest code error against the fitted sine | tt | extracted | convert |
+| convert | at most 1 LSB | 0.20 LSB, largest code error against the fitted sine | tt | extracted | convert |
 | dc_codes | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted | dc_codes |
 | cm_codes (project's own) | at most 1 LSB | 0 LSB at input common modes of 0.8 and 1.0 V | all four | extracted | cm_codes |
 | fast_codes (stretch, 2 MS/s) | at most 1 LSB | 0 LSB, all eight codes exact in the fast mode | all four | extracted | fast_codes |
 | recovery_codes (project's own) | at most 1 LSB | 0 LSB, codes 383, 767 and 895 exact in both modes | all four | extracted | recovery_codes |
 | recovery_codes_exact (printed) | 0 LSB | 0 LSB | all four | extracted | recovery_codes |
-| power | at most 400 uW | 76.9 uW in the normal mode | tt | extracted, logic as transistors | power |
-| normal-mode power (project's goal) | at most 80 uW | 76.9 uW | tt | extracted, logic as transistors | power |
-| power_fast (reported) | none | 212.7 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
-| reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.3 pC into VREFN), 13.2 pC in the fast mode | tt | extracted | power, power_fast |
+| power | at most 400 uW | 75.4 uW in the normal mode | tt | extracted, logic as transistors | power |
+| normal-mode power (project's goal) | at most 80 uW | 75.4 uW | tt | extracted, logic as transistors | power |
+| power_fast (reported) | none | 208.4 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
+| reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.4 pC into VREFN), 13.3 pC in the fast mode | tt | extracted | power, power_fast |
 | pd_supply (project's own) | at most 1 uA | 0.010 uA | tt | extracted, logic as transistors | pd_current |
-| pd_supply_hot (reported) | none | 0.037 uA | ss_hot | extracted, logic as transistors | pd_current |
+| pd_supply_hot (reported) | none | 0.039 uA | ss_hot | extracted, logic as transistors | pd_current |
 | power_up (project's own) | at most 1 LSB | 0 LSB in both modes, after a 1 us supply ramp with rst_n released 0.1 us later | all four | extracted | pd_wake |
 | wake_codes (project's own) | at most 1 LSB | 0 LSB in both modes | all four | extracted | pd_wake |
 | wake_time (project's own) | at most 5 us | 4.20 us at 14 MHz | all four | extracted | pd_wake |
 | valid_during_pd (project's own) | 0 | 0 in both modes | all four | extracted | pd_wake |
-| bias_startup | at most 10 us | 1.27 to 1.94 us after a supply ramp (ss_cold), 72 to 87 ns after pd falls | all four | extracted, bias included | bias_startup |
-| comp_delay | at most 30 ns at 0.9 mV | 1.01 ns (ss_cold) and 1.01 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
-| comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.69 to +6.34 mV (sigma 2.17 mV) | tt, 30 samples | extracted | comp_offset |
-| comp_noise | at most 400 uV rms | 170 to 256 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
-| stage_tau (project's own) | at most 2.6 ns | 1.58 to 2.22 ns (ss_hot), second stage, normal mode | all four | extracted | comp_noise |
-| preamp_gain (project's own) | 20 to 60 | 22.6 (ss_cold) to 38.7 (ff_cold), normal mode | all four | extracted | comp_noise |
-| preamp_gain_hot_low (project's own) | 20 to 60 | 28.9, normal mode | ff_cold at 125 C and 1.62 V | extracted | comp_noise |
-| preamp_gain_fast (project's own) | 20 to 40 | 23.0 (ss_cold) to 35.0 (ff_cold), fast mode | all four | extracted | comp_noise |
+| bias_startup | at most 10 us | 1.27 to 1.94 us after a supply ramp (ss_cold), 72 to 87 ns after pd falls | all four | extracted | bias_startup |
+| comp_delay | at most 30 ns at 0.9 mV | 1.01 ns (ss_cold) and 0.94 ns (ss_hot) | ss_hot, ss_cold | extracted | comp_delay |
+| comp_offset | within 10 mV at mean plus and minus 3 sigma | -6.18 to +7.21 mV | tt, 30 samples | extracted | comp_offset |
+| comp_noise | at most 400 uV rms | 172 to 242 uV rms (ss_hot), an estimate from .noise | all four | extracted | comp_noise |
+| stage_tau (project's own) | at most 2.6 ns | 1.86 to 2.57 ns (ss_hot), second stage, normal mode, with the drawn lines to the latch | all four | extracted | comp_noise |
+| preamp_gain (project's own) | 20 to 60 | 22.6 (ss_cold) to 31.7 (ff_cold), normal mode | all four | extracted | comp_noise |
+| preamp_gain_hot_low (project's own) | 20 to 60 | 29.0, normal mode | ff_cold at 125 C and 1.62 V | extracted | comp_noise |
+| preamp_gain_fast (project's own) | 20 to 40 | 24.3 (ss_cold) to 31.1 (ff_cold), fast mode | all four | extracted | comp_noise |
 | dnl | at most 0.6 LSB | 0.18 to 0.20 LSB at mean plus 3 sigma, 3,000 draws | all four | model | model |
 | dnl_stretch (stretch) | at most 0.3 LSB | 0.18 to 0.20 LSB | all four | model | model |
 | missing_codes | 0 | 0 | all four | model | model |
-| sndr | at least 56 dB | 59.89 dB (ss_hot) to 60.39 dB (ff_cold), worst of 32 draws | all four | model | model |
+| sndr | at least 56 dB | 59.98 dB (ss_hot) to 60.38 dB (ff_cold), worst of 32 draws | all four | model | model |
 | agreement | at most 1 LSB | 0 LSB, the eight DC codes alike | all four | model against extracted | agreement |
 | logic_bench | 0 failures | 0 failures in 130 conversions, 12 abandoned by pd or rst_n, 16 wake-ups after pd or rst_n, 14 and 28 MHz | none (RTL) | Icarus Verilog | logic_bench |
 | logic_reset | 0 unknown outputs | 0 in 5,734 checks | none (RTL) | Icarus Verilog | logic_reset |
@@ -72,10 +71,10 @@ fast-mode runs. The model takes its parameters from block simulations at the sam
 | route_violations | 0 | 0 | one routing | routed logic | logic_flow |
 | slew_violations (project's own) | 0 | 0 | ss_n40C_1v60, ff_n40C_1v95 | routed logic | logic_flow |
 | core_dnl (cdac) | at most 0.1 LSB | 0.021 to 0.042 LSB | all four | extracted cdac | cdac_weights |
-| comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -6.26 to +5.62 mV | tt, 30 samples | extracted preamplifier | comp_offset |
-| comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.95 ns (ss_cold) and 1.27 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
-| sampling_tau (tgate) | at most 7 ns at mid-scale | 1.16 (ff_cold) to 3.62 ns (ss_cold) | all four | extracted switch unit | sampling |
-| bias_startup (bias) | at most 10 us | 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 74 to 81 ns after pd falls | all four | extracted bias | bias_startup |
+| comp_offset (preamp) | within 10 mV at mean plus and minus 3 sigma | -8.01 to +6.89 mV | tt, 30 samples | extracted preamplifier | comp_offset |
+| comp_delay (strongarm) | at most 30 ns at 0.9 mV | 0.94 ns (ss_cold) and 1.15 ns (ss_hot) | ss_hot, ss_cold | extracted latch | comp_delay |
+| sampling_tau (tgate) | at most 7 ns at mid-scale | 1.17 (ff_cold) to 3.63 ns (ss_cold) | all four | extracted switch unit | sampling |
+| bias_startup (bias) | at most 10 us | 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 75 to 81 ns after pd falls | all four | extracted bias | bias_startup |
 | dc_codes (converter) | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted converter, top-level wiring included | dc_codes |
 
 The five rows above the last are those of the drawn blocks' own configurations (signoff/cdac.toml,
@@ -128,14 +127,14 @@ tools listed below on the image) and run:
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ (the converter's beside those of the drawn blocks) and prints signoff/pending |
 
 `.ci/run` installs the Debian packages that these need and then calls `make test`, which runs
-the converter's configuration beside the drawn blocks' own and took 21 minutes on 8 cores with
-the four drawn blocks extracted. The power and power_fast testbenches are the longest runs,
-about 11 and 7.5 minutes of one core, because the synthesised logic runs as 2,000 kit-cell
-transistors, and pd_current takes about 5 minutes. The drawn converter's configuration
-(signoff/converter.toml) takes about 6.5 minutes and 12 CPU-minutes at `-j 2`, nearly all of it
-dc_codes at the four corners. The convert testbench takes about 7 minutes,
-pd_wake 3 to 4.5 minutes for each mode, the model about 2.3 minutes a corner and agreement about
-5, because it converts its own DC inputs, and the logic flow (`make flow`) about 100 s. `make crossings` runs each block's shortest testbench at the
+the converter's configuration beside the six configurations of the drawn blocks and the drawn
+converter. On a clean clone of commit 0500509 it took 33.5 minutes on 8 cores, against a budget of
+30 minutes (signoff/pending): 26.3 minutes for the converter's rows, 6.5 for its planted faults.
+Under that load the power and power_fast testbenches are the longest runs, about 17 and 13 minutes
+of one core, because the synthesised logic runs as 2,000 kit-cell transistors, pd_current takes
+about 10, cm_codes 6 to 8 a corner, pd_wake 4 to 5 for each mode and corner, and the drawn
+converter's configuration (signoff/converter.toml) about 6 minutes at `-j 2`, nearly all of it
+dc_codes at the four corners. `make crossings` runs each block's shortest testbench at the
 crossings of the specification's ranges (doc/crossings.rst), and `make residue` the study of the
 held input behind the model's one known shortfall (doc/model.rst), both outside CI.
 
