@@ -510,10 +510,10 @@ net, lumped to vss, so ``signoff/sar10.toml`` simulates the drawn wiring with it
 the schematic. With them, ``signoff sim signoff/sar10.toml dc_codes --corner ss_cold`` converts
 all eight inputs exactly.
 
-``signoff run signoff/converter.toml -j 2`` passes DRC in KLayout and Magic (12 s), LVS (8 s),
-extraction (8 s), the LEF check (1 s) and dc_codes on the extracted converter, exact at tt,
-ss_hot, ss_cold and ff_cold (352 s, two corners at a time), in 5 min 53 s wall and 11.7
-CPU-minutes in all (SIGNOFF PASS).
+In the ``.ci/run`` of commit 0500509, ``signoff run signoff/converter.toml -j 2`` passed DRC in
+KLayout and Magic (31 s), LVS (10 s), extraction (9 s), the LEF check (2 s) and dc_codes on the
+extracted converter, exact at tt, ss_hot, ss_cold and ff_cold (544 s, two corners at a time,
+beside the converter's own configuration on the other cores), and read SIGNOFF PASS.
 
 Abstracts
 ---------
