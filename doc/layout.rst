@@ -513,7 +513,7 @@ all eight inputs exactly.
 In the ``.ci/run`` of commit 0500509, ``signoff run signoff/converter.toml -j 2`` passed DRC in
 KLayout and Magic (31 s), LVS (10 s), extraction (9 s), the LEF check (2 s) and dc_codes on the
 extracted converter, exact at tt, ss_hot, ss_cold and ff_cold (544 s, two corners at a time,
-beside the converter's own configuration on the other cores), and read SIGNOFF PASS.
+beside signoff/sar10.toml's run on the other cores), and read SIGNOFF PASS.
 
 Abstracts
 ---------
