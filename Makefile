@@ -83,9 +83,10 @@ plots: all $(VENV)/ready
 # abstract of each written by Magic from its gds
 DRAWN := cdac preamp strongarm tgate bias
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-gds: $(DRAWN:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/sar10.gds $(BUILD)/lvs/sar10.spice
+gds: $(DRAWN:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/xswitch.gds $(BUILD)/gds/sar10.gds $(BUILD)/lvs/sar10.spice
 lef: $(DRAWN:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/sar10.lef
-.SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds) $(BUILD)/devices/sar10_devices.gds
+.SECONDARY: $(DRAWN:%=$(BUILD)/devices/%_devices.gds) $(BUILD)/devices/sar10_devices.gds \
+	$(BUILD)/devices/xswitch_devices.gds
 
 $(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 	mkdir -p $(BUILD)/devices
@@ -95,8 +96,8 @@ $(BUILD)/devices/%_devices.gds: layout/%_devices.tcl layout/devices.tcl
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py $(BUILD)/devices/%_devices.gds
 	$(PYTHON_EXE) $<
 
-# the whole converter places the drawn blocks' gds and the kit's cells
-$(BUILD)/gds/sar10.gds: $(DRAWN:%=$(BUILD)/gds/%.gds) spice/sar10.spice
+# the whole converter places the drawn blocks' gds, its top-plate switch units and the kit's cells
+$(BUILD)/gds/sar10.gds: $(DRAWN:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/xswitch.gds spice/sar10.spice
 
 # its lvs schematic: the converter without the top-level wire estimates, which are ideal capacitors
 $(BUILD)/lvs/sar10.spice: spice/sar10.spice
@@ -115,13 +116,14 @@ WIRED_NETS = $(shell awk '/^cw/ && !seen[$$2]++ {print $$2}' spice/sar10.spice |
 converter-wiring: gds lef $(VENV)/ready
 	signoff extract signoff/converter.toml sar10
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/sar10.toml xswitch
 	$(VENV)/bin/python scripts/converter_wiring.py $(BUILD)/extracted/sar10.spice $(BUILD)/lvs/sar10.spice \
-		$(foreach cell,$(DRAWN),--block $(cell)=$(BUILD)/extracted/$(cell).spice) \
+		$(foreach cell,$(DRAWN) xswitch,--block $(cell)=$(BUILD)/extracted/$(cell).spice) \
 		--lef $(BUILD)/lef/sar10.lef --nets $(WIRED_NETS)
 
 # layout pictures for the design notes
 layout-plot: gds
-	for cell in $(DRAWN) sar10; do \
+	for cell in $(DRAWN) xswitch sar10; do \
 		$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
 

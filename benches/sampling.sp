@@ -4,11 +4,12 @@ sar10 sampling time constant against input level
 * these copies of the listed ones and supplies its own netlists
 .include spice/bias.spice
 .include spice/tgate.spice
+.include spice/xswitch.spice
 .include spice/cdac.spice
 .include spice/preamp.spice
 .include spice/strongarm.spice
 
-.param level=0.9 step=5m
+.param level=0.9 step=5m common=0
 
 * supplies and references
 vsupply vdd_s 0 {vdd}
@@ -19,9 +20,9 @@ vrefn_s vrefn_s 0 {vrefn}
 rrefn vrefn_s vrefn 10
 
 * differential step at a common level, 200 ohm a side
-vinp_s vinp_s 0 pwl(0 {level} 50n {level} 51n {level+step})
+vinp_s vinp_s 0 pwl(0 {level} 50n {level} 51n {level+step+common})
 rinp vinp_s vinp 200
-vinn_s vinn_s 0 pwl(0 {level} 50n {level} 51n {level-step})
+vinn_s vinn_s 0 pwl(0 {level} 50n {level} 51n {level-step+common})
 rinn vinn_s vinn 200
 
 * logic held in tracking through tie resistances
@@ -58,11 +59,29 @@ let tau090 = taus[2]
 let tau113 = taus[3]
 let tau135 = taus[4]
 let spread = 2*taus[2] - taus[0] - taus[4]
+
 echo "tau_045_ns = $&tau045"
 echo "tau_068_ns = $&tau068"
 echo "tau_090_ns = $&tau090"
 echo "tau_113_ns = $&tau113"
 echo "tau_135_ns = $&tau135"
 echo "spread_ns = $&spread"
+
+* top plates back to vcm after a common-mode step of 0.1 v at the input, through the vcm switches.
+* x is taken against vcm, because the step moves vcm itself, which recovers through its divider
+alterparam level = 0.9
+alterparam step = 0
+alterparam common = 0.1
+reset
+tran 0.1n 160n
+let x_common = (v(xdut.xp) + v(xdut.xn))/2 - v(xdut.vcm)
+meas tran common0 find x_common at=49n
+meas tran common_peak max x_common from=50n to=80n
+let common_hi = common0 + 0.6*(common_peak - common0)
+let common_lo = common0 + 0.2*(common_peak - common0)
+meas tran t60 when x_common=common_hi fall=1
+meas tran t20 when x_common=common_lo fall=1
+let x_common_tau = (t20 - t60)/log(3)*1e9
+echo "x_common_tau_ns = $&x_common_tau"
 .endc
 .end

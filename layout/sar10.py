@@ -19,7 +19,7 @@ ROW_HEIGHT = 2.72
 
 # the slot beside the preamplifier holds a column of turned switch units
 SLOT = 9.0
-SLOT_CLEARANCE = 0.9
+SLOT_CLEARANCE = 1.6
 STRAP = 1.6
 HOLE = 1.05
 # the line that turns inwards lowest is innermost, so that no turn crosses another line
@@ -165,6 +165,7 @@ cdac = Child("build/gds/cdac.gds", "cdac")
 preamp = Child("build/gds/preamp.gds", "preamp")
 strongarm = Child("build/gds/strongarm.gds", "strongarm")
 tgate = Child("build/gds/tgate.gds", "tgate")
+xswitch = Child("build/gds/xswitch.gds", "xswitch")
 bias = Child("build/gds/bias.gds", "bias") if os.path.exists("build/gds/bias.gds") else None
 
 
@@ -563,37 +564,48 @@ port_line("sample_bottom_b", joined[0][0], link_y)
 
 
 # top-plate switches: a column of four units a side in the slot beside the preamplifier, turned so
-# that their rails run up the slot to the strip above the cores. the column's own x line ends at
-# the preamplifier's input, and the other x comes across the preamplifier on met5.
-TOP_UNITS = [("own", "vcm"), ("own", "vcm"), ("own", "other"), ("own", "other")]
-TOP_LEVELS = {"own": IN_LEVEL, "vcm": 2.4, "other": 1.05}
+# that their rails run up the slot to the strip above the cores and each unit's a end lies below
+# its b end. the column's own x line ends at the preamplifier's input, and the other x comes across
+# the preamplifier on met5. the shorts are nearer the preamplifier and the crossings, so that each
+# line ends at the last via it needs and the other x and vcm lines each run beside the own x line
+# for half the column only.
+TOP_UNITS = [("own", "other"), ("own", "other"), ("own", "vcm"), ("own", "vcm")]
+TOP_LEVELS = {"own": 2.55, "vcm": 0.9, "other": -0.45}
+top_pitch = xswitch.box.width()
+top_a_x = xswitch.pin("a")[1].x
+top_b_x = xswitch.pin("b")[1].x
+top_rail_y = {net: xswitch.pin(net)[1].y for net in ("vwell", "en_b", "en", "vss")}
 inputs = {"p": "inp", "n": "inn"}
 input_y = {side: amp.shape(inputs[side]).center().y for side in SIDES}
 column_bottom = max(input_y.values()) + 1.0
-column_top = column_bottom + 4 * unit_width
-column_x = preamp_half + SLOT_CLEARANCE - tgate.box.bottom
-turns = {"p": db.DTrans.M135, "n": db.DTrans.R270}
+column_top = column_bottom + 4 * top_pitch
+column_x = preamp_half + SLOT_CLEARANCE - xswitch.box.bottom
+turns = {"p": db.DTrans.R90, "n": db.DTrans.M45}
 line_x = {}
+line_reach = {}
 for side, sign in SIDES.items():
     for index, (a_net, b_net) in enumerate(TOP_UNITS):
-        centre_y = column_bottom + unit_width / 2 + index * unit_width
+        centre_y = column_bottom + top_pitch / 2 + index * top_pitch
         trans = db.DTrans(turns[side], db.DVector(sign * column_x, centre_y))
-        top.insert(db.DCellInstArray(tgate.cell.cell_index(), trans))
-        for terminal, level in ((a_x, TOP_LEVELS[a_net]), (b_x, TOP_LEVELS[b_net])):
-            point = trans * db.DPoint(terminal, level)
+        top.insert(db.DCellInstArray(xswitch.cell.cell_index(), trans))
+        for terminal, net in ((top_a_x, a_net), (top_b_x, b_net)):
+            point = trans * db.DPoint(terminal, TOP_LEVELS[net])
             via2(point.x, point.y)
+            low, high = line_reach.get((side, net), (point.y, point.y))
+            line_reach[side, net] = (min(low, point.y), max(high, point.y))
     for net, level in TOP_LEVELS.items():
         line_x[side, net] = sign * (column_x + level)
 
 # own x from the preamplifier's input up the column, other x and vcm along it
 plane_holes = []
-column_rails = {net: column_x + rail_y[net] for net in rail_y}
+column_rails = {net: column_x + top_rail_y[net] for net in top_rail_y}
 for side, sign in SIDES.items():
     x = line_x[side, "own"]
-    vline(MET3, x, input_y[side] - 0.15, column_top, 0.33)
+    vline(MET3, x, input_y[side] - 0.15, line_reach[side, "own"][1] + 0.2, 0.33)
     hline(MET3, input_y[side], x, sign * (preamp_half - 0.3), 0.3)
-    vline(MET3, line_x[side, "other"], column_bottom, column_top, 0.33)
-    vline(MET3, line_x[side, "vcm"], column_bottom, core_top + 2.2, 0.33)
+    low, high = line_reach[side, "other"]
+    vline(MET3, line_x[side, "other"], low - 0.2, high + 0.2, 0.33)
+    vline(MET3, line_x[side, "vcm"], line_reach[side, "vcm"][0] - 0.2, core_top + 2.2, 0.33)
 
 # x leaves each core at its inner edge along the msb row strap nearest the preamplifier's input,
 # over the core's grounded dummy column, and drops onto the column's own x line
@@ -619,7 +631,8 @@ for side, core in cores.items():
 # other line, xn to the p column's
 CROSS_PITCH = 3.2
 cross_y = {"p": min(exits.values()) - 4.0, "n": min(exits.values()) - 4.0 - CROSS_PITCH}
-assert cross_y["n"] > column_bottom + 0.8
+assert max(cross_y.values()) < min(line_reach[side, "other"][1] for side in SIDES) - 0.8
+assert min(cross_y.values()) > max(line_reach[side, "other"][0] for side in SIDES) + 0.8
 
 # fast_b runs the preamplifier's length on met4 outside its p-side supply and bias lines, so each
 # crossing passes under all five on met2 below a vss met3 plate, and the slot's plane reaches up
@@ -642,9 +655,13 @@ for side, sign in SIDES.items():
     hline(MET2, y, under_outer, under_inner, 0.3)
     for x in (under_outer, under_inner):
         stack(x, y, 2, 5)
-    # the outer hole leaves 3 um of plane to the own line's hole, because Magic's met4.5a flags a
-    # narrower neck between two holes
-    plane_holes.append(db.DBox(under_outer - 1.0, y - HOLE, under_outer + 0.9, y + HOLE))
+    # Magic's met4.5a flags a neck of plane under 3 um between two holes, so the outer hole either
+    # leaves 3 um to the line's hole on the p side or is joined to it
+    outer_hole = db.DBox(under_outer - 1.0, y - HOLE, under_outer + 0.9, y + HOLE)
+    line_hole = db.DBox(min(start, end) - HOLE, y - HOLE, min(start, end) + HOLE, y + HOLE)
+    if outer_hole.left - line_hole.right < 3.0:
+        outer_hole = outer_hole + line_hole
+    plane_holes.append(outer_hole)
     plane_extras.append(db.DBox(-(preamp_half + 0.6), y - 1.6, -(preamp_half - 0.5), y + 1.6))
     shield_left, shield_right = under_outer + 0.55, under_inner - 0.55
     box(MET3, shield_left, y - 1.45, shield_right, y + 1.45)

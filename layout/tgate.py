@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from drawing import LI, MCON, MET1, MET2, NSDM, NWELL, POLY, VIA1, Drawing
+from drawing import MET1, MET2, NSDM, NWELL, POLY, Drawing, span
 
 DEVICES = "build/devices/tgate_devices.gds"
 OUTPUT = "build/gds/tgate.gds"
@@ -17,55 +17,12 @@ RAIL = 0.26
 
 drawing = Drawing(DEVICES, "tgate")
 layout, top = drawing.layout, drawing.top
-box, centred, label, cell_boxes = drawing.box, drawing.centred, drawing.label, drawing.cell_boxes
-
-
-def via1(x, y, pad=(0.26, 0.32)):
-    centred(VIA1, x, y, 0.15, 0.15)
-    centred(MET1, x, y, *pad)
-    centred(MET2, x, y, *pad)
-
-
-def place(name, y):
-    cell = layout.cell(name)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, y))))
-    shift = db.DVector(0, y)
-    metal1 = [b.moved(shift) for b in cell_boxes(cell, MET1)]
-    ring = [b.moved(shift) for b in cell_boxes(cell, LI)]
-    poly = [b.moved(shift) for b in cell_boxes(cell, POLY)]
-    return {
-        "strips": sorted((b for b in metal1 if b.height() > b.width()), key=lambda b: b.center().x),
-        "upper_pads": [b for b in metal1 if b.height() <= b.width() and b.center().y > y],
-        "lower_pads": [b for b in metal1 if b.height() <= b.width() and b.center().y < y],
-        "lower_heads": [b for b in poly if b.width() > b.height() / 2 and b.center().y < y],
-        "ring_top": max(b.top for b in ring),
-        "ring_bottom": min(b.bottom for b in ring),
-        "inner": max(b.right for b in ring) - 0.17,
-    }
-
-
-def span(boxes):
-    total = db.DBox()
-    for b in boxes:
-        total += b
-    return total
-
-
-def rail(y, net):
-    box(MET1, -WIDTH / 2, y - RAIL / 2, WIDTH / 2, y + RAIL / 2)
-    label(MET1, net, 0, y)
-
-
-def ties(y, reach):
-    count = int((2 * reach - 0.17) / 0.4) + 1
-    start = -(count - 1) * 0.4 / 2
-    for index in range(count):
-        centred(MCON, start + index * 0.4, y, 0.17, 0.17)
+box, label, cell_boxes, via1 = drawing.box, drawing.label, drawing.cell_boxes, drawing.via1
 
 
 # devices
-nfet = place("tgate_nfet", 0)
-pfet = place("tgate_pfet", PFET_Y)
+nfet = drawing.place("tgate_nfet", 0, 0)
+pfet = drawing.place("tgate_pfet", 0, PFET_Y)
 well = layout.cell("tgate_pfet").dbbox().moved(db.DVector(0, PFET_Y))
 box(NWELL, -WIDTH / 2, well.bottom, WIDTH / 2, well.top)
 
@@ -77,18 +34,18 @@ box(NSDM, -WIDTH / 2, implant.bottom, implant.left + 0.42, implant.top)
 # well and substrate ties on the rings
 vwell_y = pfet["ring_top"] - 0.085
 vss_y = nfet["ring_bottom"] + 0.085
-ties(vwell_y, pfet["inner"])
-ties(vss_y, nfet["inner"])
-rail(vwell_y, "vwell")
-rail(vss_y, "vss")
+drawing.ties(0, vwell_y, pfet["inner"])
+drawing.ties(0, vss_y, nfet["inner"])
+drawing.rail(vwell_y, "vwell", WIDTH, RAIL)
+drawing.rail(vss_y, "vss", WIDTH, RAIL)
 
 # gates
 # the nmos fingers are too close for a contact on both ends, so the generator alternates them.
 # a poly bar under the device joins the three gates at their lower ends.
 heads = span(nfet["lower_heads"])
 box(POLY, heads.left, heads.bottom, heads.right, heads.top)
-rail(span(nfet["lower_pads"]).center().y, "en")
-rail(span(pfet["upper_pads"]).center().y, "en_b")
+drawing.rail(span(nfet["lower_pads"]).center().y, "en", WIDTH, RAIL)
+drawing.rail(span(pfet["upper_pads"]).center().y, "en_b", WIDTH, RAIL)
 
 # spare gate contacts, joined or widened to the least metal area
 pads = span(pfet["lower_pads"])

@@ -44,7 +44,8 @@ xbuf_sample_bottom_b_p sample_bottom_b vss vss vdd vdd sbb_p sky130_fd_sc_hd__bu
 xbuf_sample_bottom_b_n sample_bottom_b vss vss vdd vdd sbb_n sky130_fd_sc_hd__buf_16
 xbuf_sample_bottom sample_bottom vss vss vdd vdd sb sky130_fd_sc_hd__buf_4
 xbuf_sample_top_b sample_top_b vss vss vdd vdd stb sky130_fd_sc_hd__buf_8
-xbuf_sample_top sample_top vss vss vdd vdd st sky130_fd_sc_hd__buf_2
+* the top-plate nmos gates take about 0.45 pf, 1.04 ns from a buf_16 at the slow corner
+xbuf_sample_top sample_top vss vss vdd vdd st sky130_fd_sc_hd__buf_16
 xbuf_latch_clk latch_clk vss vss vdd vdd lclk sky130_fd_sc_hd__buf_4
 
 * preamplifier mode, static
@@ -85,19 +86,18 @@ xsw_n6_0 vinn bn6 sb sbb_n vrefp vss tgate
 xsw_n5_0 vinn bn5 sb sbb_n vrefp vss tgate
 xsw_nt_0 vinn bnt sb sbb_n vrefp vss tgate
 
-* top plates to vcm, two units a side; they carry common mode only
-* 1.2 kohm at ss_cold against about 5 pf, 35 time constants in the 214 ns track phase
+* top plates to vcm, two units a side, and the top plate short, four units
 * wells at vdd because x rises past vrefp at an input common mode of 0.8 v
-xsw_xp_vcm0 xp vcm st stb vdd vss tgate
-xsw_xp_vcm1 xp vcm st stb vdd vss tgate
-xsw_xn_vcm0 xn vcm st stb vdd vss tgate
-xsw_xn_vcm1 xn vcm st stb vdd vss tgate
-* top plate short, four units: half of it adds to the input time constant
-* two units are turned round, because the drawn unit's a and b differ by about 0.2 ff
-xsw_short0 xp xn st stb vdd vss tgate
-xsw_short1 xn xp st stb vdd vss tgate
-xsw_short2 xp xn st stb vdd vss tgate
-xsw_short3 xn xp st stb vdd vss tgate
+xsw_xp_vcm0 xp vcm st stb vdd vss xswitch
+xsw_xp_vcm1 xp vcm st stb vdd vss xswitch
+xsw_xn_vcm0 xn vcm st stb vdd vss xswitch
+xsw_xn_vcm1 xn vcm st stb vdd vss xswitch
+* half of the short adds to the input time constant. two units are turned round, because the drawn
+* unit's a and b ends carry 5.0 and 5.1 ff of their own wiring
+xsw_short0 xp xn st stb vdd vss xswitch
+xsw_short1 xn xp st stb vdd vss xswitch
+xsw_short2 xp xn st stb vdd vss xswitch
+xsw_short3 xn xp st stb vdd vss xswitch
 
 * lsb top plate reset to its zero state
 * 0.76 kohm (p) and 1.6 kohm (n) at ss_cold against about 4.9 pf,
@@ -118,14 +118,14 @@ cwvinp vinp vss 18.1f
 cwvinn vinn vss 18.1f
 cwrefp vrefp vss 239f
 cwrefn vrefn vss 168f
-cwvcm vcm vss 36.3f
-cwxp xp vss 28.6f
-cwxn xn vss 28.3f
+cwvcm vcm vss 27.5f
+cwxp xp vss 27.2f
+cwxn xn vss 26.7f
 cwsb sb vss 7.1f
 cwsbb_p sbb_p vss 9.2f
 cwsbb_n sbb_n vss 8.9f
-cwst st vss 58.2f
-cwstb stb vss 67.6f
+cwst st vss 62.0f
+cwstb stb vss 63.3f
 cwlclk lclk vss 2.3f
 * preamplifier outputs to the latch, from the same extraction with their coupling to each other
 * kept apart, because the differential output sees it twice
@@ -134,8 +134,8 @@ cwpre_n pre_n vss 3.0f
 cwpre pre_p pre_n 0.95f
 * mode lines, static
 cwpd pd vss 37.6f
-cwfast_a fast_a vss 44.7f
-cwfast_b fast_b vss 43.8f
+cwfast_a fast_a vss 45.3f
+cwfast_b fast_b vss 43.5f
 * bottom-plate routes from the input switches to the core
 cwbp9 bp9 vss 9.7f
 cwbp8 bp8 vss 13.1f
