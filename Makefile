@@ -22,7 +22,7 @@ COSIM_RTL := rtl/sar_logic_cosim.sv $(LOGIC_RTL)
 # sampling-phase flops take a posedge flop behind a clock inverter, which opt_merge then shares.
 DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *dfrtn*
 
-.PHONY: all clean test convert pytest signoff plots gds lef layout-plot crossings residue logic-bench logic-reset flow \
+.PHONY: all clean test convert pytest signoff plots gds lef layout-plot crossings residue injection logic-bench logic-reset flow \
 	converter-wiring
 all: $(BUILD)/sar_logic_cosim.so $(BUILD)/sar_logic_synth.v $(BUILD)/sar_logic.spice gds lef
 
@@ -137,6 +137,10 @@ crossings: all $(VENV)/ready
 			> $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 		grep -v "^Not a sign-off" $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# x_p - x_n that the top-plate switches leave when they open at held inputs, outside ci
+injection: all
+	signoff sim studies/sar10_studies.toml injection --corner tt,ss_hot,ss_cold,ff_cold -j 2
 
 # held input and comparator threshold from the top plates over a sine, and the model's sndr over
 # its sampling instant on short records, outside ci

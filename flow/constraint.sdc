@@ -44,7 +44,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n p
 #   buf_1 on a driver gate, 12 fF: 0.45 ns
 #   buf_2 on a 16-unit driver, 35 fF: 0.55 ns
 #   buf_16 on sample_top, 8 NMOS switch gates and Y_p, 540 fF: 1.04 ns
-#   buf_8 on sample_top_b, 8 PMOS switch gates and Y_n, 200 fF: 0.73 ns
+#   buf_16 on sample_top_b, 8 PMOS switch gates and Y_n, 630 fF: 1.17 ns
 #   buf_4 on sample_bottom, 20 NMOS input switch gates, 110 fF: 0.75 ns
 #   two buf_16 on sample_bottom_b, 10 PMOS input switch gates each, 370 fF: 0.8 ns
 #   buf_4 on the StrongARM clock, 25 fF: 0.5 ns
@@ -79,7 +79,7 @@ port_rule [get_ports $buf_2_drivers] 0.55 0.0019
 
 # sampling phases
 port_rule [get_ports sample_top] 1.04 0.0123
-port_rule [get_ports sample_top_b] 0.73 0.0063
+port_rule [get_ports sample_top_b] 1.17 0.0123
 port_rule [get_ports sample_bottom] 0.75 0.0026 -clock_fall
 port_rule [get_ports sample_bottom_b] 0.8 0.0245 -clock_fall
 

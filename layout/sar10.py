@@ -19,7 +19,7 @@ ROW_HEIGHT = 2.72
 
 # the slot beside the preamplifier holds a column of turned switch units
 SLOT = 9.0
-SLOT_CLEARANCE = 1.6
+SLOT_CLEARANCE = 1.8
 STRAP = 1.6
 HOLE = 1.05
 # the line that turns inwards lowest is innermost, so that no turn crosses another line

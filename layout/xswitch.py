@@ -8,12 +8,12 @@ OUTPUT = "build/gds/xswitch.gds"
 
 # the devices stand side by side, so that each finger can take the whole height, and the rails run
 # to both side edges, so that units abut at this pitch and share them
-WIDTH = 7.64
+WIDTH = 8.87
 # 0.2 um from the pfet's nwell to the nfet's substrate ring, in the unit and to the next one
-NFET_X = -1.44
-PFET_X = NFET_X + 3.81
+NFET_X = -2.015
+PFET_X = NFET_X + 4.435
 # the pfet's gate pad level with a rail that passes over the nfet's upper end
-PFET_Y = 1.36
+PFET_Y = 0.36
 # source and drain bars where the strips of both devices overlap
 A_Y = 0.6
 B_Y = 1.6

@@ -43,8 +43,8 @@ xbuf_n_d4 n_d4 vss vss vdd vdd n_d4_a sky130_fd_sc_hd__buf_2
 xbuf_sample_bottom_b_p sample_bottom_b vss vss vdd vdd sbb_p sky130_fd_sc_hd__buf_16
 xbuf_sample_bottom_b_n sample_bottom_b vss vss vdd vdd sbb_n sky130_fd_sc_hd__buf_16
 xbuf_sample_bottom sample_bottom vss vss vdd vdd sb sky130_fd_sc_hd__buf_4
-xbuf_sample_top_b sample_top_b vss vss vdd vdd stb sky130_fd_sc_hd__buf_8
-* the top-plate nmos gates take about 0.45 pf, 1.04 ns from a buf_16 at the slow corner
+* the top-plate nmos and pmos gates take about 0.45 and 0.55 pf, so both phases have a buf_16
+xbuf_sample_top_b sample_top_b vss vss vdd vdd stb sky130_fd_sc_hd__buf_16
 xbuf_sample_top sample_top vss vss vdd vdd st sky130_fd_sc_hd__buf_16
 xbuf_latch_clk latch_clk vss vss vdd vdd lclk sky130_fd_sc_hd__buf_4
 
@@ -93,7 +93,7 @@ xsw_xp_vcm1 xp vcm st stb vdd vss xswitch
 xsw_xn_vcm0 xn vcm st stb vdd vss xswitch
 xsw_xn_vcm1 xn vcm st stb vdd vss xswitch
 * half of the short adds to the input time constant. two units are turned round, because the drawn
-* unit's a and b ends carry 5.0 and 5.1 ff of their own wiring
+* unit's a and b ends carry 5.4 and 5.6 ff of their own wiring
 xsw_short0 xp xn st stb vdd vss xswitch
 xsw_short1 xn xp st stb vdd vss xswitch
 xsw_short2 xp xn st stb vdd vss xswitch
@@ -118,14 +118,14 @@ cwvinp vinp vss 18.1f
 cwvinn vinn vss 18.1f
 cwrefp vrefp vss 239f
 cwrefn vrefn vss 168f
-cwvcm vcm vss 27.5f
-cwxp xp vss 27.2f
-cwxn xn vss 26.7f
+cwvcm vcm vss 26.7f
+cwxp xp vss 28.9f
+cwxn xn vss 28.5f
 cwsb sb vss 7.1f
 cwsbb_p sbb_p vss 9.2f
 cwsbb_n sbb_n vss 8.9f
-cwst st vss 62.0f
-cwstb stb vss 63.3f
+cwst st vss 61.1f
+cwstb stb vss 66.1f
 cwlclk lclk vss 2.3f
 * preamplifier outputs to the latch, from the same extraction with their coupling to each other
 * kept apart, because the differential output sees it twice
