@@ -52,15 +52,14 @@ crossing named on the command line.
 Results
 -------
 
-The figures below come from ``make crossings`` with the four drawn blocks (cdac, preamplifier,
-latch and switch unit) extracted as in signoff/sar10.toml, the bias and the top level on their
-schematics, the preamplifier in its normal mode and the bias with its power-down switches. The
-preamplifier was then redrawn for its headroom at ff_hot_low, and its rows (comp_delay and
-comp_noise at every crossing, dc_codes at ff_hot_low) come from ``signoff sim`` runs of each
-testbench at each crossing on the redrawn block. The bias and sampling rows and dc_codes at the
-other three crossings are from the ``make crossings`` run before the redrawing. No row of the
-specification was missed at any crossing, and dc_codes converted all eight codes exactly at every
-one.
+The figures below come from runs with the drawn blocks extracted, the top level on its schematic,
+the preamplifier in its normal mode and the bias with its power-down switches. The bias rows come
+from ``make crossings`` before the preamplifier was redrawn for its headroom at ff_hot_low, with
+the bias then on its schematic. comp_delay and comp_noise come from ``signoff sim`` runs at each
+crossing on the redrawn preamplifier, and sampling and dc_codes from ``signoff sim`` runs of
+crossings/sar10_crossings.toml at each crossing with the top-plate switch unit xswitch and the
+drawn bias. No row of the specification was missed at any crossing, and dc_codes converted all
+eight codes exactly at every one.
 
 .. list-table::
    :header-rows: 1
@@ -94,20 +93,27 @@ one.
      - 4.03
      - 2.69
      - 2.16
-   * - tgate
+   * - tgate, xswitch
      - tau_090_ns (sampling)
      - 7 ns
-     - 1.74
-     - 2.34
-     - 3.05
-     - 1.63
-   * - tgate
+     - 1.68
+     - 2.21
+     - 3.26
+     - 1.50
+   * - tgate, xswitch
      - spread_ns (sampling)
      - 5 ns
      - 0.29
-     - 0.64
-     - 1.57
+     - 0.65
+     - 1.56
      - 0.04
+   * - xswitch
+     - x_common_tau_ns (sampling)
+     -
+     - 1.79
+     - 2.81
+     - 9.57
+     - 1.01
    * - preamp, strongarm
      - decision_ns (comp_delay)
      - 30 ns
@@ -150,9 +156,20 @@ one.
      - 0
      - 0
      - 0
+   * - converter
+     - max_error_lsb (end_codes), input common mode 0.8, 0.9 and 1.0 V, whole converter extracted
+     - 1 LSB
+     - 0, 0 and 0
+     -
+     -
+     -
 
-In dc_codes all eight codes (4, 1020, 161, 862, 302, 701, 509 and 514) were exact at every
-crossing. The start-up branch of the bias ended below 0.001 nA in every bias_startup run. The
+The sampling and dc_codes figures come from ``signoff sim`` runs of both testbenches at the four
+crossings with the top-plate switch unit xswitch, and the end_codes figures from the row
+end_codes_hot_low of signoff/converter.toml (at ff_cold with ``at = {temp = [125], vdd = 1.62}``),
+which runs the whole converter extracted. In dc_codes all eight codes (4, 1020, 161, 862, 302,
+701, 509 and 514) were exact at every crossing, and in end_codes all eight (2, 95, 383, 511, 512,
+767, 895 and 1021, so that both ends come after several conversions) at each input common mode. The start-up branch of the bias ended below 0.001 nA in every bias_startup run. The
 comp_noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 At ff_hot_low the bias runs about 50 % above its typical current, which raises both stages'

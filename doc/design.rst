@@ -62,18 +62,30 @@ because a settling error on Y reaches X divided by 32. The n-wells of the driver
 Switches
 --------
 
-Every switch that passes mid-scale is a tgate unit of nfet_01v8_lvt 2/0.15 um and
-pfet_01v8_lvt 10/0.35 um. A width ratio of 5 keeps the on-resistance flat from 0.45 to 1.35 V.
-The input of each side has ten units (four on bit 9, two on bit 8, one each on bits 7, 6, 5 and
-the termination unit), with their n-wells at VREFP to keep the body effect small. Each top plate
-reaches VCM through two units and the two top plates are shorted by four. These six units have
-their n-wells at VDD, because X can rise past VREFP when the input common mode is low, and a
-well at VREFP would then forward-bias a junction on X. The Y switches work at a reference and
-use standard devices (nfet_01v8 2/0.15 um to VREFN, pfet_01v8 4/0.15 um to VREFP).
+The input switches are tgate units of nfet_01v8_lvt 2/0.15 um and pfet_01v8_lvt 10/0.35 um. A
+width ratio of 5 keeps the on-resistance flat from 0.45 to 1.35 V. The input of each side has ten
+units (four on bit 9, two on bit 8, one each on bits 7, 6, 5 and the termination unit), with their
+n-wells at VREFP to keep the body effect small. The Y switches work at a reference and use
+standard devices (nfet_01v8 2/0.15 um to VREFN, pfet_01v8 4/0.15 um to VREFP).
 
-The sizes were kept when the unit grew from 6 x 6 to 8 x 8 um, because the larger load still
-fits every budget. The table gives the figures with the extracted 8 x 8 um core
-(``signoff sim`` at the four corners) unless it says otherwise.
+Each top plate reaches VCM through two xswitch units and the two top plates are shorted by four.
+These switches pass VCM only while closed, but they must hold a floating top plate that moves
+from about 0.42 to 1.45 V during the bit trials, down to 1.62 V of supply and up to 125 C. A
+low-Vt PMOS with its gate and well at VDD is then only 0.17 to 0.27 V from conduction, so the
+xswitch unit conducts through nfet_01v8_lvt of five 4/0.35 um fingers (3.2 kohm at 0.9 V and
+ss_cold) and has one pfet_01v8_lvt finger of 4/2 um, which leaks 0.13 nA at ff, 125 C and
+X = 1.45 V. The NMOS's channel charge reaches the top plates partly through the input switches,
+whose resistance differs between a high and a low input, so opening the units leaves X_p - X_n
+off by an amount that follows the input. The PMOS's gate charge takes most of it out: the
+injection testbench (``make injection``, drawn blocks extracted) reads 0.17 mV at full scale at
+ff_cold and at most 0.08 mV at the other corners, against 0.43 mV at ff_cold with a 2/0.75 um
+PMOS. The tgate unit's PMOS, at 10/0.35 um, would leak 0.3 uA at 1.45 V. The PMOS well is at VDD, because X can rise
+past VREFP when the input common mode is low, and a well at VREFP would then forward-bias a
+junction on X. The end_codes testbench converts codes near both ends after seven conversions at
+ff, 1.62 V and 125 C on the extracted converter at input common modes of 0.8, 0.9 and 1.0 V.
+
+The table gives the figures of ``signoff sim signoff/sar10.toml`` at the four corners, drawn
+blocks extracted, unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -82,15 +94,17 @@ fits every budget. The table gives the figures with the extracted 8 x 8 um core
    * - Switch
      - Budget
      - Figure
-   * - input gate, time constant at mid-scale
+   * - input gate, time constant at mid-scale, half the short included
      - 7 ns
-     - 3.7 ns at ss_cold (sampling)
+     - 4.17 ns at ss_cold (sampling)
    * - input gate, spread 2 tau(0.9 V) - tau(0.45 V) - tau(1.35 V)
      - 5 ns at ss, 3 ns at tt
-     - 1.9 ns at ss_cold, 0.3 ns at tt (sampling)
-   * - top plate to VCM, two units
+     - 1.97 ns at ss_cold, 0.34 ns at tt (sampling)
+   * - top plates to VCM, two units a side, time constant of X's common mode after a 0.1 V step
+       of the input common mode
      - settled in the track phase
-     - 1.2 kohm at ss_cold against about 5 pF, 35 time constants in 214 ns (schematic, DC run)
+     - 13.0 ns at ss_cold and 3.6 ns at ss_hot (x_common_tau_ns of sampling), so about seven
+       time constants in the 89 ns that the input switches track at 28 MHz and 14 at 14 MHz
    * - Y reset
      - settled in the track phase
      - 0.76 kohm (P) and 1.6 kohm (N) at ss_cold against about 4.9 pF, 13 time constants in
@@ -113,10 +127,11 @@ over the LSB units and leaves at the side of the LSB group. X and Y metal never 
 The LSB group has no shield, because its channels carry LSB routes only, whose coupling to Y
 reaches X divided by 32, and a shield there raised Cpy above 80 fF.
 
-The preamplifier (27.6 x 136.7 um), the latch (11.1 x 20.3 um) and the switch unit
-(4.9 x 7.2 um) are drawn too (doc/layout.rst). The preamplifier and the latch are each mirrored
-about a vertical axis, with their input pairs as cross-quads. The switch units abut in banks at
-a 4.9 um pitch. The bias and the whole converter are drawn as well, the converter as one macro
+The preamplifier (27.6 x 136.7 um), the latch (11.1 x 20.3 um), the input switch unit
+(4.9 x 7.2 um) and the top-plate switch unit (8.87 x 6.12 um) are drawn too (doc/layout.rst). The
+preamplifier and the latch are each mirrored about a vertical axis, with their input pairs as
+cross-quads. The switch units abut in banks at a pitch of 4.9 and 8.87 um. The bias and the whole converter
+are drawn as well, the converter as one macro
 that places every block (doc/layout.rst). In the converter the latch sits below the
 preamplifier, and its inputs are reached by two met4 lines of about 45 um from the output tracks,
 5.8 um apart. They add about 3 fF to each output and 0.95 fF between them, which the

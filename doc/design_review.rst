@@ -25,10 +25,12 @@ model.
      - serious
      - Plain 1.8 V transmission gates do not conduct at 0.9 V at ss_cold (1.62 V, -40 C), so the
        top plates and the mid-scale inputs are not refreshed.
-     - Every switch that passes mid-scale (input gates, top plates to VCM, top-plate short) is a
-       tgate unit of nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 10/0.35 with its n-well at VREFP.
+     - The input gates are tgate units of nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 10/0.35, n-wells
+       at VREFP. The top-plate and short switches are xswitch units, whose wide nfet_01v8_lvt
+       fingers pass VCM, because the tgate's PMOS leaked from a floating top plate at ff, 1.62 V
+       and 125 C.
      - sampling testbench at all four corners (signoff sim); dc_codes at every corner, ss_cold
-       included (signoff run). Figures are in the README.
+       included, and end_codes at ff, 1.62 V and 125 C (signoff run). Figures are in the README.
    * - R2
      - serious
      - A time constant of about 20 ns at mid-scale and 2 to 7 ns at the ends gives HD3 near

@@ -421,3 +421,49 @@ differential output sees twice. With that load comp_noise read stage_tau 2.88 ns
 lines now leave from their own output labels 5.8 um apart, the second stage's normal-mode
 segments are 22.4 um in place of 24.8 um, and comp_noise and spice/sar10.spice carry the lines'
 extracted load with their mutual coupling kept apart (doc/attempts/preamp_headroom.rst).
+
+Top-plate switches leaking at fast devices, 1.62 V and 125 C
+------------------------------------------------------------
+The whole converter extracted, at ff with 1.62 V, 125 C and low resistors and capacitors, converted
+the centre of code 1021 to 1018 when it came seventh after a reset (codes 2, 95, 383, 511, 512,
+767, 895 and 1021 in that order). With X of one side near 1.35 V in the first bit trials, the top-
+plate and short switch units' pfet_01v8_lvt (five 2/0.35 um fingers each, gate and well at VDD)
+were only 0.27 V from conduction and carried 20 to 35 nA each from that plate to VCM and to the
+other plate, which shrank the residue by about 3 LSB. At an input common mode of 0.8 V, X rises to
+about 1.45 V and code 1021 read 1005. dc_codes did not show it, because its corners pair fast
+devices with 1.98 V, and at the ff_hot_low crossing code 1020 came second, while VCM was still low
+after the reset, and was one end of the endpoint line.
+
+A longer low-Vt PMOS does not mend it. At equal resistance at ss_cold, lengths of 0.5 to 1.5 um cut
+the leakage at 1.45 V by 4 to 22 times only, for 4 to 50 times the gate area, because pfet_01v8_lvt
+at 0.9 V and ss_cold is near its threshold with its well at VDD. A high-Vt or standard PMOS leaks
+little but passes nothing at 0.9 V and ss_cold (4 and 0.26 Mohm for 10/0.15 um). A wide
+nfet_01v8_lvt of l = 0.35 um does pass mid-scale at ss_cold, 65 kohm um with 4 um fingers against
+700 kohm um with the tgate unit's 0.67 um fingers of l = 0.15 um. The top-plate and short switches
+are now the unit xswitch: nfet_01v8_lvt of five 4/0.35 um fingers and one pfet_01v8_lvt finger of
+2/0.75 um, which leaks about 1 nA at 1.45 V. The end_codes row (signoff/converter.toml) converts
+all eight codes exactly at 0.8, 0.9 and 1.0 V of common mode.
+
+The unit's gates take about 0.45 pF, so sample_top has a buf_16 in place of a buf_2. Drawing the
+longer column of units met four faults in turn. With the column's lines moved inwards, a via stack
+of the xn crossing stood 0.64 um from the outer stack (via4.2) and the neck of plane between the xp
+holes fell to 1.5 um (met4.5a), so the lines went back to their earlier positions. The X straps
+then read 37.1 fF, because the other X and vcm lines ran beside the own X line over the whole
+column. The shorts now sit in the column's lower half and each line ends at its last via, which
+brought the straps to 27.2 and 26.7 fF. A unit pitch of 7.62 um left the unit's implant 0.025 um
+outside its rails and put the column off the grid, so the pitch is 7.64 um. fast_b then had 0.1017
+fF to xp, against 0.1 fF, and the figure fell as the column moved away from the preamplifier. The
+column now stands 0.7 um further out and the unit's a and b links reach only the lines that they
+join (0.0994 fF).
+
+The first CI run with the unit, whose PMOS was a 2/0.75 um finger, read code 1021 for the centre of
+code 1020 on the extracted converter at ff_cold (dc_codes 0.84 LSB, within its row). Opening the
+units left X_p - X_n off by 0.84 and -0.66 mV for the first two codes after the reset, of opposite
+sign for a low and a high input, against -0.15 and 0.25 mV with the tgate units. The NMOS's channel
+charge, about 30 fC a unit at ff_cold, reaches the top plates partly through the input switches,
+whose resistance differs with the input level. A PMOS of 4/2 um takes out most of it with its own
+gate charge: the injection testbench (make injection) reads 0.17 mV at full scale at ff_cold
+against 0.43 mV, the converter's last residue for code 1020 is 0.33 mV from the threshold, and
+dc_codes is exact again at every corner. Its gate takes about 0.55 pF, so sample_top_b has a buf_16
+as well, and the unit's pitch grew to 8.87 um, which left fast_b 0.1000 fF from xp until the column
+moved 0.2 um further out (0.0993 fF).

@@ -144,15 +144,15 @@ signoff/sar10.toml holds it at zero.
      - 0.55 ns
      - 2.45 ns
    * - sample_top
-     - buf_2
-     - 55 fF
-     - 0.7 ns
-     - 2.3 ns
+     - buf_16
+     - 540 fF
+     - 1.04 ns
+     - 1.96 ns
    * - sample_top_b
-     - buf_8
-     - 280 fF
-     - 0.93 ns
-     - 2.07 ns
+     - buf_16
+     - 630 fF
+     - 1.17 ns
+     - 1.83 ns
    * - sample_bottom
      - buf_4
      - 110 fF
@@ -202,8 +202,8 @@ wall time on two threads. The sessions at 28 MHz gave the same slack as those at
      - slow (ss_n40C_1v60)
      - fast (ff_n40C_1v95)
    * - worst setup slack
-     - 0.34 ns (sample_bottom_b)
-     - 1.49 ns (sample_top_b)
+     - 0.25 ns (sample_top)
+     - 1.33 ns (sample_top)
    * - worst hold slack
      - 0.29 ns (removal at code[4])
      - 0.10 ns (removal at code[0])
@@ -214,7 +214,7 @@ wall time on two threads. The sessions at 28 MHz gave the same slack as those at
    * - Figure
      - Value
    * - setup_slack_ns
-     - 0.339 ns (limit at least 0)
+     - 0.252 ns (limit at least 0)
    * - hold_slack_ns
      - 0.102 ns (limit at least 0)
    * - route_violations
@@ -230,7 +230,9 @@ wall time on two threads. The sessions at 28 MHz gave the same slack as those at
 
 The sampling phases set the setup slack. The clock tree puts the registers 0.62 ns after the
 rising edge of the clk port at the slow corner and 0.79 ns after the falling edge, and a flop
-takes 0.8 to 1.0 ns more, so the buffer of sample_bottom_b has about 1.5 ns left. The first run
+takes 0.8 to 1.0 ns more, so the buffer of sample_bottom_b has about 1.5 ns left. sample_top
+arrives 0.25 ns before its rule, after which its buf_16 takes 1.04 ns to drive the top-plate
+switch units' NMOS gates. The first run
 of the flow drove sample_bottom_b from one buf_8 (2.05 ns into 0.74 pF) and sample_top_b from a
 buf_4 (1.45 ns into 0.28 pF), which missed the rule by 1.08 and 0.19 ns (doc/failures.rst).
 

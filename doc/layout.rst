@@ -2,7 +2,8 @@ Drawn blocks
 ============
 
 Five analog blocks are drawn: the cdac core, the preamplifier, the StrongARM latch, the
-transmission-gate switch unit and the bias. Each GDS is written by a short klayout.db script
+transmission-gate switch unit and the bias, and so is the top-plate switch unit that the converter
+places. Each GDS is written by a short klayout.db script
 (``layout/BLOCK.py``) from kit devices that Magic's own generators draw in batch
 (``layout/BLOCK_devices.tcl``, with the procedures shared in ``layout/devices.tcl``). The layer
 names and the calls that draw a box, a label or a device's shapes are shared in
@@ -16,8 +17,8 @@ Each block has a configuration of its own (``signoff/BLOCK.toml``) that runs DRC
 Magic, LVS in netgen, extraction (capacitance only), the LEF check and one row on that block.
 That configuration lists the drawn block alone as a cell, so its testbench takes the extracted
 block and every other block from its schematic, through the schematic includes at the top of the
-deck. In ``signoff/sar10.toml`` every drawn block has its layout key, so every converter
-testbench simulates the five extracted blocks. The top level (the switch banks, the Y switches
+deck. In ``signoff/sar10.toml`` every drawn block and the top-plate switch unit have their
+layout keys, so every converter testbench simulates them extracted. The top level (the switch banks, the Y switches
 and the logic-to-analog buffers) stays on its schematic, with estimated loads on the top-level
 wires. The block schematics never carried estimated wire loads, so the drawings
 replaced none.
@@ -270,8 +271,31 @@ kit's KLayout deck and in Magic's full rules (a scratch check, not part of CI).
 
 The extracted unit has 1.74 um2 of PMOS and 0.43 um2 of NMOS junction on each of a and b against
 the schematic's 2.9 and 0.58 um2, and 2.06 fF of wiring from a to b. b carries about 0.2 fF less
-than a to vss, so two of the four top-plate short units at the top level are turned round, and xp
-and xn see the same load.
+than a to vss.
+
+Top-plate switch unit
+---------------------
+
+.. image:: plots/xswitch_layout.png
+   :width: 25 %
+
+The unit (``layout/xswitch.py``, cell ``xswitch``) holds the nfet_01v8_lvt (five fingers of
+4/0.35 um) in a substrate ring tied to vss beside the pfet_01v8_lvt (one finger of 4/2 um) in
+its own n-well with a ring tied to vwell, so that each finger takes the whole height of the unit.
+The NMOS has its gate contacts at the lower end only and the PMOS at the upper end only, so that
+four met1 rails run to both side edges without crossing the other device's pads: vss and en at the
+bottom, en_b and vwell at the top. a takes the even strips of both devices on a met2 bar and b the
+odd ones on a second, so each end has one outer NMOS strip and 3.48 um2 of NMOS junction, as the
+schematic gives. a leaves on a met2 link at the left edge and b at the right edge, each only as
+far as the lines of the converter's column that it joins. Units abut at a pitch of 8.87 um, which
+leaves 0.2 um from each n-well to the next substrate ring. The unit is 8.87 x 6.12 um.
+
+The unit has no configuration of its own and no locked row. It is placed eight times by the
+converter, whose configuration (signoff/converter.toml) runs DRC and LVS on it as part of the
+flat converter, and signoff/sar10.toml lists it as a cell with its layout, so every converter
+testbench simulates it extracted. The extraction carries 3.10 fF from a to b, and a and b
+5.42 and 5.63 fF of wiring in all, so two of the four shorts are turned round, and xp and xn
+see the same load.
 
 Bias
 ----
@@ -411,9 +435,9 @@ P side on the left.
        apart that close in to the latch inputs only in the gap above it) and its clock and output
        facing the buffer row
    * - slots between the preamplifier and the cores
-     - the top-plate switch units, a column of four a side turned so that their rails run up the
-       slot: two units to vcm and two shorts, the shorts of one side turned round against the
-       other's
+     - the top-plate switch units, a column of four xswitch units a side turned so that their
+       rails run up the slot: two shorts next to the preamplifier's inputs and two units to vcm
+       above them, the shorts of one side turned round against the other's
    * - under each core
      - the ten input switch units of that side in a row, bit 9 next to the axis and the
        termination unit outermost; vinp and vinn enter on met3 at the side edges
@@ -475,23 +499,23 @@ blocks' own extractions on the pins that the net joins.
      - Extracted
      - Budget
    * - X top-level wiring, xp and xn
-     - 28.6 and 28.3 fF
+     - 28.9 and 28.5 fF
      - at most 30 fF each
    * - difference between the two
-     - 0.37 fF
+     - 0.45 fF
      - at most 2 fF
    * - largest capacitance from a gate or logic line that switches during a conversion to X
      - none extracted (0 fF)
      - at most 0.1 fF
    * - the top-plate switches' own gates st and stb to X
-     - 1.27 and 3.70 fF, of which 1.1 and 3.2 fF inside the units
+     - 4.90 and 3.70 fF, of which 4.44 and 2.96 fF inside the units
      - none; they are static during the bit cycles
    * - largest static mode line to X (fast_b)
-     - 0.098 fF to xp, of which 0.069 fF inside the preamplifier (fast_b over its inp track), and
-       0.026 fF to xn
+     - 0.099 fF to xp, of which 0.069 fF inside the preamplifier (fast_b over its inp track), and
+       0.022 fF to xn
      - at most 0.1 fF, as for any gate or logic line
    * - all wiring on X, the core's included
-     - 458.7 and 458.4 fF
+     - 470.1 and 469.7 fF
      -
    * - preamplifier outputs to the latch, pre_p and pre_n
      - 3.1 and 3.0 fF to other nets, 0.95 fF between the two

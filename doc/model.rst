@@ -4,8 +4,8 @@ Converter model
 The converter model (model/) predicts the converter's DNL, missing codes and SNDR at one
 corner from the simulated bit weights of the cdac, the comparator's noise and offset and the
 input switches' tracking time constant. The model bench (``python3 -m model.bench``, bench
-model in signoff/sar10.toml) lists cdac, tgate, preamp, strongarm and bias as its cells, so
-$SIGNOFF_NETLIST holds the extracted cdac and the four other blocks' schematics. It simulates
+model in signoff/sar10.toml) lists cdac, tgate, xswitch, preamp, strongarm and bias as its
+cells, so $SIGNOFF_NETLIST holds their extracted netlists. It simulates
 every parameter at the run's corner, then runs the Python model on them. The capacitor part
 (model/capacitors.py) also serves the cdac_weights testbench of the drawn core.
 

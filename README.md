@@ -10,7 +10,7 @@ A fast mode converts at 2 MS/s from 28 MHz, and a power-down mode draws 0.010 uA
 at tt between read-out bursts.
 
 ```
- vinp ──[tgate x10]── MSB bottom plates ┐               ┌─[tgate x2]── vcm, X_p to X_n [tgate x4]
+ vinp ──[tgate x10]── MSB bottom plates ┐               ┌─[xswitch x2]── vcm, X_p to X_n [xswitch x4]
                       cdac (P) ── X_p ──┼───────────────┤
  vrefp, vrefn ──► drivers ◄── gates     │  Y_p ─[nfet]── vrefn
                       cdac (N) ── X_n ──┘  Y_n ─[pfet]── vrefp
@@ -24,10 +24,10 @@ at tt between read-out bursts.
 
 The table is the datasheet's (doc/datasheet.rst). Every figure comes from the `.ci/run` of commit
 0500509 on a clean clone (`make test`, every row at every corner), except where a row names
-another run. "Extracted" means that the five drawn blocks (the cdac core, the preamplifier, the
-StrongARM latch, the transmission-gate switch unit and the bias) are their layouts' extracted
-netlists (capacitance only), while the converter's top level is the schematic spice/sar10.spice
-with the wire loads of the drawn converter's extraction. The last row simulates the whole drawn
+another run. "Extracted" means that the drawn blocks (the cdac core, the preamplifier, the
+StrongARM latch, the transmission-gate switch unit, the top-plate switch unit and the bias) are
+their layouts' extracted netlists (capacitance only), while the converter's top level is the schematic spice/sar10.spice
+with the wire loads of the drawn converter's extraction. The last two rows simulate the whole drawn
 converter extracted. The code testbenches run the logic in d_cosim, and the power, power_fast
 and pd_current testbenches run it as kit-cell transistors. Every testbench runs in the normal
 mode with pd low, except the fast-mode runs. The model takes its parameters from block
@@ -41,10 +41,10 @@ simulations at the same corner.
 | fast_codes (stretch, 2 MS/s) | at most 1 LSB | 0 LSB, all eight codes exact in the fast mode | all four | extracted | fast_codes |
 | recovery_codes (project's own) | at most 1 LSB | 0 LSB, codes 383, 767 and 895 exact in both modes | all four | extracted | recovery_codes |
 | recovery_codes_exact (printed) | 0 LSB | 0 LSB | all four | extracted | recovery_codes |
-| power | at most 400 uW | 75.4 uW in the normal mode | tt | extracted, logic as transistors | power |
-| normal-mode power (project's goal) | at most 80 uW | 75.4 uW | tt | extracted, logic as transistors | power |
-| power_fast (reported) | none | 208.4 uW in the fast mode at 2 MS/s | tt | extracted, logic as transistors | power_fast |
-| reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.4 pC into VREFN), 13.3 pC in the fast mode | tt | extracted | power, power_fast |
+| power | at most 400 uW | 75.4 uW in the normal mode | tt | extracted, logic as plain kit-cell netlists | power |
+| normal-mode power (project's goal) | at most 80 uW | 75.4 uW | tt | extracted, logic as plain kit-cell netlists | power |
+| power_fast (reported) | none | 208.4 uW in the fast mode at 2 MS/s | tt | extracted, logic as plain kit-cell netlists | power_fast |
+| reference_charge (reported) | none | 14.2 pC a conversion from VREFP (14.4 pC into VREFN), 13.3 pC in the fast mode, the mean of the conversions of codes 1020 and 161, and it changes with the code | tt | extracted | power, power_fast |
 | pd_supply (project's own) | at most 1 uA | 0.010 uA | tt | extracted, logic as transistors | pd_current |
 | pd_supply_hot (reported) | none | 0.039 uA | ss_hot | extracted, logic as transistors | pd_current |
 | power_up (project's own) | at most 1 LSB | 0 LSB in both modes, after a 1 us supply ramp with rst_n released 0.1 us later | all four | extracted | pd_wake |
@@ -76,14 +76,17 @@ simulations at the same corner.
 | sampling_tau (tgate) | at most 7 ns at mid-scale | 1.17 (ff_cold) to 3.63 ns (ss_cold) | all four | extracted switch unit | sampling |
 | bias_startup (bias) | at most 10 us | 1.27 (ff_cold) to 1.94 us (ss_cold) after a supply ramp, 75 to 81 ns after pd falls | all four | extracted bias | bias_startup |
 | dc_codes (converter) | at most 1 LSB | 0 LSB, all eight codes exact | all four | extracted converter, top-level wiring included | dc_codes |
+| end_codes_hot_low (converter, project's own) | at most 1 LSB | 0 LSB, codes 2, 95, 383, 511, 512, 767, 895 and 1021 exact at input common modes of 0.8, 0.9 and 1.0 V | ff devices, 1.62 V, 125 C, resistors and capacitors low | extracted converter, top-level wiring included | end_codes |
 
-The five rows above the last are those of the drawn blocks' own configurations (signoff/cdac.toml,
+The five rows above the last two are those of the drawn blocks' own configurations (signoff/cdac.toml,
 preamp.toml, strongarm.toml, tgate.toml and bias.toml), each with its block extracted and the other blocks
 on their schematics. Every drawn block passes DRC in KLayout and Magic, LVS against its schematic
 and signoff's check of its LEF abstract (doc/layout.rst). The cdac core is 112.8 x 154.5 um a
-side, the preamplifier 27.6 x 136.7 um, the latch 11.1 x 20.3 um, the switch unit
-4.9 x 7.2 um (28 instances) and the bias 66.8 x 107.0 um (7,145 um2 with its 8 pF of vcm
-decoupling). Eight planted faults in tests/faults/ must be caught: a unit of bit 8
+side, the preamplifier 27.6 x 136.7 um, the latch 11.1 x 20.3 um, the input switch unit
+4.9 x 7.2 um (20 instances), the top-plate switch unit 8.87 x 6.12 um (8 instances) and the bias
+66.8 x 107.0 um (7,145 um2 with its 8 pF of vcm decoupling). The top-plate switch unit has no
+configuration of its own: the converter's configuration checks it with the macro, and
+signoff/sar10.toml simulates it extracted. Eight planted faults in tests/faults/ must be caught: a unit of bit 8
 wired to bit 7 in the cdac layout and a finger of the preamplifier's input cross-quad with its
 drain on the other side (both LVS), a switch-unit PMOS typed 1 um wide in its schematic (LVS
 against the drawn unit), a bridge capacitor whose side is typed 8.30 um in place of 8.03 um in
@@ -93,12 +96,12 @@ bias_startup, each planted in the bias's schematic and drawing alike), and a res
 that stores the code before the last decision and a wake-up without its count (both
 logic_bench).
 
-The last row is that of signoff/converter.toml: the whole converter without its logic (both
+The last two rows are those of signoff/converter.toml: the whole converter without its logic (both
 cores, the preamplifier and latch, 28 switch units, the Y switches, the bias and the kit's
-buffer row) drawn as one macro by layout/sar10.py, 343.5 x 301.5 um, and dc_codes simulated on
-its extraction with the logic in d_cosim. It passes DRC in KLayout and Magic, LVS against
+buffer row) drawn as one macro by layout/sar10.py, 343.5 x 301.5 um, and dc_codes and end_codes
+simulated on its extraction with the logic in d_cosim. It passes DRC in KLayout and Magic, LVS against
 spice/sar10.spice without its wire loads (build/lvs/sar10.spice) and the LEF check. Its X straps
-carry 28.6 and 28.3 fF of top-level wiring, and the wire loads at the end of spice/sar10.spice
+carry 28.9 and 28.5 fF of top-level wiring, and the wire loads at the end of spice/sar10.spice
 are that extraction's (`make converter-wiring`, doc/layout.rst).
 
 ![codes of the convert testbench against the fitted sine](doc/plots/convert_tt.png)
@@ -108,7 +111,8 @@ are that extraction's (`make converter-wiring`, doc/layout.rst).
 ![drawn cdac core](doc/plots/cdac_layout.png)
 ![drawn preamplifier](doc/plots/preamp_layout.png)
 ![drawn StrongARM latch](doc/plots/strongarm_layout.png)
-![drawn switch unit](doc/plots/tgate_layout.png)
+![drawn input switch unit](doc/plots/tgate_layout.png)
+![drawn top-plate switch unit](doc/plots/xswitch_layout.png)
 ![drawn bias](doc/plots/bias_layout.png)
 ![drawn converter](doc/plots/sar10_layout.png)
 
